@@ -1,0 +1,39 @@
+karsett untrimmed offset
+.include ../spice/karsett.spice
+
+.param vdd=1.2
+.param vcm=0.75
+.param vdc=0.55
+
+vsup vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 20u
+
+vsig sig 0 {vdc}
+rsig sig vin 100
+
+vref ref 0 {vcm}
+rref ref vcm 1k
+
+vclk clksrc 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+rclk clksrc clk 100
+
+xdut vin vcm out clk iref vdd vss karsett
+xload out vss cap_cmim w=18.2u l=18.2u
+
+* the operating point at ss_cold needs the track-phase levels as a start
+.nodeset v(out)={vcm} v(xdut.x)={vcm}
+
+.option method=gear reltol=1e-4
+
+.control
+save out xdut.p2 sig
+tran 20p 160n
+let out = v(out)
+let p2 = v(xdut.p2)
+let vin = v(sig)
+set wr_vecnames
+set wr_singlescale
+wrdata offset.txt out p2 vin
+.endc
+.end

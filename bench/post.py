@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+import numpy as np
+
+HOLD_READ = 18e-9
+STRETCH_READ = 200e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    # wrdata with wr_vecnames and wr_singlescale: one name row, then numbers;
+    # a complex vector takes two columns under the same name
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such record")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: empty record")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    table = {}
+    for index, name in enumerate(names):
+        column = rows[:, index]
+        if name in table:
+            table[name] = table[name] + 1j * column
+        else:
+            table[name] = column
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"record has no vector {name}")
+    return table[name]
+
+
+def crossings(time, signal, level, rising=True):
+    above = signal > level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    span = signal[edges + 1] - signal[edges]
+    share = (level - signal[edges]) / span
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def value_at(time, signal, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"no data at {instant:.4e} s")
+    return float(np.interp(instant, time, signal))
+
+
+def holds(time, phase, vdd):
+    # p2 rising through vdd/2 starts each hold, its next fall ends it
+    starts = crossings(time, phase, vdd / 2, rising=True)
+    if len(starts) == 0:
+        raise MeasureError("p2 never rises: no hold phase in the record")
+    falls = crossings(time, phase, vdd / 2, rising=False)
+    ends = []
+    for start in starts:
+        later = falls[falls > start]
+        ends.append(later[0] if len(later) else math.inf)
+    return starts, np.array(ends)
+
+
+def held_samples(time, out, phase, vdd, delay=HOLD_READ):
+    samples = []
+    for start, end in zip(*holds(time, phase, vdd)):
+        instant = start + delay
+        if instant > time[-1]:
+            break
+        if end < instant:
+            raise MeasureError(f"hold from {start:.4e} s ends before the read at {delay:.1e} s")
+        samples.append(value_at(time, out, instant))
+    return np.array(samples)
+
+
+def stretched_holds(time, out, phase, vdd):
+    # each stretched hold is read at 18 ns and again at 200 ns
+    early, late = [], []
+    for start, end in zip(*holds(time, phase, vdd)):
+        if start + STRETCH_READ > time[-1] or end < start + STRETCH_READ:
+            continue
+        early.append(value_at(time, out, start + HOLD_READ))
+        late.append(value_at(time, out, start + STRETCH_READ))
+    if not early:
+        raise MeasureError("no stretched hold of 200 ns in the record")
+    return np.array(early), np.array(late)
+
+
+def settling_errors(time, out, phase, vdd):
+    early, late = stretched_holds(time, out, phase, vdd)
+    return early - late
+
+
+def sine_residuals(samples, cycles):
+    # three-parameter fit at the known frequency: gain, sampling delay and offset
+    count = len(samples)
+    phase = 2 * math.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(count)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return samples - basis @ coefficients, coefficients
+
+
+def worst(values):
+    return float(values[np.argmax(np.abs(values))])
+
+
+def loop_gain(va, vb, ib):
+    # Middlebrook's double injection: va driver side and vb load side with the
+    # voltage injected, ib the probe source's current with the current injected
+    tv = -va / vb
+    ti = -ib / (1 + ib)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def margins(frequency, gain):
+    magnitude = np.abs(gain)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if magnitude[0] < 1 or len(below) == 0:
+        raise MeasureError("loop gain does not cross unity in the sweep")
+    index = below[0]
+    low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
+    share = (0 - np.log10(magnitude[index])) / (np.log10(magnitude[index + 1]) - np.log10(magnitude[index]))
+    crossing = 10 ** (low + share * (high - low))
+    phase = np.unwrap(np.angle(gain))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError("loop gain is not positive at low frequency: the loop is not negative feedback")
+    at_crossing = phase[index] + share * (phase[index + 1] - phase[index])
+    return crossing, 180 + math.degrees(at_crossing)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_loop(folder):
+    figures = {}
+    operating = read_table(os.path.join(folder, "loop_op.txt"))
+    vcm, vheld = float(column(operating, "vcm_ota")[0]), float(column(operating, "vheld")[0])
+    x_hold, out_hold = float(column(operating, "x_hold")[0]), float(column(operating, "out_hold")[0])
+    if abs(x_hold - vcm) > 1e-3 or abs(out_hold - vheld) > 1e-3:
+        raise MeasureError(
+            f"hold operating point off: x {x_hold:.5f} V against vcm {vcm:.5f} V, "
+            f"out {out_hold:.5f} V against vheld {vheld:.5f} V")
+    for state, ugf_name, pm_name in (("hold", "ugf_mhz", "pm_deg"), ("track", None, "pm_track_deg")):
+        table = read_table(os.path.join(folder, f"loop_{state}.txt"))
+        gain = loop_gain(column(table, "va"), column(table, "vb"), column(table, "ib"))
+        crossing, margin = margins(column(table, "frequency").real, gain)
+        if ugf_name:
+            figures[ugf_name] = crossing / 1e6
+        else:
+            figures["ugf_track_mhz"] = crossing / 1e6
+        figures[pm_name] = margin
+    return figures
+
+
+def run_step(folder, vdd):
+    table = read_table(os.path.join(folder, "step.txt"))
+    time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
+    early, late = stretched_holds(time, out, phase, vdd)
+    figures = {}
+    for index, (value, final) in enumerate(zip(early, late), 1):
+        figures[f"held_{index}_v"] = final
+        figures[f"settle_{index}_mv"] = abs(value - final) * 1e3
+    figures["settle_mv"] = abs(worst(early - late)) * 1e3
+    return figures
+
+
+def run_linearity(folder, vdd, count=100, cycles=7):
+    table = read_table(os.path.join(folder, "linearity.txt"))
+    samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
+    if len(samples) < count:
+        raise MeasureError(f"{len(samples)} held samples, {count} needed")
+    residuals, coefficients = sine_residuals(samples[-count:], cycles)
+    return {
+        "fit_error_mv": abs(worst(residuals)) * 1e3,
+        "amplitude_mv": math.hypot(coefficients[0], coefficients[1]) * 1e3,
+    }
+
+
+def run_offset(folder, vdd):
+    table = read_table(os.path.join(folder, "offset.txt"))
+    samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
+    if len(samples) < 2:
+        raise MeasureError("offset needs two held samples, the first being settled start-up")
+    reference = float(column(table, "vin")[-1])
+    return {"offset_mv": (samples[-1] - reference) * 1e3}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in ("loop", "step", "linearity", "offset"):
+        print("usage: post.py loop|step|linearity|offset", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    bench = arguments[0]
+    try:
+        if bench != "loop" and not vdd > 0:
+            raise MeasureError("SIGNOFF_VDD is not set")
+        if bench == "loop":
+            figures = run_loop(folder)
+        elif bench == "step":
+            figures = run_step(folder, vdd)
+        elif bench == "linearity":
+            figures = run_linearity(folder, vdd)
+        else:
+            figures = run_offset(folder, vdd)
+    except MeasureError as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

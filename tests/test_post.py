@@ -1,0 +1,282 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+
+import post  # noqa: E402
+
+VDD = 1.2
+PERIOD = 40e-9
+
+
+def clock(time, high_from=20e-9, period=PERIOD):
+    # p2 high in the second half of each period, with 100 ps edges
+    phase = np.mod(time, period)
+    level = np.clip((phase - high_from) / 100e-12, 0, 1)
+    level = np.where(phase > period - 100e-12, np.clip((period - phase) / 100e-12, 0, 1), level)
+    return VDD * level
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# records
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(tmp_path / "none.txt"))
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time out p2\n0 0.5 0\n1e-9 nan? 0\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(path))
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("time out p2\n0 0.5 0\n1e-9 0.5\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(path))
+
+
+def test_complex_columns_join(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency va va\n1e3 1.0 -2.0\n1e4 3.0 4.0\n")
+    table = post.read_table(str(path))
+    assert table["va"][1] == pytest.approx(3 + 4j)
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "ok.txt"
+    path.write_text("time out\n0 0.5\n1e-9 0.5\n")
+    with pytest.raises(post.MeasureError):
+        post.column(post.read_table(str(path)), "p2")
+
+
+# edges and held values
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 100e-9, 10001)
+    phase = clock(time)
+    rising = post.crossings(time, phase, VDD / 2, rising=True)
+    falling = post.crossings(time, phase, VDD / 2, rising=False)
+    assert rising[0] == pytest.approx(20.05e-9, abs=1e-12)
+    assert falling[0] == pytest.approx(39.95e-9, abs=1e-12)
+
+
+def test_held_sample_is_read_18ns_after_p2_rises():
+    # out ramps at 1 V/us, so a read 1 ns off is 1 mV off
+    time = np.linspace(0, 120e-9, 120001)
+    out = 0.3 + time * 1e6
+    samples = post.held_samples(time, out, clock(time), VDD)
+    expected = 0.3 + (np.array([20.05e-9, 60.05e-9, 100.05e-9]) + 18e-9) * 1e6
+    assert samples == pytest.approx(expected, abs=1e-6)
+
+
+def test_read_after_the_hold_ends_fails():
+    time = np.linspace(0, 80e-9, 8001)
+    short = clock(time, high_from=25e-9)
+    with pytest.raises(post.MeasureError):
+        post.held_samples(time, np.zeros_like(time), short, VDD)
+
+
+def test_no_hold_fails():
+    time = np.linspace(0, 80e-9, 801)
+    with pytest.raises(post.MeasureError):
+        post.held_samples(time, np.zeros_like(time), np.zeros_like(time), VDD)
+
+
+# settling
+
+def stretched_record(finals, tails):
+    # holds of 220 ns from 20 ns on, each settling exponentially on its final value
+    period = 260e-9
+    time = np.linspace(0, period * len(finals), 200001)
+    phase = clock(time, high_from=40e-9, period=period)
+    out = np.full_like(time, 0.75)
+    for index, (final, tail) in enumerate(zip(finals, tails)):
+        start = index * period + 40.05e-9
+        inside = (time >= start) & (time < (index + 1) * period - 100e-12)
+        elapsed = time[inside] - start
+        out[inside] = final + tail * np.exp(-elapsed / 3e-9)
+    return time, out, phase
+
+
+def test_settling_error_is_early_less_late():
+    finals, tails = [0.35, 0.75, 0.55], [-2e-3, 4e-3, 1e-3]
+    time, out, phase = stretched_record(finals, tails)
+    errors = post.settling_errors(time, out, phase, VDD)
+    expected = np.array(tails) * math.exp(-18 / 3)
+    assert errors == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("tails", [[-2e-3, 6e-3, 1e-3], [6e-3, -2e-3, 1e-3], [1e-3, -2e-3, -6e-3]])
+def test_worst_settling_in_any_order(tails):
+    time, out, phase = stretched_record([0.35, 0.75, 0.55], tails)
+    errors = post.settling_errors(time, out, phase, VDD)
+    assert abs(post.worst(errors)) == pytest.approx(6e-3 * math.exp(-6), rel=1e-3)
+
+
+def test_normal_holds_before_a_stretched_one_are_not_read():
+    # two 20 ns holds, then one of 220 ns: only the last is a stretched hold
+    time = np.linspace(0, 400e-9, 400001)
+    phase = np.where(time < 80e-9, clock(time), 0.0)
+    phase = np.where((time >= 100e-9) & (time < 320e-9), VDD, phase)
+    out = np.where(time < 100e-9, 0.75, 0.35 + 1e-3 * np.exp(-(time - 100e-9) / 3e-9))
+    errors = post.settling_errors(time, out, phase, VDD)
+    assert len(errors) == 1
+    assert errors[0] == pytest.approx(1e-3 * math.exp(-6), rel=1e-3)
+
+
+def test_short_holds_give_no_settling_figure():
+    time = np.linspace(0, 200e-9, 20001)
+    with pytest.raises(post.MeasureError):
+        post.settling_errors(time, np.zeros_like(time), clock(time), VDD)
+
+
+# linearity fit
+
+def sampled_sine(amplitude=0.2, delay=0.3, count=100, cycles=7):
+    angle = 2 * math.pi * cycles * np.arange(count) / count - delay
+    return amplitude * np.sin(angle)
+
+
+def test_delayed_sine_leaves_no_residual():
+    samples = 0.55 + 0.98 * sampled_sine(delay=0.41)
+    residuals, _ = post.sine_residuals(samples, 7)
+    assert np.max(np.abs(residuals)) < 1e-9
+
+
+@pytest.mark.parametrize("cubic", [0.25, -0.25, 0.5])
+def test_cubic_term_is_found_at_its_size(cubic):
+    # a cubic term leaves its third harmonic, of amplitude cubic A^3/4
+    signal = sampled_sine()
+    residuals, _ = post.sine_residuals(0.55 + signal + cubic * signal**3, 7)
+    expected = abs(cubic) * 0.2**3 / 4
+    assert abs(post.worst(residuals)) == pytest.approx(expected, rel=0.02)
+    peak = np.argmax(signal)
+    assert np.sign(residuals[peak]) == np.sign(cubic)
+
+
+def test_worst_residual_in_both_orders():
+    for first, second in ((3e-3, -1e-3), (-1e-3, 3e-3)):
+        values = np.zeros(10)
+        values[2], values[7] = first, second
+        assert post.worst(values) == pytest.approx(3e-3)
+
+
+def test_linearity_figure_from_record(tmp_path):
+    # held samples of a sine with a 1 mV cubic residue, read from a waveform
+    count, cycles = 102, 7
+    time = np.linspace(0, count * PERIOD, count * 400 + 1)
+    phase = clock(time)
+    starts = post.crossings(time, phase, VDD / 2)
+    signal = 0.2 * np.sin(2 * math.pi * cycles * np.arange(len(starts)) / 100)
+    held = 0.55 + signal + 0.5 * signal**3
+    out = np.full_like(time, 0.75)
+    for start, value in zip(starts, held):
+        out[(time >= start) & (time < start + 19.8e-9)] = value
+    write_table(tmp_path / "linearity.txt", {"time": time, "out": out, "p2": phase})
+    figures = post.run_linearity(str(tmp_path), VDD)
+    assert figures["fit_error_mv"] == pytest.approx(0.5 * 0.2**3 / 4 * 1e3, rel=0.03)
+    assert figures["amplitude_mv"] == pytest.approx(200 + 0.5 * 3 * 0.2**3 / 4 * 1e3, rel=0.01)
+
+
+def test_too_few_samples_fail(tmp_path):
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    write_table(tmp_path / "linearity.txt", {"time": time, "out": np.full_like(time, 0.5), "p2": clock(time)})
+    with pytest.raises(post.MeasureError):
+        post.run_linearity(str(tmp_path), VDD)
+
+
+# offset
+
+@pytest.mark.parametrize("shift", [3e-3, -3e-3])
+def test_offset_sign(tmp_path, shift):
+    time = np.linspace(0, 3 * PERIOD, 3001)
+    phase = clock(time)
+    out = np.where(phase > VDD / 2, 0.55 + shift, 0.75)
+    write_table(tmp_path / "offset.txt", {"time": time, "out": out, "p2": phase, "vin": np.full_like(time, 0.55)})
+    assert post.run_offset(str(tmp_path), VDD)["offset_mv"] == pytest.approx(shift * 1e3, rel=1e-6)
+
+
+# loop gain and margins
+
+def two_pole(frequency, dc=1000.0, first=1e5, second=4e8):
+    s = 1j * frequency
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_margins_of_a_known_two_pole_loop():
+    frequency = np.logspace(3, 10, 701)
+    gain = two_pole(frequency)
+    # closed form: |T| = 1 where f^2 = ...; solve numerically on a fine grid
+    fine = np.logspace(7, 9, 200001)
+    magnitude = np.abs(two_pole(fine))
+    crossing = fine[np.argmin(np.abs(magnitude - 1))]
+    margin = 180 - math.degrees(math.atan(crossing / 1e5) + math.atan(crossing / 4e8))
+    ugf, pm = post.margins(frequency, gain)
+    assert ugf == pytest.approx(crossing, rel=2e-3)
+    assert pm == pytest.approx(margin, abs=0.3)
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(3, 10, 701)
+    with pytest.raises(post.MeasureError):
+        post.margins(frequency, -two_pole(frequency))
+
+
+def test_loop_below_unity_fails():
+    frequency = np.logspace(3, 10, 701)
+    with pytest.raises(post.MeasureError):
+        post.margins(frequency, two_pole(frequency) / 2000)
+
+
+def analytic_loop(frequency):
+    s = 2j * math.pi * frequency
+    first = 1e-3 * 100e3 / (1 + s * 100e3 * 1e-12)
+    divider_bottom = 9e3 / (1 + s * 9e3 * 0.2e-12)
+    load = 1 / (1 / 10e3 + s * 0.5e-12 + 1 / (1e3 + divider_bottom))
+    return first * load / (500 + load) * divider_bottom / (1e3 + divider_bottom)
+
+
+def test_probe_gives_the_known_loop_gain(tmp_path):
+    deck = os.path.join(HERE, "cases", "tian_loop.sp")
+    subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True, capture_output=True)
+    table = post.read_table(str(tmp_path / "loop_case.txt"))
+    frequency = table["frequency"].real
+    gain = post.loop_gain(table["va"], table["vb"], table["ib"])
+    expected = analytic_loop(frequency)
+    assert np.max(np.abs(gain / expected - 1)) < 1e-3
+    ugf, pm = post.margins(frequency, gain)
+    reference_ugf, reference_pm = post.margins(frequency, expected)
+    assert ugf == pytest.approx(reference_ugf, rel=1e-3)
+    assert pm == pytest.approx(reference_pm, abs=0.1)
+
+
+def test_loop_refuses_an_operating_point_off_vheld(tmp_path):
+    write_table(tmp_path / "loop_op.txt", {"vcm_ota": [0.75], "vheld": [0.55], "x_hold": [0.7502], "out_hold": [0.5531]})
+    with pytest.raises(post.MeasureError):
+        post.run_loop(str(tmp_path))
+
+
+def test_post_exits_nonzero_on_a_missing_record(tmp_path):
+    result = subprocess.run(
+        [sys.executable, os.path.join(HERE, "..", "bench", "post.py"), "step"],
+        env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"},
+        capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "settle_mv" not in result.stdout

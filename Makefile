@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending headroom plots clean
+.PHONY: sim test pytest signoff pending headroom smallstep clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -22,11 +22,19 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# records for the datasheet, not part of the check
 headroom:
-	$(PYTHON) scripts/headroom.py
+	@mkdir -p doc/records
+	@for corner in ss_cold ss_hot; do for level in 0.35 0.75; do \
+		signoff sim signoff/karsett.toml headroom --corner $$corner --at vout=$$level | grep '^headroom'; \
+	done; done | tee doc/records/headroom.txt
 
-plots:
-	$(PYTHON) scripts/plots.py
+smallstep:
+	@mkdir -p doc/records
+	@for level in 0.35 0.55 0.75; do \
+		signoff sim signoff/karsett.toml smallstep --corner tt --at vheld=$$level | grep '^smallstep'; \
+		signoff sim signoff/karsett.toml loop --corner tt --at vheld=$$level | grep '^loop'; \
+	done | tee doc/records/smallstep.txt
 
 clean:
 	rm -rf build spec

@@ -30,6 +30,28 @@ let m7 = 1000*(@n.xcore.xota.xm7.nsg13_lv_nmos[vds] - @n.xcore.xota.xm7.nsg13_lv
 let m8 = 1000*(@n.xcore.xota.xm8.nsg13_lv_nmos[vds] - @n.xcore.xota.xm8.nsg13_lv_nmos[vdss])
 let m9 = 1000*(@n.xcore.xota.xm9.nsg13_lv_nmos[vds] - @n.xcore.xota.xm9.nsg13_lv_nmos[vdss])
 let m10 = 1000*(@n.xcore.xota.xm10.nsg13_lv_nmos[vds] - @n.xcore.xota.xm10.nsg13_lv_nmos[vdss])
+let m11 = 1000*(@n.xcore.xota.xm11.nsg13_lv_pmos[vds] - @n.xcore.xota.xm11.nsg13_lv_pmos[vdss])
+let m12 = 1000*(@n.xcore.xota.xm12.nsg13_lv_pmos[vds] - @n.xcore.xota.xm12.nsg13_lv_pmos[vdss])
+let m13 = 1000*(@n.xcore.xota.xm13.nsg13_lv_pmos[vds] - @n.xcore.xota.xm13.nsg13_lv_pmos[vdss])
+let m14 = 1000*(@n.xcore.xota.xm14.nsg13_lv_nmos[vds] - @n.xcore.xota.xm14.nsg13_lv_nmos[vdss])
+let m15 = 1000*(@n.xcore.xota.xm15.nsg13_lv_nmos[vds] - @n.xcore.xota.xm15.nsg13_lv_nmos[vdss])
+let m16 = 1000*(@n.xcore.xota.xm16.nsg13_lv_nmos[vds] - @n.xcore.xota.xm16.nsg13_lv_nmos[vdss])
+let m17 = 1000*(@n.xcore.xota.xm17.nsg13_lv_nmos[vds] - @n.xcore.xota.xm17.nsg13_lv_nmos[vdss])
+let m18 = 1000*(@n.xcore.xota.xm18.nsg13_lv_pmos[vds] - @n.xcore.xota.xm18.nsg13_lv_pmos[vdss])
+let m19 = 1000*(@n.xcore.xota.xm19.nsg13_lv_pmos[vds] - @n.xcore.xota.xm19.nsg13_lv_pmos[vdss])
+let m20 = 1000*(@n.xcore.xota.xm20.nsg13_lv_pmos[vds] - @n.xcore.xota.xm20.nsg13_lv_pmos[vdss])
+let m21 = 1000*(@n.xcore.xota.xm21.nsg13_lv_pmos[vds] - @n.xcore.xota.xm21.nsg13_lv_pmos[vdss])
+let m22 = 1000*(@n.xcore.xota.xm22.nsg13_lv_nmos[vds] - @n.xcore.xota.xm22.nsg13_lv_nmos[vdss])
+let m23 = 1000*(@n.xcore.xota.xm23.nsg13_lv_nmos[vds] - @n.xcore.xota.xm23.nsg13_lv_nmos[vdss])
+let m24 = 1000*(@n.xcore.xota.xm24.nsg13_lv_nmos[vds] - @n.xcore.xota.xm24.nsg13_lv_nmos[vdss])
+let m25 = 1000*(@n.xcore.xota.xm25.nsg13_lv_pmos[vds] - @n.xcore.xota.xm25.nsg13_lv_pmos[vdss])
+let m26 = 1000*(@n.xcore.xota.xm26.nsg13_lv_pmos[vds] - @n.xcore.xota.xm26.nsg13_lv_pmos[vdss])
+let m27 = 1000*(@n.xcore.xota.xm27.nsg13_lv_pmos[vds] - @n.xcore.xota.xm27.nsg13_lv_pmos[vdss])
+let m28 = 1000*(@n.xcore.xota.xm28.nsg13_lv_pmos[vds] - @n.xcore.xota.xm28.nsg13_lv_pmos[vdss])
+let m29 = 1000*(@n.xcore.xota.xm29.nsg13_lv_nmos[vds] - @n.xcore.xota.xm29.nsg13_lv_nmos[vdss])
+let m30 = 1000*(@n.xcore.xota.xm30.nsg13_lv_nmos[vds] - @n.xcore.xota.xm30.nsg13_lv_nmos[vdss])
+let m31 = 1000*(@n.xcore.xota.xm31.nsg13_lv_nmos[vds] - @n.xcore.xota.xm31.nsg13_lv_nmos[vdss])
+let m32 = 1000*(@n.xcore.xota.xm32.nsg13_lv_nmos[vds] - @n.xcore.xota.xm32.nsg13_lv_nmos[vdss])
 echo "margin_m1_mv = $&m1"
 echo "margin_m2_mv = $&m2"
 echo "margin_m3_mv = $&m3"
@@ -40,6 +62,28 @@ echo "margin_m7_mv = $&m7"
 echo "margin_m8_mv = $&m8"
 echo "margin_m9_mv = $&m9"
 echo "margin_m10_mv = $&m10"
+echo "margin_m11_mv = $&m11"
+echo "margin_m12_mv = $&m12"
+echo "margin_m13_mv = $&m13"
+echo "margin_m14_mv = $&m14"
+echo "margin_m15_mv = $&m15"
+echo "margin_m16_mv = $&m16"
+echo "margin_m17_mv = $&m17"
+echo "margin_m18_mv = $&m18"
+echo "margin_m19_mv = $&m19"
+echo "margin_m20_mv = $&m20"
+echo "margin_m21_mv = $&m21"
+echo "margin_m22_mv = $&m22"
+echo "margin_m23_mv = $&m23"
+echo "margin_m24_mv = $&m24"
+echo "margin_m25_mv = $&m25"
+echo "margin_m26_mv = $&m26"
+echo "margin_m27_mv = $&m27"
+echo "margin_m28_mv = $&m28"
+echo "margin_m29_mv = $&m29"
+echo "margin_m30_mv = $&m30"
+echo "margin_m31_mv = $&m31"
+echo "margin_m32_mv = $&m32"
 echo "tail_margin_mv = $&tail"
 .endc
 

@@ -38,9 +38,10 @@ vpath path x dc {vheld-vcm}
 * levels that the operating-point check compares against
 vlevel level 0 {vheld}
 
-* the operating point at ss_cold fails without a shunt on the floating nodes;
-* 1 tohm leaks under a picoampere
+* the operating point at ss_cold fails without a shunt on the floating nodes
+* (1 tohm leaks under a picoampere) and a start from the hold phase levels
 .option rshunt=1e12
+.nodeset v(clk)={vdd} v(p2)={vdd} v(p2b)=0 v(p1)=0 v(p1b)={vdd} v(p1a)=0 v(p1ab)={vdd}
 
 .control
 set wr_vecnames

@@ -202,9 +202,22 @@ def run_offset(folder, vdd):
     return {"offset_mv": (samples[-1] - reference) * 1e3}
 
 
+def run_startup(folder, vdd):
+    # the first hold after power-up must already be right
+    table = read_table(os.path.join(folder, "startup.txt"))
+    samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
+    if len(samples) < 2:
+        raise MeasureError("start-up needs two held samples")
+    reference = float(column(table, "vin")[-1])
+    return {"startup_error_mv": (samples[0] - reference) * 1e3,
+            "startup_last_error_mv": (samples[-1] - reference) * 1e3}
+
+
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("loop", "step", "linearity", "offset"):
-        print("usage: post.py loop|step|linearity|offset", file=sys.stderr)
+    benches = {"loop": None, "step": run_step, "linearity": run_linearity, "offset": run_offset,
+               "startup": run_startup}
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print("usage: post.py " + "|".join(benches), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -214,12 +227,8 @@ def main(arguments):
             raise MeasureError("SIGNOFF_VDD is not set")
         if bench == "loop":
             figures = run_loop(folder)
-        elif bench == "step":
-            figures = run_step(folder, vdd)
-        elif bench == "linearity":
-            figures = run_linearity(folder, vdd)
         else:
-            figures = run_offset(folder, vdd)
+            figures = benches[bench](folder, vdd)
     except MeasureError as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1

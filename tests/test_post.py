@@ -213,6 +213,24 @@ def test_offset_sign(tmp_path, shift):
     assert post.run_offset(str(tmp_path), VDD)["offset_mv"] == pytest.approx(shift * 1e3, rel=1e-6)
 
 
+def test_startup_reads_the_first_hold(tmp_path):
+    time = np.linspace(0, 3 * PERIOD, 3001)
+    phase = clock(time)
+    out = np.where(phase > VDD / 2, np.where(time < PERIOD, 0.47, 0.4501), 0.75)
+    write_table(tmp_path / "startup.txt", {"time": time, "out": out, "p2": phase, "vin": np.full_like(time, 0.45)})
+    figures = post.run_startup(str(tmp_path), VDD)
+    assert figures["startup_error_mv"] == pytest.approx(20, rel=1e-6)
+    assert figures["startup_last_error_mv"] == pytest.approx(0.1, rel=1e-4)
+
+
+def test_startup_with_one_hold_fails(tmp_path):
+    time = np.linspace(0, PERIOD, 1001)
+    phase = clock(time)
+    write_table(tmp_path / "startup.txt", {"time": time, "out": np.full_like(time, 0.45), "p2": phase, "vin": np.full_like(time, 0.45)})
+    with pytest.raises(post.MeasureError):
+        post.run_startup(str(tmp_path), VDD)
+
+
 # loop gain and margins
 
 def two_pole(frequency, dc=1000.0, first=1e5, second=4e8):

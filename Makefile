@@ -25,16 +25,20 @@ pending:
 # records for the datasheet, not part of the check
 headroom:
 	@mkdir -p doc/records
-	@for corner in ss_cold ss_hot; do for level in 0.35 0.75; do \
-		signoff sim signoff/karsett.toml headroom --corner $$corner --at vout=$$level | grep '^headroom'; \
-	done; done | tee doc/records/headroom.txt
+	signoff sim signoff/karsett.toml headroom --corner ss_cold,ss_hot --at vout=0.35,0.75 --out build/records/headroom
+	@{ echo "Vds less Vdsat in mV of each ota device and the tail, schematic, written by make headroom"; \
+	for run in build/records/headroom/spec/headroom/*/; do \
+		echo "== $$(basename $$run)"; grep -E '^(margin_m[0-9]+|tail_margin)_mv = ' $$run/run.log; \
+	done; } > doc/records/headroom.txt
 
 smallstep:
 	@mkdir -p doc/records
-	@for level in 0.35 0.55 0.75; do \
-		signoff sim signoff/karsett.toml smallstep --corner tt --at vheld=$$level | grep '^smallstep'; \
-		signoff sim signoff/karsett.toml loop --corner tt --at vheld=$$level | grep '^loop'; \
-	done | tee doc/records/smallstep.txt
+	signoff sim signoff/karsett.toml smallstep loop --corner tt --at vheld=0.35,0.55,0.75 --out build/records/smallstep
+	@{ echo "1 mV small step in hold against the loop bench's margin, schematic, written by make smallstep"; \
+	for run in build/records/smallstep/spec/*/*/; do \
+		echo "== $$(basename $$(dirname $$run)) $$(basename $$run)"; \
+		cat $$run/*.log | grep -E '^(step_mv|overshoot_pct|ugf_mhz|pm_deg) = '; \
+	done; } > doc/records/smallstep.txt
 
 clean:
 	rm -rf build spec

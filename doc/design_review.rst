@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed by reading, before any design work, by reviewers who had no part in it. A second
-reading later added R1 and R2. Each finding was checked against the plan and the plan was changed. No
-limit of the specification was eased.
+reading later added R1 and R2. Gain boosting of the OTA's output cascodes changed the architecture, and
+that change was reviewed by a reviewer who had no part in it, with schematic simulations (R3 to R7).
+Each finding was checked against the plan, and a fix or the reason for none is given. No limit of the
+specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +89,41 @@ limit of the specification was eased.
      - The model settles towards vcm + (vin - vcm) A beta/(1 + A beta) plus the offset, with A the
        average gain between vcm and the held output.
      - The model is not built yet. The rule stands in its pending row.
+   * - R3
+     - ss_hot, out at 0.75 V, which is every track phase: M6 is 24 mV into triode, the top booster pulls
+       its gate down to 0.35 V and leaves its own sink cascode 16 mV. Over 30 mismatch samples the
+       gain falls to 62.7 dB at worst.
+     - moderate
+     - None in this cut. The kit's Vdsat does not fall below about 0.14 V at 85 C, so two saturated
+       PMOS do not fit in the 0.33 V left at out = 0.75 V and 1.08 V. The booster keeps the gain
+       above 60 dB. Listed in signoff/pending.
+     - bench/headroom.sp at vout 0.35 and 0.75 V at both slow corners (doc/records/headroom.txt).
+   * - R4
+     - The booster loops had no bench. The bottom booster's loop has 50.9 deg at ss_cold with a held
+       value of 0.75 V.
+     - moderate
+     - bench/boost.py cuts each booster's output line at the cascode gate and probes the loop in the
+       hold network.
+     - The project's rows booster_bottom_phase_margin and booster_top_phase_margin (at least 45 deg)
+       at four held values and every corner.
+   * - R5
+     - ss_hot and ss_cold, 30 mismatch samples: booster offset (sigma 8.9 mV on fold2, 5.1 mV on src2)
+       takes M4 13 to 17 mV and M10 3 mV into triode.
+     - minor
+     - None in this cut. The gain stays at 62.7 dB or more and the offset cancels in the
+       track-and-hold. Listed in signoff/pending.
+     - Offset row (30 samples at tt); a mismatch run of the headroom bench at the slow corners is
+       not in the check.
+   * - R6
+     - tt: the top booster's input reaches out at 0.19 V/V and the bottom one's at 0.10 V/V, because
+       M4 and M10 sit near triode. Hand estimate of the noise: about 275 uVrms in all.
+     - minor
+     - The noise budget carries the booster terms. The stretch row stays unmet.
+     - The noise bench, not built yet (listed in signoff/pending).
+   * - R7
+     - ff_hot: the diode-side cascodes M7, xm18 and xm29 sit 34 to 51 mV in triode, which gives the
+       boosters systematic offsets of about 5 mV.
+     - minor
+     - None in this cut. X stays within 0.27 mV of vcm and the gain at 73 dB or more. Listed in
+       signoff/pending.
+     - The loop bench's operating-point check at ff_hot.

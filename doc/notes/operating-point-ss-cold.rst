@@ -11,6 +11,10 @@ switches off, the cascode nodes of the bias) are nearly floating at -40 C, where
 lowest.
 
 Fix: the loop bench sets ``.option rshunt=1e12``, a 1 Tohm shunt on every node, which leaks under a
-picoampere and moves no figure. The transient benches start from the track-phase levels
-(``.nodeset`` on out and X at vcm), which are right for a clock that starts low. Both use top-level
-nets only, so that they still apply to the extracted core.
+picoampere and moves no figure. With the gain-boosted OTA, and with the planted feedback-switch fault,
+the shunt alone still failed at ss_cold with a held value of 0.55 V, so the bench also starts the
+clock lines at their hold levels (``.nodeset``). The clock input forces the generator's state, so the
+track-phase operating point that follows still converges to the track levels, and every figure at tt
+and ss_cold came out unchanged to the last printed digit. The transient benches start from the
+track-phase levels (``.nodeset`` on out and X at vcm), which are right for a clock that starts low.
+All of these use top-level nets only, so that they still apply to the extracted core.

@@ -14,9 +14,10 @@ Fix: the output-side cascodes M6 and M8 are gain-boosted, each by a small folded
 that compares its source with the matching node of the diode side (fold2 against fold1, src2 against
 src1). The boosters run from the existing bias lines, so no port changed. The gain is now 66 to 76 dB
 at every corner, X stays within 0.31 mV of vcm, and the input pair was narrowed to 18 um to bring the
-loop UGF back to about 245 MHz at tt. Each booster loop crosses above the main loop's UGF (290 to
-505 MHz) with 53 to 70 deg of its own margin, and the step bench shows no slow settling tail (worst
-0.012 mV between 18 ns and 200 ns, ff_hot).
+loop UGF back to about 245 MHz at tt. Each booster loop crosses above the main loop's UGF, and
+the step bench shows no slow settling tail (worst 0.012 mV between 18 ns and 200 ns, ff_hot). The
+booster loops' own margins are read by the boost bench (lowest 50.9 deg, bottom booster, ss_cold,
+held value 0.75 V).
 
 The first booster sizing left the main loop with 54 deg at tt, because the top booster crossed near
 the main UGF with about 50 deg of its own margin. A faster top booster (M6 at 0.13 um, a 0.13 um input

@@ -26,7 +26,7 @@ device.
 
 | File | Subcircuit | Contents |
 |---|---|---|
-| ota.spice | ota inp inn out vbn vbnc vbp vbpc vdd vss | folded cascode: NMOS pair on a plain tail, PMOS folding sources and cascodes, wide-swing cascode NMOS mirror |
+| ota.spice | ota inp inn out vbn vbnc vbp vbpc vdd vss | folded cascode: NMOS pair on a plain tail, PMOS folding sources and cascodes, wide-swing cascode NMOS mirror, output cascodes gain-boosted by two small folded-cascode amplifiers |
 | bias.spice | bias iref vbn vbnc vbp vbpc vdd vss | wide-swing cascode bias from a 20 uA reference, start-up device, 0.6 pF decoupling on each line |
 | core.spice | core inp inn out iref vdd vss | ota and bias, the cell to be drawn |
 | sampler.spice | sampler vin x out p1 p1b p1a p1ab p2 p2b vdd vss | 1 pF cap_cmim, transmission gates S_in, S_bp and S_fb, wire loads |
@@ -46,7 +46,34 @@ device.
 
 ## Results
 
-RESULTS
+Every figure below is the worst over the four corners (tt; ss, 1.08 V, -40 C; ss, 1.08 V, 85 C;
+ff, 1.32 V, 85 C) and comes from `signoff run signoff/karsett.toml`, with every block simulated from its
+schematic (junction areas and estimated wire loads, no layout yet). The limits are the specification's,
+except the rows marked as the project's own.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 194.9 MHz | ss_hot, 0.35 V |
+| Phase margin, hold | at least 60 deg | 67.2 deg | ss_cold, 0.55 V |
+| Phase margin, track | at least 60 deg | 69.0 deg | ss_cold, 0.35 V |
+| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.012 mV | ff_hot |
+| Linearity, held samples against a fit, every corner | at most 2 mV | 0.38 mV | ss_cold |
+| Linearity at tt | at most 2 mV | 0.034 mV | tt |
+| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.14 to 0.11 mV | tt |
+| Supply current at 25 MS/s, with iref | at most 1.1 mA | 0.668 mA | tt |
+| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 196.3 MHz | ss_hot |
+| Phase margin at 0.6 V (own) | at least 60 deg | 66.3 deg | ss_cold |
+| Booster loop margin, output NMOS cascode (own) | at least 45 deg | 50.9 deg | ss_cold, 0.75 V |
+| Booster loop margin, output PMOS cascode (own) | at least 45 deg | 54.8 deg | ff_hot, 0.35 V |
+| First held value after power-up, 120 ns after a 100 ns supply ramp (own) | within 2 mV | 0.18 mV | ff_hot |
+| Model against transistors | at most 1 mV | not built | |
+| SNDR on the model (stretch) | at least 54 dB | not built | |
+| Output noise, estimate (stretch) | at most 150 uVrms | not built | |
+
+Rows that are not met, blocks that are not built yet and budgets of the plan that are missed are
+listed in signoff/pending, which `make test` prints. The OTA's output cascodes are gain-boosted,
+because a plain folded cascode reaches only about 45 dB in this kit at 1.08 V (doc/notes/ota-dc-gain.rst).
+The design review and its coverage are in doc/design_review.rst.
 
 ## Use
 

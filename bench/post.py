@@ -193,24 +193,23 @@ def run_linearity(folder, vdd, count=100, cycles=7):
     }
 
 
-def run_offset(folder, vdd):
-    table = read_table(os.path.join(folder, "offset.txt"))
+def errors_against_input(folder, record, vdd):
+    table = read_table(os.path.join(folder, record))
     samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
     if len(samples) < 2:
-        raise MeasureError("offset needs two held samples, the first being settled start-up")
-    reference = float(column(table, "vin")[-1])
-    return {"offset_mv": (samples[-1] - reference) * 1e3}
+        raise MeasureError(f"{record}: two held samples are needed")
+    return samples - float(column(table, "vin")[-1])
+
+
+def run_offset(folder, vdd):
+    # the first sample carries the start-up; the last is the offset
+    return {"offset_mv": errors_against_input(folder, "offset.txt", vdd)[-1] * 1e3}
 
 
 def run_startup(folder, vdd):
     # the first hold after power-up must already be right
-    table = read_table(os.path.join(folder, "startup.txt"))
-    samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
-    if len(samples) < 2:
-        raise MeasureError("start-up needs two held samples")
-    reference = float(column(table, "vin")[-1])
-    return {"startup_error_mv": (samples[0] - reference) * 1e3,
-            "startup_last_error_mv": (samples[-1] - reference) * 1e3}
+    errors = errors_against_input(folder, "startup.txt", vdd)
+    return {"startup_error_mv": errors[0] * 1e3, "startup_last_error_mv": errors[-1] * 1e3}
 
 
 def main(arguments):

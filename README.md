@@ -85,4 +85,6 @@ signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending
     make test    # measurement tests, then signoff run on each configuration, then signoff/pending
 
 `make headroom` and `make smallstep` write the records in doc/records/. `.ci/run` installs the Python
-packages, checks for the tools and runs `make test`.
+packages, checks for the tools and runs `make test`. On the 8-core design machine a whole `.ci/run` in a
+fresh clone took 330 s. signoff runs the simulations in parallel, so a 2-core machine should take about
+four times as long.

@@ -86,5 +86,5 @@ signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending
 
 `make headroom` and `make smallstep` write the records in doc/records/. `.ci/run` installs the Python
 packages, checks for the tools and runs `make test`. On the 8-core design machine a whole `.ci/run` in a
-fresh clone took 330 s. signoff runs the simulations in parallel, so a 2-core machine should take about
+fresh clone took 330 s. signoff runs the simulations in parallel, and a 2-core machine is estimated, not measured, to take about
 four times as long.

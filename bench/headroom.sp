@@ -6,13 +6,15 @@
 .param vcm=0.75
 
 vsup vdd 0 {vdd}
-vvcm inp 0 {vcm}
+vvcm inp 0 dc {vcm} ac 1
 iiref vdd iref 20u
 xcore inp inn out iref vdd 0 core
 
 * dc-only unity loop, out held at vout
 vshift shifted out {vcm-vout}
 lloop shifted inn 1T
+* opens the loop above a microhertz, so ac reads the open-loop gain
+copen inn 0 1
 cload out 0 0.5p
 .nodeset v(out)={vout} v(inn)={vcm} v(xcore.xota.tail)=0.3 v(xcore.xota.mir)=0.38
 .nodeset v(xcore.xota.fold1)={vdd-0.22} v(xcore.xota.fold2)={vdd-0.22}
@@ -85,6 +87,10 @@ echo "margin_m30_mv = $&m30"
 echo "margin_m31_mv = $&m31"
 echo "margin_m32_mv = $&m32"
 echo "tail_margin_mv = $&tail"
+
+ac lin 1 1 1
+let gain_db = db(v(out))
+echo "gain_db = $&gain_db"
 .endc
 
 .end

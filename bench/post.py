@@ -89,17 +89,21 @@ def held_samples(time, out, phase, vdd, delay=HOLD_READ):
     return np.array(samples)
 
 
+def stretched_starts(time, phase, vdd):
+    # the holds long enough to be read at 200 ns
+    starts = [start for start, end in zip(*holds(time, phase, vdd))
+              if start + STRETCH_READ <= time[-1] and end >= start + STRETCH_READ]
+    if not starts:
+        raise MeasureError("no stretched hold of 200 ns in the record")
+    return np.array(starts)
+
+
 def stretched_holds(time, out, phase, vdd):
     # each stretched hold is read at 18 ns and again at 200 ns
-    early, late = [], []
-    for start, end in zip(*holds(time, phase, vdd)):
-        if start + STRETCH_READ > time[-1] or end < start + STRETCH_READ:
-            continue
-        early.append(value_at(time, out, start + HOLD_READ))
-        late.append(value_at(time, out, start + STRETCH_READ))
-    if not early:
-        raise MeasureError("no stretched hold of 200 ns in the record")
-    return np.array(early), np.array(late)
+    starts = stretched_starts(time, phase, vdd)
+    early = np.array([value_at(time, out, start + HOLD_READ) for start in starts])
+    late = np.array([value_at(time, out, start + STRETCH_READ) for start in starts])
+    return early, late
 
 
 def settling_errors(time, out, phase, vdd):
@@ -114,6 +118,29 @@ def sine_residuals(samples, cycles):
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(count)])
     coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return samples - basis @ coefficients, coefficients
+
+
+def line_residuals(inputs, held):
+    # held levels against a straight line fitted through them over their inputs
+    inputs, held = np.asarray(inputs, float), np.asarray(held, float)
+    if len(inputs) != len(held) or len(np.unique(np.round(inputs, 6))) < 3:
+        raise MeasureError("a line needs held values at three input levels or more")
+    slope, intercept = np.polyfit(inputs, held, 1)
+    return held - (slope * inputs + intercept)
+
+
+def excursion(time, signal, level):
+    # peak of a node, and the time it spends above a level (linear between points)
+    peak = float(np.max(signal))
+    over = np.clip(signal - level, 0, None)
+    inside = (over[:-1] > 0) | (over[1:] > 0)
+    step = np.diff(time)
+    share = np.ones_like(step)
+    rising = inside & (over[:-1] == 0)
+    falling = inside & (over[1:] == 0)
+    share[rising] = over[1:][rising] / (signal[1:][rising] - signal[:-1][rising])
+    share[falling] = over[:-1][falling] / (signal[:-1][falling] - signal[1:][falling])
+    return peak, float(np.sum(step[inside] * share[inside]))
 
 
 def worst(values):
@@ -172,12 +199,19 @@ def run_loop(folder):
 def run_step(folder, vdd):
     table = read_table(os.path.join(folder, "step.txt"))
     time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
+    starts = stretched_starts(time, phase, vdd)
     early, late = stretched_holds(time, out, phase, vdd)
+    inputs = np.array([value_at(time, column(table, "vin"), start) for start in starts])
     figures = {}
     for index, (value, final) in enumerate(zip(early, late), 1):
         figures[f"held_{index}_v"] = final
         figures[f"settle_{index}_mv"] = abs(value - final) * 1e3
     figures["settle_mv"] = abs(worst(early - late)) * 1e3
+    figures["line_error_mv"] = abs(worst(line_residuals(inputs, early))) * 1e3
+    # the summing node is kicked above the supply at the phase edges
+    peak, above = excursion(time, column(table, "x"), vdd)
+    figures["x_peak_v"] = peak
+    figures["x_above_vdd_ns"] = above * 1e9
     return figures
 
 

@@ -147,6 +147,58 @@ def test_short_holds_give_no_settling_figure():
         post.settling_errors(time, np.zeros_like(time), clock(time), VDD)
 
 
+@pytest.mark.parametrize("inputs", [[0.35, 0.55, 0.75], [0.75, 0.35, 0.55], [0.55, 0.75, 0.35]])
+def test_line_error_of_a_bent_middle_level(inputs):
+    # a 3 mV bend at the middle level leaves 2 mV there and -1 mV at the ends
+    inputs = np.array(inputs)
+    held = inputs + np.where(inputs == 0.55, 3e-3, 0.0)
+    residuals = post.line_residuals(inputs, held)
+    assert post.worst(residuals) == pytest.approx(2e-3, rel=1e-6)
+    assert residuals[inputs == 0.35][0] == pytest.approx(-1e-3, rel=1e-6)
+
+
+def test_gain_and_offset_leave_no_line_error():
+    inputs = np.array([0.35, 0.75, 0.35, 0.55, 0.6])
+    assert np.max(np.abs(post.line_residuals(inputs, 0.99 * inputs + 2e-3))) < 1e-12
+
+
+def test_line_through_two_levels_fails():
+    with pytest.raises(post.MeasureError):
+        post.line_residuals([0.35, 0.75, 0.35], [0.35, 0.75, 0.35])
+
+
+@pytest.mark.parametrize("points", [11, 4001])
+def test_time_above_a_level(points):
+    # 1.0 V up to 1.2 V in 1 ns and back: 1 ns above 1.1 V
+    time = np.linspace(0, 2e-9, points)
+    signal = 1.2 - 0.2 * np.abs(time - 1e-9) / 1e-9
+    peak, above = post.excursion(time, signal, 1.1)
+    assert peak == pytest.approx(1.2)
+    assert above == pytest.approx(1e-9, rel=1e-6)
+    assert post.excursion(time, signal, 1.3)[1] == 0
+
+
+def test_step_figures_from_record(tmp_path):
+    finals = [0.35, 0.75, 0.55]
+    time, out, phase = stretched_record(finals, [0, 0, 0])
+    out = out + np.where(np.abs(out - 0.55) < 1e-9, 3e-3, 0.0)
+    vin = np.interp(time, [0, 259e-9, 260e-9, 519e-9, 520e-9, time[-1]], [0.35, 0.35, 0.75, 0.75, 0.55, 0.55])
+    x = 0.75 + 0.55 * np.exp(-((time - 300.5e-9) / 0.5e-9) ** 2)
+    write_table(tmp_path / "step.txt", {"time": time, "out": out, "p2": phase, "x": x, "vin": vin})
+    figures = post.run_step(str(tmp_path), VDD)
+    assert figures["line_error_mv"] == pytest.approx(2, rel=1e-3)
+    assert figures["x_peak_v"] == pytest.approx(1.3, abs=1e-3)
+    # above 1.2 V while exp(-u^2) > 0.45/0.55
+    assert figures["x_above_vdd_ns"] == pytest.approx(math.sqrt(math.log(0.55 / 0.45)), rel=0.01)
+
+
+def test_step_without_the_summing_node_fails(tmp_path):
+    time, out, phase = stretched_record([0.35, 0.75, 0.55], [0, 0, 0])
+    write_table(tmp_path / "step.txt", {"time": time, "out": out, "p2": phase, "vin": out})
+    with pytest.raises(post.MeasureError):
+        post.run_step(str(tmp_path), VDD)
+
+
 # linearity fit
 
 def sampled_sine(amplitude=0.2, delay=0.3, count=100, cycles=7):

@@ -1,7 +1,9 @@
 Records
 =======
 
-The files here are written by make targets from schematic runs. They are not part of the check.
+The files here are written by make targets from ``signoff sim`` runs. They are not part of the check.
+Each file says in its first line which target wrote it; whether a run used the schematic or the
+extracted core is said below.
 
 headroom.txt
   ``make headroom``: Vds less Vdsat of every OTA device and of the tail, at ss_cold and ss_hot with
@@ -14,3 +16,32 @@ smallstep.txt
   69.8 to 70.9 deg of margin. A two-pole loop with 70 deg would overshoot by about 1.5 %, so the step
   is better damped than that model, and it shows no ringing. With the first, plain OTA the same bench
   gave 3.8 % at 66.0 deg (tt, 0.35 V), against about 4.6 % for a two-pole loop.
+
+headroom_attempts.txt
+  Three attempts to keep the current sources M3, M4, M9 and M10 in saturation under 30 mismatch
+  samples at ss_cold and ss_hot (schematic, ``records/headroom.toml``, each on a copy of the project
+  with one change). Attempt 3 is the design now. Written from the runs' logs, not by a make target.
+
+junctions.txt
+  ``make junctions``: the step bench at ss_cold, ss_hot and ff_lowv_hot (ff, 1.08 V, 85 C), and
+  bench/junction.sp, which holds the sampler at its hold-phase levels with X forced to 1.10, 1.15
+  and 1.20 V and a 0.75 V sample held while vin sits at 0.35 V. Schematic.
+
+  X peaks at 1.13 V at all three corners, 50 mV above the supply, and spends 0.20 to 0.30 ns above
+  it over the whole run. At that level S_bp's PMOS is also weakly on, since its gate sits at vdd, so
+  the current out of X is mostly channel current. It is under 2 nA at the slow corners and about
+  60 nA at ff_lowv_hot, so the charge lost is at most about 12 aC, 12 uV on Cs, even if every
+  excursion counted. Only the excursion at the start of hold can move the held value, since S_bp
+  resets X in track.
+
+  In the second stretched hold of the step bench a 0.75 V sample is held while vin falls to 0.35 V
+  (at 441 ns), so plate A forward-biases S_in's well by 0.4 V. The well then draws 9 nA at ss_hot and
+  11 nA at ff_lowv_hot from plate A, which S_fb ties to out in hold, so the OTA supplies it. The
+  held value of that hold moves by 7.2 uV between 18 and 200 ns at ff_lowv_hot (settle_2_mv), and by
+  at most 8.7 uV at the three corners.
+
+crossings.txt
+  ``make crossings``: the loop, boost, step and startup benches once at each crossing of the
+  specification's ranges (records/crossings.toml): ss_cold, ff at 1.08 V and 85 C, ff at 1.32 V and
+  -40 C, ss with bcs passives at both temperatures, and ff with wcs passives at both temperatures.
+  Failed runs stay in the record.

@@ -8,32 +8,48 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import post  # noqa: E402
 from post import MeasureError  # noqa: E402
 
-# each booster drives one cascode gate; the probe cuts that line
-BOOSTERS = {"bottom": ("xm8", "ncas"), "top": ("xm6", "pcas")}
+# each booster drives the gate of one output cascode; the probe cuts that line
+BOOSTERS = {"bottom": "ncas", "top": "pcas"}
 LOOP_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop.sp")
 
 
-def probe_netlist(text, device, net):
-    lines, inside, found = [], False, False
+def scope(text):
+    # the ota subcircuit of a schematic, or the flat core of an extracted layout,
+    # where the ota's nets are named xota_NET
+    names = [line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if "ota" in names:
+        return "ota", "", "xcore.xota."
+    if "core" in names:
+        return "core", "xota_", "xcore."
+    raise MeasureError("the netlist has neither an ota nor a core subcircuit")
+
+
+def probe_netlist(text, net):
+    # the cascode fingers are the devices gated by the net; each must reach out
+    name, prefix, path = scope(text)
+    local = prefix + net
+    lines, inside, cut = [], False, 0
     for line in text.splitlines():
         words = line.split()
         head = [word.lower() for word in words[:2]]
-        if head == [".subckt", "ota"]:
+        if head == [".subckt", name]:
             inside = True
         elif inside and head[:1] == [".ends"]:
-            lines.append(f"vboost {net} {net}_gate dc 0 ac {{boost_v}}")
-            lines.append(f"iboost 0 {net}_gate dc 0 ac {{boost_i}}")
+            lines.append(f"vboost {local} {local}_gate dc 0 ac {{boost_v}}")
+            lines.append(f"iboost 0 {local}_gate dc 0 ac {{boost_i}}")
             inside = False
-        if inside and words and words[0].lower() == device:
-            if len(words) < 5 or words[2] != net:
-                raise MeasureError(f"{device} in ota does not take its gate from {net}")
-            words[2] = f"{net}_gate"
+        mos = len(words) > 5 and words[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos")
+        if inside and mos and words[2] == local:
+            if "out" not in (words[1], words[3]):
+                raise MeasureError(f"{words[0]} is gated by {local} but is not an output cascode")
+            words[2] = f"{local}_gate"
             line = " ".join(words)
-            found = True
+            cut += 1
         lines.append(line)
-    if not found:
-        raise MeasureError(f"no {device} in subcircuit ota of the netlist")
-    return "\n".join(lines) + "\n"
+    if not cut:
+        raise MeasureError(f"no device in {name} is gated by {local}")
+    return "\n".join(lines) + "\n", path + local, path
 
 
 def hold_circuit(text):
@@ -42,7 +58,7 @@ def hold_circuit(text):
     return "\n".join(line for line in body if not line.lower().startswith(".include")) + "\n"
 
 
-def deck(header, netlist, circuit, net, voltage, current, record, parameters):
+def deck(header, netlist, circuit, node, path, voltage, current, record, parameters):
     overrides = "".join(f".param {name}={value}\n" for name, value in parameters.items())
     return f"""booster loop probe
 .include {header}
@@ -53,9 +69,9 @@ def deck(header, netlist, circuit, net, voltage, current, record, parameters):
 set wr_vecnames
 set wr_singlescale
 ac dec 40 1k 10g
-let va = v(xcore.xota.{net})
-let vb = v(xcore.xota.{net}_gate)
-let ib = i(v.xcore.xota.vboost)
+let va = v({node})
+let vb = v({node}_gate)
+let ib = i(v.{path}vboost)
 wrdata {record} va vb ib
 .endc
 .end
@@ -78,12 +94,14 @@ def run(folder, header, netlist_path, parameters):
     with open(LOOP_DECK) as handle:
         circuit = hold_circuit(handle.read())
     figures = {}
-    for booster, (device, net) in BOOSTERS.items():
+    for booster, net in BOOSTERS.items():
         probed = os.path.join(folder, f"cells_{booster}.spice")
+        text, node, path = probe_netlist(netlist, net)
         with open(probed, "w") as handle:
-            handle.write(probe_netlist(netlist, device, net))
-        simulate(folder, f"{booster}_v", deck(header, probed, circuit, net, 1, 0, f"{booster}_v.txt", parameters))
-        simulate(folder, f"{booster}_i", deck(header, probed, circuit, net, 0, 1, f"{booster}_i.txt", parameters))
+            handle.write(text)
+        for kind, voltage, current in (("v", 1, 0), ("i", 0, 1)):
+            simulate(folder, f"{booster}_{kind}", deck(header, probed, circuit, node, path, voltage, current,
+                                                      f"{booster}_{kind}.txt", parameters))
         voltage = post.read_table(os.path.join(folder, f"{booster}_v.txt"))
         current = post.read_table(os.path.join(folder, f"{booster}_i.txt"))
         gain = post.loop_gain(post.column(voltage, "va"), post.column(voltage, "vb"), post.column(current, "ib"))

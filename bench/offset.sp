@@ -21,14 +21,18 @@ rclk clksrc clk 100
 xdut vin vcm out clk iref vdd vss karsett
 xload out vss cap_cmim w=18.2u l=18.2u
 
-* the operating point at ss_cold needs the track-phase levels as a start
+* the operating point at ss_cold needs the track-phase levels as a start, and under mismatch
+* also the clock lines and a 1 tohm shunt on the floating nodes (doc/notes/operating-point-ss-cold.rst)
 .nodeset v(out)={vcm} v(xdut.x)={vcm}
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1a)={vdd} v(xdut.p1ab)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.option rshunt=1e12
 
 .option method=gear reltol=1e-4
 
 .control
 save out xdut.p2 sig
-tran 20p 160n
+* the print step caps the time step; local error control paces the plateaus below it
+tran 100p 160n
 let out = v(out)
 let p2 = v(xdut.p2)
 let vin = v(sig)

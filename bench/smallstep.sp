@@ -23,8 +23,11 @@ rclk clksrc clk 100
 xdut vin vcm out clk iref vdd vss karsett
 xload out vss cap_cmim w=18.2u l=18.2u
 
-* the operating point at ss_cold needs the track-phase levels as a start
+* the operating point at ss_cold needs the track-phase levels as a start, and under mismatch
+* also the clock lines and a 1 tohm shunt on the floating nodes (doc/notes/operating-point-ss-cold.rst)
 .nodeset v(out)={vcm} v(xdut.x)={vcm}
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1a)={vdd} v(xdut.p1ab)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.option rshunt=1e12
 
 .control
 save out

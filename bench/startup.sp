@@ -25,7 +25,8 @@ xload out vss cap_cmim w=18.2u l=18.2u
 
 .control
 save out xdut.p2 sig
-tran 20p 400n
+* the print step caps the time step; local error control paces the plateaus below it
+tran 100p 400n
 let out = v(out)
 let p2 = v(xdut.p2)
 let vin = v(sig)

@@ -28,19 +28,25 @@ rclk clksrc clk 100
 xdut vin vcm out clk iref vdd vss karsett
 xload out vss cap_cmim w=18.2u l=18.2u
 
-* the operating point at ss_cold needs the track-phase levels as a start
+* the operating point at ss_cold needs the track-phase levels as a start, and under mismatch
+* also the clock lines and a 1 tohm shunt on the floating nodes (doc/notes/operating-point-ss-cold.rst)
 .nodeset v(out)={vcm} v(xdut.x)={vcm}
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1a)={vdd} v(xdut.p1ab)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.option rshunt=1e12
 
 .option method=gear reltol=1e-4
 
 .control
-save vdd out xdut.p2 xdut.p1 xdut.p1b xdut.p1a xdut.p1ab xdut.p2b
-tran 20p 1285n
+save vdd out sig xdut.x xdut.p2 xdut.p1 xdut.p1b xdut.p1a xdut.p1ab xdut.p2b
+* the print step caps the time step; local error control paces the plateaus below it
+tran 100p 1285n
 let out = v(out)
 let p2 = v(xdut.p2)
+let x = v(xdut.x)
+let vin = v(sig)
 set wr_vecnames
 set wr_singlescale
-wrdata step.txt out p2
+wrdata step.txt out p2 x vin
 let half = v(vdd)[0]/2
 
 * clock phases around the first stretched hold, for the record

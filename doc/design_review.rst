@@ -4,8 +4,9 @@ Design review
 The plan was reviewed by reading, before any design work, by reviewers who had no part in it. A second
 reading later added R1 and R2. Gain boosting of the OTA's output cascodes changed the architecture, and
 that change was reviewed by a reviewer who had no part in it, with schematic simulations (R3 to R7).
-Each finding was checked against the plan, and a fix or the reason for none is given. No limit of the
-specification was eased.
+The runs at the crossings of the specification's ranges, the mismatch runs at the slow corners and the
+drawn core added R8 to R11. Each finding was checked against the plan, and a fix or the reason for none
+is given. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ specification was eased.
        threshold) and a PMOS whose n-well is tied to the driven side. Their capacitance is counted in
        the loop benches, which run on the real switches.
      - Loop rows at held values 0.35, 0.55, 0.6 and 0.75 V at every corner (loop bench); the 0.55 and
-       0.6 V samples of the step bench. The run at the specification's crossings is pending.
+       0.6 V samples of the step bench; ``make crossings`` (doc/records/crossings.txt).
    * - DR2
      - Loop bench with the clock held high: X has no DC path, so the open-loop OTA parks out near a rail
        and the margins are read around the wrong state.
@@ -94,10 +95,12 @@ specification was eased.
        its gate down to 0.35 V and leaves its own sink cascode 16 mV. Over 30 mismatch samples the
        gain falls to 62.7 dB at worst.
      - moderate
-     - None in this cut. The kit's Vdsat does not fall below about 0.14 V at 85 C, so two saturated
-       PMOS do not fit in the 0.33 V left at out = 0.75 V and 1.08 V. The booster keeps the gain
-       above 60 dB. Listed in signoff/pending.
-     - bench/headroom.sp at vout 0.35 and 0.75 V at both slow corners (doc/records/headroom.txt).
+     - None possible by bias. M4 and M6 need 0.182 and 0.162 V of Vdsat at ss_hot, 0.344 V in the
+       0.33 V left at out = 0.75 V and 1.08 V. Three recorded attempts (R5) put the shortfall on M6,
+       which is boosted; the gain holds at 60.85 dB or more over 30 mismatch samples. Listed in
+       signoff/pending with its best figure.
+     - bench/headroom.sp at vout 0.35 and 0.75 V at both slow corners (doc/records/headroom.txt),
+       records/headroom.toml with 30 samples (doc/records/headroom_attempts.txt).
    * - R4
      - The booster loops had no bench. The bottom booster's loop has 50.9 deg at ss_cold with a held
        value of 0.75 V.
@@ -109,11 +112,13 @@ specification was eased.
    * - R5
      - ss_hot and ss_cold, 30 mismatch samples: booster offset (sigma 8.9 mV on fold2, 5.1 mV on src2)
        takes M4 13 to 17 mV and M10 3 mV into triode.
-     - minor
-     - None in this cut. The gain stays at 62.7 dB or more and the offset cancels in the
-       track-and-hold. Listed in signoff/pending.
-     - Offset row (30 samples at tt); a mismatch run of the headroom bench at the slow corners is
-       not in the check.
+     - moderate
+     - The top booster's input pair is 8 um wide instead of 4 um, and the bias generator's triode
+       drops are larger (xmpdb 5.25 um, xmndb 2.2 um). M3, M4, M9 and M10 now keep Vdsat over 30
+       samples at both slow corners (doc/records/headroom_mismatch.txt) (doc/notes/current-sources-under-
+       booster-offset.rst).
+     - The project's rows settling_mismatch and step_line_mismatch (10 samples at ss_cold and ss_hot,
+       step bench, extracted core); doc/records/headroom_attempts.txt.
    * - R6
      - tt: the top booster's input reaches out at 0.19 V/V and the bottom one's at 0.10 V/V, because
        M4 and M10 sit near triode. Hand estimate of the noise: about 275 uVrms in all.
@@ -127,3 +132,34 @@ specification was eased.
      - None in this cut. X stays within 0.27 mV of vcm and the gain at 73 dB or more. Listed in
        signoff/pending.
      - The loop bench's operating-point check at ff_hot.
+   * - R8
+     - ss_cold, start of hold and start of track: X is kicked to about 1.13 V, 50 mV above the 1.08 V
+       supply, so S_bp's PMOS drain junction is forward-biased and its channel weakly on.
+     - minor
+     - None needed. X spends 0.2 to 0.3 ns above the supply over a whole step run, and the current out
+       of X at that level (under 2 nA at the slow corners, about 60 nA at ff, 1.08 V, 85 C) takes at
+       most about 12 aC, 12 uV of held value.
+     - ``make junctions`` (doc/records/junctions.txt); x_peak_v and x_above_vdd_ns of the step bench
+       at every corner.
+   * - R9
+     - Hold with a 0.75 V sample while vin falls to 0.35 V (the step bench's second stretched hold):
+       plate A forward-biases S_in's PMOS well by 0.4 V.
+     - minor
+     - None needed. The well draws 11 nA at ff, 1.08 V, 85 C from plate A, which S_fb ties to out, so
+       the OTA supplies it; the held value moves by 7.2 uV over the hold.
+     - ``make junctions``; settle_2_mv of the step bench at every corner.
+   * - R10
+     - ss_cold: after the slew the settling error decays with about 4 ns instead of the loop's 0.7 ns
+       (68 uV at 6 ns, 4 uV at 18 ns).
+     - minor
+     - None needed. The cause is vbn, kicked through M0's gate-drain capacitance while the tail node
+       swings, recovering through its decoupler (doc/notes/settling-tail-vbn.rst).
+     - The settling row on the extracted core at every corner, and its mismatch row.
+   * - R11
+     - Drawn core: the folding nodes and the mirror node carry about 35 fF of wiring against the 5 fF
+       estimate, and the booster outputs about 17 fF against 3 fF.
+     - moderate
+     - The hold loop keeps 66 deg or more. The top booster's loop fell to 43.3 deg at ff_hot and got a
+       31 fF cap_cmim on pcas (doc/notes/top-booster-margin-drawn.rst).
+     - Loop and booster rows on the extracted core at every corner; the locked loop_ugf row in
+       signoff/core.toml.

@@ -23,8 +23,9 @@ xmprc vbp vbpc pr vdd sg13_lv_pmos w=12u l=0.2u ng=2
 xms2 ns2 vbn vss vss sg13_lv_nmos w=9u l=0.5u ng=2
 * copy of xmnrc
 xms2c vbpc vbnc ns2 vss sg13_lv_nmos w=12u l=0.5u ng=2
-* triode drop of about 0.18 v, which becomes the vds of m3 and m4
-xmpdb pd vbpc vdd vdd sg13_lv_pmos w=6u l=1u ng=1
+* triode drop of 0.16 to 0.22 v over the corners, which becomes the vds of m3 and m4; narrowed
+* until m3 and m4 keep vdsat under booster offset at the slow corners
+xmpdb pd vbpc vdd vdd sg13_lv_pmos w=5.25u l=1u ng=1
 * m5 density, so vbpc sits one vsg of m5 below the folding nodes
 xmpdt vbpc vbpc pd vdd sg13_lv_pmos w=12u l=0.2u ng=2
 
@@ -35,8 +36,8 @@ xmps ps vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 xmpsc vbnc vbpc ps vdd sg13_lv_pmos w=12u l=0.2u ng=2
 * m7 density, so vbnc sits one vgs of m8 above the mirror drains
 xmndt vbnc vbnc nd vss sg13_lv_nmos w=12u l=0.5u ng=2
-* triode drop of about 0.16 v, which becomes the vds of m9 and m10
-xmndb nd vbnc vss vss sg13_lv_nmos w=2.5u l=1u ng=1
+* triode drop of 0.14 to 0.21 v over the corners, which becomes the vds of m9 and m10; narrowed as xmpdb
+xmndb nd vbnc vss vss sg13_lv_nmos w=2.2u l=1u ng=1
 
 * start-up
 * the cascoded sinks have a zero-current state with vbnc low and iref pulled high; this device lifts

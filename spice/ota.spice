@@ -4,9 +4,10 @@
 * 19 fingers against the reference's 2, about 220 uA at vds near 0.3 v
 xm0 tail vbn vss vss sg13_lv_nmos w=85.5u l=0.5u ng=19
 
-* gm/id near 13 at 110 uA, gm 1.5 ms, holds the loop ugf near 250 mhz; l 0.3 um for the lower threshold
-xm1 fold1 inp tail vss sg13_lv_nmos w=18u l=0.3u ng=10
-xm2 fold2 inn tail vss sg13_lv_nmos w=18u l=0.3u ng=10
+* gm/id near 13 at 110 uA, gm 1.5 ms, holds the loop ugf near 250 mhz; l 0.3 um for the lower threshold;
+* eight fingers make four units each for the common centroid
+xm1 fold1 inp tail vss sg13_lv_nmos w=18u l=0.3u ng=8
+xm2 fold2 inn tail vss sg13_lv_nmos w=18u l=0.3u ng=8
 
 * 11 times the bias copy, 225 uA; width capped by the folding-node pole
 xm3 fold1 vbp vdd vdd sg13_lv_pmos w=110u l=0.3u ng=22
@@ -42,15 +43,16 @@ xm17 ncas vbnc bfold2 vss sg13_lv_nmos w=8u l=0.5u ng=2
 xm18 bmir vbpc bsrc1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xm19 ncas vbpc bsrc2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * gm/id near 17 at 12 uA, vdss 0.15 v under the cascodes
-xm20 bsrc1 bmir vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
-xm21 bsrc2 bmir vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
+xm20 bsrc1 bmir vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
+xm21 bsrc2 bmir vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
 
 * top booster
 * two fingers of the tail reference, 27 uA
 xm22 ttail vbn vss vss sg13_lv_nmos w=9u l=0.5u ng=2
-* gm/id near 17 at 13 uA, loop ugf 290 to 410 mhz into m6's gate; l 0.13 um adds little to the folding nodes
-xm23 tfold1 fold1 ttail vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm24 tfold2 fold2 ttail vss sg13_lv_nmos w=4u l=0.13u ng=2
+* loop ugf 290 to 410 mhz into m6's gate; l 0.13 um adds little to the folding nodes. 8 um halves the
+* offset that m4 carries; a longer pair cost the booster loops their margin
+xm23 tfold1 fold1 ttail vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm24 tfold2 fold2 ttail vss sg13_lv_nmos w=8u l=0.13u ng=2
 * three fingers of m3, 31 uA
 xm25 tfold1 vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
 xm26 tfold2 vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
@@ -61,14 +63,9 @@ xm28 pcas vbpc tfold2 vdd sg13_lv_pmos w=12u l=0.2u ng=2
 xm29 tmir vbnc tsrc1 vss sg13_lv_nmos w=12u l=0.5u ng=2
 xm30 pcas vbnc tsrc2 vss sg13_lv_nmos w=12u l=0.5u ng=2
 * gm/id near 18 at 17 uA; l 0.2 um lifts tmir for xm29's vds
-xm31 tsrc1 tmir vss vss sg13_lv_nmos w=6u l=0.2u ng=1
-xm32 tsrc2 tmir vss vss sg13_lv_nmos w=6u l=0.2u ng=1
-
-* wire loads
-xcf1 fold1 vss cparasitic c=5f
-xcf2 fold2 vss cparasitic c=5f
-xcmir mir vss cparasitic c=5f
-xcncas ncas vss cparasitic c=3f
-xcpcas pcas vss cparasitic c=3f
+xm31 tsrc1 tmir vss vss sg13_lv_nmos w=6u l=0.2u ng=2
+xm32 tsrc2 tmir vss vss sg13_lv_nmos w=6u l=0.2u ng=2
+* 31 fF on m6's gate; the drawn pcas and booster nodes took the loop to 43 deg at ff_hot without it
+xccomp vdd pcas cap_cmim w=4.5u l=4.5u
 
 .ends ota

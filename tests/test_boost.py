@@ -21,8 +21,20 @@ xm8 a ncas b b sg13_lv_nmos w=1u l=1u
 """
 
 
+FLAT = """* core, extracted by Magic
+.subckt core inp inn out iref vdd vss
+X0 out xota_ncas xota_src2 vss sg13_lv_nmos w=5.5u l=0.3u
+X1 xota_src2 xota_ncas out vss sg13_lv_nmos w=5.5u l=0.3u
+X2 xota_ncas vbnc xota_bfold2 vss sg13_lv_nmos w=4u l=0.5u
+X3 out xota_pcas xota_fold2 vdd sg13_lv_pmos w=5.5u l=0.13u
+X4 vdd xota_ncas cap_cmim l=4.5u w=4.5u
+Cw0 xota_ncas vss 7f
+.ends core
+"""
+
+
 def test_probe_cuts_the_gate_of_the_named_cascode_only():
-    text = boost.probe_netlist(NETLIST, "xm8", "ncas")
+    text, node, path = boost.probe_netlist(NETLIST, "ncas")
     lines = text.splitlines()
     assert "xm8 out ncas_gate src2 vss sg13_lv_nmos w=66u l=0.3u ng=12" in lines
     assert "xm17 ncas vbnc bfold2 vss sg13_lv_nmos w=8u l=0.5u ng=2" in lines
@@ -31,21 +43,41 @@ def test_probe_cuts_the_gate_of_the_named_cascode_only():
     probe = lines.index("vboost ncas ncas_gate dc 0 ac {boost_v}")
     assert lines[probe + 1] == "iboost 0 ncas_gate dc 0 ac {boost_i}"
     assert lines[probe + 2] == ".ends ota"
+    assert (node, path) == ("xcore.xota.ncas", "xcore.xota.")
 
 
 def test_probe_of_the_top_booster():
-    text = boost.probe_netlist(NETLIST, "xm6", "pcas")
+    text, node, _ = boost.probe_netlist(NETLIST, "pcas")
     assert "xm6 out pcas_gate fold2 vdd sg13_lv_pmos w=66u l=0.13u ng=12" in text.splitlines()
+    assert node == "xcore.xota.pcas"
+
+
+def test_probe_on_the_flat_extracted_core():
+    # every finger of the cascode is cut, whichever side Magic calls the drain
+    text, node, path = boost.probe_netlist(FLAT, "ncas")
+    lines = text.splitlines()
+    assert "X0 out xota_ncas_gate xota_src2 vss sg13_lv_nmos w=5.5u l=0.3u" in lines
+    assert "X1 xota_src2 xota_ncas_gate out vss sg13_lv_nmos w=5.5u l=0.3u" in lines
+    assert "X2 xota_ncas vbnc xota_bfold2 vss sg13_lv_nmos w=4u l=0.5u" in lines
+    assert "Cw0 xota_ncas vss 7f" in lines
+    assert "X4 vdd xota_ncas cap_cmim l=4.5u w=4.5u" in lines
+    assert lines[lines.index(".ends core") - 2] == "vboost xota_ncas xota_ncas_gate dc 0 ac {boost_v}"
+    assert (node, path) == ("xcore.xota_ncas", "xcore.")
 
 
 def test_missing_cascode_fails():
     with pytest.raises(MeasureError):
-        boost.probe_netlist(NETLIST.replace("xm8 out", "xm80 out"), "xm8", "ncas")
+        boost.probe_netlist(NETLIST.replace("xm8 out ncas", "xm8 out ncas2"), "ncas")
 
 
-def test_cascode_on_another_gate_fails():
+def test_gate_net_on_another_device_fails():
     with pytest.raises(MeasureError):
-        boost.probe_netlist(NETLIST, "xm8", "pcas")
+        boost.probe_netlist(FLAT.replace("X2 xota_ncas vbnc", "X2 xota_bmir xota_ncas"), "ncas")
+
+
+def test_netlist_without_the_ota_fails():
+    with pytest.raises(MeasureError):
+        boost.probe_netlist(".subckt other a b\n.ends other\n", "ncas")
 
 
 def test_hold_circuit_keeps_the_circuit_only():

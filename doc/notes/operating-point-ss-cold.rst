@@ -18,3 +18,8 @@ track-phase operating point that follows still converges to the track levels, an
 and ss_cold came out unchanged to the last printed digit. The transient benches start from the
 track-phase levels (``.nodeset`` on out and X at vcm), which are right for a clock that starts low.
 All of these use top-level nets only, so that they still apply to the extracted core.
+
+With the extracted core and mismatch, 2 of the 20 step runs at ss_cold again found no operating point,
+after gmin and source stepping had both failed. Each remedy of the loop bench alone converged both
+samples, and the held values agreed within 2 uV either way. The transient benches that start in
+track now use both: the clock lines start at their track levels and every node has the 1 Tohm shunt.

@@ -50,7 +50,7 @@ headroom-mismatch:
 smallstep:
 	@mkdir -p doc/records
 	signoff sim signoff/karsett.toml smallstep loop --corner tt --at vheld=0.35,0.55,0.75 --out build/records/smallstep
-	$(RECORD) "1 mV small step in hold against the loop bench's margin, schematic, written by make smallstep" \
+	$(RECORD) "1 mV small step in hold against the loop bench's margin, extracted core, written by make smallstep" \
 		build/records/smallstep --only '^(step_mv|overshoot_pct|ugf_mhz|pm_deg)$$' > doc/records/smallstep.txt
 
 # a failed run stays in the record, so the simulations may fail here
@@ -60,7 +60,7 @@ crossings:
 		--out build/records/crossings/ac 2>&1 | tee build/records/crossings-ac.log
 	-signoff sim $(JOBS) records/crossings.toml step startup --corner $(CROSSINGS) --samples 0 \
 		--out build/records/crossings/tran 2>&1 | tee build/records/crossings-tran.log
-	{ $(RECORD) "Shortest benches at the crossings of the specification's ranges, written by make crossings" \
+	{ $(RECORD) "Shortest benches at the crossings of the specification's ranges, extracted core, written by make crossings" \
 		build/records/crossings/ac build/records/crossings/tran; \
 	echo "== rows"; grep -h '^row ' build/records/crossings-ac.log build/records/crossings-tran.log; } \
 		> doc/records/crossings.txt
@@ -72,7 +72,7 @@ junctions:
 		--out build/records/junctions/step
 	signoff sim $(JOBS) records/crossings.toml junction --corner ss_cold,ss_hot,ff_lowv_hot --at vx=1.1,1.15,1.2 \
 		--out build/records/junctions/bias
-	$(RECORD) "Summing node above the supply and switch junctions in hold, written by make junctions" \
+	$(RECORD) "Summing node above the supply (step bench, extracted core) and switch junctions in hold (sampler), written by make junctions" \
 		build/records/junctions/step build/records/junctions/bias \
 		--only '^(x_peak_v|x_above_vdd_ns|held_2_v|settle_2_mv|line_error_mv|x_loss_na|well_in_na)$$' \
 		> doc/records/junctions.txt

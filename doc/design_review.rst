@@ -97,10 +97,11 @@ is given. No limit of the specification was eased.
      - moderate
      - None possible by bias. M4 and M6 need 0.182 and 0.162 V of Vdsat at ss_hot, 0.344 V in the
        0.33 V left at out = 0.75 V and 1.08 V. Three recorded attempts (R5) put the shortfall on M6,
-       which is boosted; the gain holds at 60.85 dB or more over 30 mismatch samples. Listed in
+       which is boosted; the gain holds at 60.0 dB or more over 30 mismatch samples. Listed in
        signoff/pending with its best figure.
      - bench/headroom.sp at vout 0.35 and 0.75 V at both slow corners (doc/records/headroom.txt),
-       records/headroom.toml with 30 samples (doc/records/headroom_attempts.txt).
+       records/headroom.toml with 30 samples (doc/records/headroom_attempts.txt and
+       headroom_mismatch.txt).
    * - R4
      - The booster loops had no bench. The bottom booster's loop has 50.9 deg at ss_cold with a held
        value of 0.75 V.
@@ -114,11 +115,11 @@ is given. No limit of the specification was eased.
        takes M4 13 to 17 mV and M10 3 mV into triode.
      - moderate
      - The top booster's input pair is 8 um wide instead of 4 um, and the bias generator's triode
-       drops are larger (xmpdb 5.25 um, xmndb 2.2 um). M3, M4, M9 and M10 now keep Vdsat over 30
-       samples at both slow corners (doc/records/headroom_mismatch.txt) (doc/notes/current-sources-under-
-       booster-offset.rst).
+       drops are larger (xmpdb 5.25 um, xmndb 2.2 um). M3, M4, M9 and M10 now keep at least 3.5 mV
+       over 30 samples at both slow corners (doc/notes/current-sources-under-booster-offset.rst).
      - The project's rows settling_mismatch and step_line_mismatch (10 samples at ss_cold and ss_hot,
-       step bench, extracted core); doc/records/headroom_attempts.txt.
+       step bench, extracted core); ``make headroom-mismatch`` (doc/records/headroom_mismatch.txt) and
+       the three attempts in doc/records/headroom_attempts.txt.
    * - R6
      - tt: the top booster's input reaches out at 0.19 V/V and the bottom one's at 0.10 V/V, because
        M4 and M10 sit near triode. Hand estimate of the noise: about 275 uVrms in all.
@@ -129,8 +130,8 @@ is given. No limit of the specification was eased.
      - ff_hot: the diode-side cascodes M7, xm18 and xm29 sit 34 to 51 mV in triode, which gives the
        boosters systematic offsets of about 5 mV.
      - minor
-     - None in this cut. X stays within 0.27 mV of vcm and the gain at 73 dB or more. Listed in
-       signoff/pending.
+     - None in this cut. With the larger triode drops of R5 they sit 41 to 65 mV below Vdsat, and
+       the gain is 75.8 dB or more at ff_hot. Listed in signoff/pending.
      - The loop bench's operating-point check at ff_hot.
    * - R8
      - ss_cold, start of hold and start of track: X is kicked to about 1.13 V, 50 mV above the 1.08 V
@@ -146,7 +147,7 @@ is given. No limit of the specification was eased.
        plate A forward-biases S_in's PMOS well by 0.4 V.
      - minor
      - None needed. The well draws 11 nA at ff, 1.08 V, 85 C from plate A, which S_fb ties to out, so
-       the OTA supplies it; the held value moves by 7.2 uV over the hold.
+       the OTA supplies it; the held value moves by 5.8 uV over the hold (extracted core).
      - ``make junctions``; settle_2_mv of the step bench at every corner.
    * - R10
      - ss_cold: after the slew the settling error decays with about 4 ns instead of the loop's 0.7 ns

@@ -18,4 +18,5 @@ until the booster's own cascodes left saturation, so neither was kept.
 The shift comes from M6 and M8, which are boosted. At ss_hot with out at 0.75 V the top stack has
 0.33 V for M4 and M6, whose Vdsat are 0.182 and 0.162 V there, so one of them is short whatever the
 bias. Putting the shortfall on M4 cost more gain (58.3 dB) than leaving it on M6, where the booster
-holds the gain at 60.85 dB or more over every sample.
+holds the gain at 60.0 dB or more over every sample (doc/records/headroom_mismatch.txt). The current
+sources now keep at least 3.5 mV (M4) over the same samples.

@@ -13,18 +13,22 @@ and the top booster's tail, and it recovers through its 0.6 pF decoupler and the
 The step bench was run at ss_cold on copies of the schematic with one change each, reading the error
 of the first stretched hold (0.75 V to 0.35 V) at 6, 8, 12 and 18 ns:
 
-========================================  ======  ======  ======  ======
-Change                                     6 ns    8 ns    12 ns   18 ns
-========================================  ======  ======  ======  ======
-none                                       -68 uV  -41 uV  -16 uV  -3.9 uV
-every decoupler 6 pF instead of 0.6 pF      -3 uV   -2 uV   -2 uV  -1.6 uV
-vbn's decoupler alone 6 pF                 -13 uV   -8 uV   -3 uV  -1.3 uV
-vbnc's decoupler alone 6 pF                -71 uV  -42 uV  -15 uV  -2.4 uV
-40 fF more on each booster output          -55 uV  -34 uV  -14 uV  -3.2 uV
-========================================  ======  ======  ======  ======
+======================================  ======  ======  ======  =======
+Change                                  6 ns    8 ns    12 ns   18 ns
+======================================  ======  ======  ======  =======
+none                                    -68 uV  -41 uV  -16 uV  -3.9 uV
+every decoupler 6 pF instead of 0.6 pF  -3 uV   -2 uV   -2 uV   -1.6 uV
+vbn's decoupler alone 6 pF              -13 uV  -8 uV   -3 uV   -1.3 uV
+vbnc's decoupler alone 6 pF             -71 uV  -42 uV  -15 uV  -2.4 uV
+40 fF more on each booster output       -55 uV  -34 uV  -14 uV  -3.2 uV
+======================================  ======  ======  ======  =======
 
 A booster doublet would have moved with the booster outputs' load, and it did not. The copy with
 vbp's decoupler alone at 6 pF found no operating point at ss_cold, so vbp's share was not measured.
 
-Fix: none in this cut, since the error at 18 ns is under 5 uV. A larger decoupler on vbn, or a lower
-source impedance for it, is the lever if the extracted core's wiring slows the recovery.
+On the extracted core the same hold reads 58 uV at 6 ns and 5.2 uV at 18 ns at ss_cold, and at most
+5 uV at 18 ns at the other corners (step bench in ``signoff run signoff/karsett.toml``), so the drawn
+bias lines recover about as fast as the schematic's.
+
+Fix: none in this cut, since the error at 18 ns is about 5 uV against the 0.5 mV row. A larger
+decoupler on vbn, or a lower source impedance for it, is the lever should it grow.

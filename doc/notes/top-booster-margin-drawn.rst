@@ -11,6 +11,7 @@ Cause: the wider pair raised the booster's gm and so its crossover, while the dr
 
 Fix: a 4.5 um cap_cmim (about 31 fF) from pcas to vdd, drawn above the main stack, lowers the
 booster's crossover. The loop now has 55.5 deg at worst, and the bottom booster's 51.4 deg is
-unchanged. Narrowing the booster's tail device from 9 to 7 um instead gave 52.8 deg but let pcas sink so far at ss_hot
-that the OTA's gain fell to 55.2 dB at out = 0.75 V, so it was not kept. Extra capacitance on both
-booster outputs had left the settling tail unchanged in an earlier run (doc/notes/settling-tail-vbn.rst).
+unchanged. Narrowing the booster's tail device from 9 to 7 um instead gave 52.8 deg, but it let pcas
+sink so far at ss_hot that the OTA's gain fell to 55.2 dB at out = 0.75 V, so it was not kept. Extra
+capacitance on both booster outputs had left the settling tail unchanged in an earlier run
+(doc/notes/settling-tail-vbn.rst).

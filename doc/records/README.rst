@@ -7,15 +7,21 @@ extracted core is said below.
 
 headroom.txt
   ``make headroom``: Vds less Vdsat of every OTA device and of the tail, at ss_cold and ss_hot with
-  out held at 0.35 and 0.75 V. Negative values are devices in triode. M6 at ss_hot with out at 0.75 V
-  is the one main-path device that is (-24 mV), as listed in signoff/pending.
+  out held at 0.35 and 0.75 V, and the OTA's open-loop gain. Schematic, since the bench reads device
+  operating points, which the extracted netlist renumbers. Negative values are devices below Vdsat.
+  M6 at ss_hot with out at 0.75 V (-41 mV) and the top booster's output cascode xm30 there (-21 mV)
+  are the ones in the signal path, as listed in signoff/pending.
+
+headroom_mismatch.txt
+  ``make headroom-mismatch``: the same bench over 30 fixed-seed mismatch samples at ss_cold and ss_hot
+  (records/headroom.toml), worst sample of each row. Schematic. The current sources M3, M4, M9 and
+  M10 keep Vdsat in every sample (3.5 mV at least, M4), and the gain is 60.0 dB or more.
 
 smallstep.txt
   ``make smallstep``: a 1 mV step on vcm, 60 ns into a long hold at tt, against the hold-phase margin
-  of the loop bench at the same held value. The gain-boosted OTA overshoots by 0.15 to 0.53 % with
-  69.8 to 70.9 deg of margin. A two-pole loop with 70 deg would overshoot by about 1.5 %, so the step
-  is better damped than that model, and it shows no ringing. With the first, plain OTA the same bench
-  gave 3.8 % at 66.0 deg (tt, 0.35 V), against about 4.6 % for a two-pole loop.
+  of the loop bench at the same held value. Extracted core. It overshoots by 1.0 to 1.9 % with 68.6 to
+  69.8 deg of margin, about what a two-pole loop with 70 deg gives (1.5 %), and shows no ringing.
+  On the schematic of the first cut, with 69.8 to 70.9 deg, it overshot by 0.15 to 0.53 %.
 
 headroom_attempts.txt
   Three attempts to keep the current sources M3, M4, M9 and M10 in saturation under 30 mismatch
@@ -23,11 +29,11 @@ headroom_attempts.txt
   with one change). Attempt 3 is the design now. Written from the runs' logs, not by a make target.
 
 junctions.txt
-  ``make junctions``: the step bench at ss_cold, ss_hot and ff_lowv_hot (ff, 1.08 V, 85 C), and
-  bench/junction.sp, which holds the sampler at its hold-phase levels with X forced to 1.10, 1.15
-  and 1.20 V and a 0.75 V sample held while vin sits at 0.35 V. Schematic.
+  ``make junctions``: the step bench at ss_cold, ss_hot and ff_lowv_hot (ff, 1.08 V, 85 C) on the
+  extracted core, and bench/junction.sp, which holds the sampler's schematic at its hold-phase levels
+  with X forced to 1.10, 1.15 and 1.20 V and a 0.75 V sample held while vin sits at 0.35 V.
 
-  X peaks at 1.13 V at all three corners, 50 mV above the supply, and spends 0.20 to 0.30 ns above
+  X peaks at 1.13 V at all three corners, 50 mV above the supply, and spends 0.20 to 0.29 ns above
   it over the whole run. At that level S_bp's PMOS is also weakly on, since its gate sits at vdd, so
   the current out of X is mostly channel current. It is under 2 nA at the slow corners and about
   60 nA at ff_lowv_hot, so the charge lost is at most about 12 aC, 12 uV on Cs, even if every
@@ -37,11 +43,14 @@ junctions.txt
   In the second stretched hold of the step bench a 0.75 V sample is held while vin falls to 0.35 V
   (at 441 ns), so plate A forward-biases S_in's well by 0.4 V. The well then draws 9 nA at ss_hot and
   11 nA at ff_lowv_hot from plate A, which S_fb ties to out in hold, so the OTA supplies it. The
-  held value of that hold moves by 7.2 uV between 18 and 200 ns at ff_lowv_hot (settle_2_mv), and by
-  at most 8.7 uV at the three corners.
+  held value of that hold moves by 5.8 uV between 18 and 200 ns at ff_lowv_hot (settle_2_mv), and by
+  at most 7.5 uV at the three corners.
 
 crossings.txt
   ``make crossings``: the loop, boost, step and startup benches once at each crossing of the
   specification's ranges (records/crossings.toml): ss_cold, ff at 1.08 V and 85 C, ff at 1.32 V and
   -40 C, ss with bcs passives at both temperatures, and ff with wcs passives at both temperatures.
-  Failed runs stay in the record.
+  Extracted core. Failed runs stay in the record; none failed. Every row that these benches feed holds
+  at every crossing: the lowest hold margin is 62.6 deg (ss with bcs passives, -40 C, 0.6 V), the lowest
+  booster margin 49.6 deg (ff, -40 C), and the p1a advance is 190 ps or more with gaps of 205 ps or
+  more (ff, -40 C).

@@ -46,26 +46,30 @@ device.
 
 ## Results
 
-Every figure below is the worst over the four corners (tt; ss, 1.08 V, -40 C; ss, 1.08 V, 85 C;
-ff, 1.32 V, 85 C) and comes from `signoff run signoff/karsett.toml`, with every block simulated from its
-schematic (junction areas and estimated wire loads, no layout yet). The limits are the specification's,
-except the rows marked as the project's own.
+The figures below are the worst over the four corners (tt; ss, 1.08 V, -40 C; ss, 1.08 V, 85 C;
+ff, 1.32 V, 85 C) from `signoff run signoff/karsett.toml`. In every bench the core (OTA, boosters and
+bias generator) is simulated from its extracted layout, with Magic's wiring capacitance, and the
+sampler and the clock generator from their schematics, with junction areas and estimated wire loads.
+signoff labels these rows "met on the schematic" because part of the circuit is still a schematic.
+The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 194.9 MHz | ss_hot, 0.35 V |
-| Phase margin, hold | at least 60 deg | 67.2 deg | ss_cold, 0.55 V |
-| Phase margin, track | at least 60 deg | 69.0 deg | ss_cold, 0.35 V |
-| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.012 mV | ff_hot |
+| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 188.2 MHz | ss_hot, 0.35 V |
+| Phase margin, hold | at least 60 deg | 66.1 deg | ss_cold, 0.55 V |
+| Phase margin, track | at least 60 deg | 68.7 deg | ss_cold, 0.35 V |
+| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.011 mV | ff_hot |
 | Linearity, held samples against a fit, every corner | at most 2 mV | 0.38 mV | ss_cold |
-| Linearity at tt | at most 2 mV | 0.034 mV | tt |
-| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.14 to 0.11 mV | tt |
-| Supply current at 25 MS/s, with iref | at most 1.1 mA | 0.668 mA | tt |
-| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 196.3 MHz | ss_hot |
-| Phase margin at 0.6 V (own) | at least 60 deg | 66.3 deg | ss_cold |
-| Booster loop margin, output NMOS cascode (own) | at least 45 deg | 50.9 deg | ss_cold, 0.75 V |
-| Booster loop margin, output PMOS cascode (own) | at least 45 deg | 54.8 deg | ff_hot, 0.35 V |
-| First held value after power-up, 120 ns after a 100 ns supply ramp (own) | within 2 mV | 0.18 mV | ff_hot |
+| Linearity at tt | at most 2 mV | 0.035 mV | tt |
+| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.13 to 0.053 mV | tt |
+| Supply current at 25 MS/s, with iref | at most 1.1 mA | 0.667 mA | tt |
+| Settling over 10 mismatch samples at ss_cold and ss_hot (own) | at most 0.5 mV | 0.011 mV | ss_cold |
+| Step bench's held values against a line through its five input levels, 10 mismatch samples at ss_cold and ss_hot (own) | at most 2 mV | 0.016 mV | ss_cold |
+| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 190.0 MHz | ss_hot |
+| Phase margin at 0.6 V (own) | at least 60 deg | 65.2 deg | ss_cold |
+| Booster loop margin, output NMOS cascode (own) | at least 45 deg | 51.4 deg | ss_cold, 0.75 V |
+| Booster loop margin, output PMOS cascode (own) | at least 45 deg | 55.5 deg | ff_hot, 0.35 V |
+| First held value, 120 ns after a 100 ns supply ramp (own) | within 2 mV | 0.18 mV | ff_hot |
 | Model against transistors | at most 1 mV | not built | |
 | SNDR on the model (stretch) | at least 54 dB | not built | |
 | Output noise, estimate (stretch) | at most 150 uVrms | not built | |
@@ -73,18 +77,44 @@ except the rows marked as the project's own.
 Rows that are not met, blocks that are not built yet and budgets of the plan that are missed are
 listed in signoff/pending, which `make test` prints. The OTA's output cascodes are gain-boosted,
 because a plain folded cascode reaches only about 45 dB in this kit at 1.08 V (doc/notes/ota-dc-gain.rst).
-The design review and its coverage are in doc/design_review.rst.
+The design review and its coverage are in doc/design_review.rst, and the records made outside the
+check (crossings of the specification's ranges, headroom, junctions) in doc/records/.
+
+## Layout
+
+![The drawn core](doc/layout.png)
+
+The core is drawn by layout/core.py from the kit's PCells: the bias generator with its four 0.6 pF
+decouplers on the left, the OTA's main stack in the middle and the two boosters on the right. The
+input pair is a common centroid (ABBA BAAB with dummies), and the folding sources, both cascode pairs,
+the mirror and each booster pair are interdigitated with dummies. `signoff run signoff/core.toml`
+holds it to zero DRC errors, an LVS match and the loop UGF row on its own, and to the project's own
+measurement of two of the kit's rules (layout/rules.py).
+
+| Figure | Value |
+|---|---|
+| Size | 117.7 um by 55.0 um, 6474.6 um2 |
+| Extracted wiring capacitance | 478.1 fF |
+| Loop UGF, extracted core, worst corner | 188.2 MHz (ss_hot, 0.35 V) |
+| Largest distance from N+ active to a substrate tie (LU.b, own) | 14.35 um, against 20 um |
+| Wide-metal spacing, smallest margin (own) | 0 um, no violation |
+
+The extracted folding and mirror nodes carry about 35 fF of wiring each, against the 5 fF that the
+first schematic estimated. The hold loop keeps its margin, and the top booster got a 31 fF MIM on its
+output to keep its own (doc/notes/top-booster-margin-drawn.rst). The headroom record
+(doc/records/headroom.txt) reads device operating points, which the extracted netlist renumbers, so it
+stays a schematic record.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
+ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
+    make layout  # draw the core into build/gds/core.gds
     make sim     # step and linearity benches at tt, with held values and figures
-    make test    # measurement tests, then signoff run on each configuration, then signoff/pending
+    make test    # layout, measurement tests, then signoff run on each configuration, then signoff/pending
 
-`make headroom` and `make smallstep` write the records in doc/records/. `.ci/run` installs the Python
-packages, checks for the tools and runs `make test`. On the 8-core design machine a whole `.ci/run` in a
-fresh clone took 330 s. signoff runs the simulations in parallel, and a 2-core machine is estimated, not measured, to take about
-four times as long.
+`make crossings`, `make junctions`, `make headroom`, `make headroom-mismatch` and `make smallstep`
+write the records in doc/records/. `.ci/run` installs the Python packages, checks for the tools and
+runs `make test`.

@@ -117,4 +117,6 @@ ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
 
 `make crossings`, `make junctions`, `make headroom`, `make headroom-mismatch` and `make smallstep`
 write the records in doc/records/. `.ci/run` installs the Python packages, checks for the tools and
-runs `make test`.
+runs `make test`. On the 8-core design machine a whole `.ci/run` in a fresh clone with an empty HOME
+took 556 s (69 CPU-minutes, most of them in the linearity, step and offset benches on the extracted
+core). A 2-core machine was not measured; at the same CPU time it would need about 35 minutes.

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending headroom headroom-mismatch smallstep crossings junctions clean
+.PHONY: layout sim test pytest signoff pending headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -37,8 +37,20 @@ CROSSINGS := ss_cold,ff_lowv_hot,ff_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wc
 headroom:
 	@mkdir -p doc/records
 	signoff sim signoff/karsett.toml headroom --schematic --corner ss_cold,ss_hot --samples 0 --at vout=0.35,0.75 --out build/records/headroom
-	$(RECORD) "Vds less Vdsat in mV of each ota device and the tail, schematic, written by make headroom" \
-		build/records/headroom --only '^(margin_m[0-9]+|tail_margin)_mv$$' > doc/records/headroom.txt
+	$(RECORD) "Vds less Vdsat in mV of each ota device and the tail, and the input common-mode range, schematic, written by make headroom" \
+		build/records/headroom --only '^((margin_m[0-9]+|tail_margin|cm_down|cm_up)_mv|cm_(low|high)_v)$$' \
+		> doc/records/headroom.txt
+
+# the same operating points on both netlists; the extracted core keeps no device operating points,
+# so node voltages are what the two can share
+headroom-nodes:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) signoff/karsett.toml nodes --schematic --corner ss_cold,ss_hot --samples 0 \
+		--at vout=0.35,0.75 --out build/records/nodes/schematic
+	signoff sim $(JOBS) signoff/karsett.toml nodes --corner ss_cold,ss_hot --samples 0 \
+		--at vout=0.35,0.75 --out build/records/nodes/extracted
+	$(PYTHON) records/nodes.py "OTA node voltages at the headroom bench's operating points, schematic and extracted core, written by make headroom-nodes" \
+		build/records/nodes/schematic build/records/nodes/extracted > doc/records/headroom_nodes.txt
 
 headroom-mismatch:
 	@mkdir -p doc/records
@@ -52,6 +64,14 @@ smallstep:
 	signoff sim signoff/karsett.toml smallstep loop --corner tt --at vheld=0.35,0.55,0.75 --out build/records/smallstep
 	$(RECORD) "1 mV small step in hold against the loop bench's margin, extracted core, written by make smallstep" \
 		build/records/smallstep --only '^(step_mv|overshoot_pct|ugf_mhz|pm_deg)$$' > doc/records/smallstep.txt
+
+# node poles against the loop ugf; the booster doublets are the booster loops' ugf
+poles:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) signoff/karsett.toml poles --corner ss_cold,ss_hot --samples 0 --at vheld=0.35,0.55,0.75 \
+		--out build/records/poles
+	$(RECORD) "Non-dominant poles of the ota in hold against the loop ugf, extracted core, written by make poles" \
+		build/records/poles > doc/records/poles.txt
 
 # a failed run stays in the record, so the simulations may fail here
 crossings:

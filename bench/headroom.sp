@@ -10,8 +10,10 @@ vvcm inp 0 dc {vcm} ac 1
 iiref vdd iref 20u
 xcore inp inn out iref vdd 0 core
 
-* dc-only unity loop, out held at vout
-vshift shifted out {vcm-vout}
+* bench-only dc unity loop, out held at vout; the shift follows inp, so out stays put in the
+* common-mode sweep
+vheld held 0 {vout}
+eshift shifted out inp held 1
 lloop shifted inn 1T
 * opens the loop above a microhertz, so ac reads the open-loop gain
 copen inn 0 1
@@ -88,9 +90,31 @@ echo "margin_m31_mv = $&m31"
 echo "margin_m32_mv = $&m32"
 echo "tail_margin_mv = $&tail"
 
+let vcm_op = v(inp)
+set vcm_value = "$&vcm_op"
+
 ac lin 1 1 1
 let gain_db = db(v(out))
 echo "gain_db = $&gain_db"
+
+* input common mode: how far inp may move, out held, before the tail or the pair leaves saturation
+save v(inp)
+save @n.xcore.xota.xm0.nsg13_lv_nmos[vds] @n.xcore.xota.xm0.nsg13_lv_nmos[vdss]
+save @n.xcore.xota.xm1.nsg13_lv_nmos[vds] @n.xcore.xota.xm1.nsg13_lv_nmos[vdss]
+save @n.xcore.xota.xm2.nsg13_lv_nmos[vds] @n.xcore.xota.xm2.nsg13_lv_nmos[vdss]
+dc vvcm 0.4 1.5 0.005
+let tail_sweep = @n.xcore.xota.xm0.nsg13_lv_nmos[vds] - @n.xcore.xota.xm0.nsg13_lv_nmos[vdss]
+let m1_sweep = @n.xcore.xota.xm1.nsg13_lv_nmos[vds] - @n.xcore.xota.xm1.nsg13_lv_nmos[vdss]
+let m2_sweep = @n.xcore.xota.xm2.nsg13_lv_nmos[vds] - @n.xcore.xota.xm2.nsg13_lv_nmos[vdss]
+let pair_sweep = (m1_sweep + m2_sweep - abs(m1_sweep - m2_sweep))/2
+meas dc cm_low when tail_sweep=0 rise=1
+meas dc cm_high when pair_sweep=0 fall=1
+let cm_down = 1000*($vcm_value - cm_low)
+let cm_up = 1000*(cm_high - $vcm_value)
+echo "cm_low_v = $&cm_low"
+echo "cm_high_v = $&cm_high"
+echo "cm_down_mv = $&cm_down"
+echo "cm_up_mv = $&cm_up"
 .endc
 
 .end

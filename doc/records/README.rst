@@ -12,6 +12,55 @@ headroom.txt
   M6 at ss_hot with out at 0.75 V (-41 mV) and the top booster's output cascode xm30 there (-21 mV)
   are the ones in the signal path, as listed in signoff/pending.
 
+  The bench also sweeps inp with out held. cm_down_mv is how far the input common mode can fall from
+  vcm = 0.75 V before the tail leaves saturation (147 mV at ss_cold, 161 mV at ss_hot, more than
+  tail_margin_mv because the tail node follows inp with a slope near 0.8), and cm_up_mv is how far
+  it can rise before an input device does. The rise ends above the 1.08 V supply at both corners
+  (cm_high_v is 1.38 and 1.22 V), so the tail alone bounds the range.
+
+headroom_nodes.txt
+  ``make headroom-nodes``: bench/nodes.sp prints the OTA's node voltages at the headroom bench's
+  operating points (ss_cold and ss_hot, out at 0.35 and 0.75 V) on the schematic and on the extracted
+  core, and the table marks every difference over 3 mV. None is marked, and the largest is 1 uV, the
+  printed resolution, since the extraction adds capacitance only and the drawn devices keep the
+  schematic's sizes.
+
+poles.txt
+  ``make poles``: bench/poles.py drives a test current into one OTA node at a time in the loop bench's
+  hold network (extracted core, ss_cold and ss_hot, held values 0.35, 0.55 and 0.75 V) and takes the
+  node's pole where its impedance phase last falls through -45 deg, as a frequency and as a ratio to
+  the loop UGF of the same run. The booster doublets are estimates, taken as the booster loops'
+  unity-gain frequencies. The mirror node is the lowest non-dominant pole, near four times the UGF,
+  and the table gives each figure's range over the three held values.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - ss_cold
+       - ss_hot
+     * - Loop UGF
+       - 256 to 265 MHz
+       - 188 to 190 MHz
+     * - mir
+       - 973 to 992 MHz, 3.71 to 3.88
+       - 746 to 752 MHz, 3.94 to 4.00
+     * - fold1
+       - 2.15 to 2.18 GHz, 8.16 to 8.50
+       - 1.71 to 1.72 GHz, 9.00 to 9.09
+     * - fold2
+       - 2.50 to 2.67 GHz, 9.44 to 10.4
+       - 2.02 to 2.07 GHz, 10.7 to 11.0
+     * - src1, src2
+       - 2.64 to 2.75 GHz, 10.3 to 10.6
+       - 2.07 to 2.19 GHz, 10.9 to 11.6
+     * - Bottom booster doublet (estimate)
+       - 396 to 420 MHz, 1.55 to 1.59
+       - 272 to 301 MHz, 1.45 to 1.58
+     * - Top booster doublet (estimate)
+       - 308 to 328 MHz, 1.16 to 1.28
+       - 215 to 254 MHz, 1.13 to 1.35
+
 headroom_mismatch.txt
   ``make headroom-mismatch``: the same bench over 30 fixed-seed mismatch samples at ss_cold and ss_hot
   (records/headroom.toml), worst sample of each row. Schematic. The current sources M3, M4, M9 and

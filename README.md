@@ -103,7 +103,8 @@ The extracted folding and mirror nodes carry about 35 fF of wiring each, against
 first schematic estimated. The hold loop keeps its margin, and the top booster got a 31 fF MIM on its
 output to keep its own (doc/notes/top-booster-margin-drawn.rst). The headroom record
 (doc/records/headroom.txt) reads device operating points, which the extracted netlist renumbers, so it
-stays a schematic record.
+stays a schematic record. The OTA's node voltages at its operating points are the same on the
+extracted core to within 1 uV (doc/records/headroom_nodes.txt).
 
 ## Use
 
@@ -115,8 +116,8 @@ ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
     make sim     # step and linearity benches at tt, with held values and figures
     make test    # layout, measurement tests, then signoff run on each configuration, then signoff/pending
 
-`make crossings`, `make junctions`, `make headroom`, `make headroom-mismatch` and `make smallstep`
-write the records in doc/records/. `.ci/run` installs the Python packages, checks for the tools and
+`make crossings`, `make junctions`, `make headroom`, `make headroom-nodes`, `make headroom-mismatch`,
+`make poles` and `make smallstep` write the records in doc/records/. `.ci/run` installs the Python packages, checks for the tools and
 runs `make test`. On the 8-core design machine a whole `.ci/run` in a fresh clone with an empty HOME
 took 556 s (69 CPU-minutes, most of them in the linearity, step and offset benches on the extracted
 core). A 2-core machine was not measured; at the same CPU time it would need about 35 minutes.

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions clean
+.PHONY: layout sim test pytest signoff pending spectra headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -72,6 +72,18 @@ poles:
 		--out build/records/poles
 	$(RECORD) "Non-dominant poles of the ota in hold against the loop ugf, extracted core, written by make poles" \
 		build/records/poles > doc/records/poles.txt
+
+# the model's long spectra at every corner, from parameters that the model bench takes on the
+# extracted core; a failed run stays in the record
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+spectra:
+	@mkdir -p doc/records model/params build/spectra
+	-signoff sim $(JOBS) signoff/karsett.toml model --corner $(MODEL_CORNERS) --out build/spectra/runs \
+		2>&1 | tee build/spectra/runs.log
+	-$(PYTHON) records/spectra.py build/spectra/runs build/spectra --jobs 4 > doc/records/spectra.txt
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+		cp build/spectra/runs/spec/model/$$corner/karsett.par model/params/$$corner.par || exit 1; done
 
 # a failed run stays in the record, so the simulations may fail here
 crossings:

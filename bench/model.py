@@ -1,0 +1,537 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import post  # noqa: E402
+from post import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOOP_DECK = os.path.join(ROOT, "bench", "loop.sp")
+STEP_DECK = os.path.join(ROOT, "bench", "step.sp")
+TOP = os.path.join(ROOT, "spice", "karsett.spice")
+MODEL = [os.path.join(ROOT, "model", "karsett.sv")]
+PWL_BENCH = os.path.join(ROOT, "model", "pwl_tb.sv")
+SINE_BENCH = os.path.join(ROOT, "model", "sine_tb.sv")
+
+GAIN_LEVELS = [round(0.30 + 0.025 * index, 3) for index in range(21)]
+INPUT_LEVELS = [round(0.30 + 0.05 * index, 3) for index in range(11)]
+HELD_LEVEL = 0.55
+GAIN_FREQUENCY = 10.0
+TRACK_FREQUENCY = 10e6
+SLEW_WINDOW = 0.2e-9
+SNDR_SAMPLES = 1024
+SNDR_CYCLES = 509
+SNDR_CENTRE = 0.55
+SNDR_AMPLITUDE = 0.2
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word, parameters=None):
+    # a spice value, or a parameter in braces
+    word = word.strip().lower()
+    if word.startswith("{") and word.endswith("}"):
+        name = word[1:-1].strip()
+        if parameters is None or name not in parameters:
+            raise MeasureError(f"unknown parameter {name}")
+        return float(parameters[name])
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word)
+    if not match:
+        raise MeasureError(f"not a spice number: {word}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    # continuation lines joined, comments dropped
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def deck_parameters(text):
+    parameters = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".param":
+            for assignment in words[1:]:
+                name, _, value = assignment.partition("=")
+                parameters[name.lower()] = spice_number(value, parameters)
+    return parameters
+
+
+def element(text, name):
+    for line in logical_lines(text):
+        if line.split()[0].lower() == name:
+            return line
+    raise MeasureError(f"the deck has no element {name}")
+
+
+def pwl_points(line, parameters):
+    match = re.search(r"pwl\s*\((.*)\)", line, re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"no pwl in: {line.split()[0]}")
+    words = match.group(1).replace(",", " ").split()
+    if len(words) < 4 or len(words) % 2:
+        raise MeasureError(f"{line.split()[0]}: pwl needs pairs of time and value")
+    values = [spice_number(word, parameters) for word in words]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{line.split()[0]}: pwl time does not increase")
+    return times, levels
+
+
+def merge_stimulus(signal, clock, stop):
+    # one table on the breakpoints of both sources up to the stop time, each flat past its end
+    times = np.union1d(np.union1d(signal[0], clock[0]), [stop])
+    times = times[times <= stop]
+    return np.column_stack([times, np.interp(times, *signal), np.interp(times, *clock)])
+
+
+def capacitance(frequency, current, voltage):
+    admittance = current / voltage
+    if not admittance.imag > 0:
+        raise MeasureError("the capacitor's admittance is not capacitive")
+    return admittance.imag / (2 * math.pi * frequency)
+
+
+def tracking_resistance(frequency, transfer, capacitor, source):
+    # plate a against the summing node follows the input with one time constant
+    lag = -np.angle(transfer)
+    if not 0 < lag < math.pi / 2:
+        raise MeasureError(f"tracking transfer has a phase of {-math.degrees(lag):.2f} deg")
+    tau = math.tan(lag) / (2 * math.pi * frequency)
+    return tau / capacitor - source
+
+
+def dc_gain(out, inp):
+    gain = out / inp
+    if not gain.real > 0 or abs(gain.imag) > 0.2 * abs(gain.real):
+        raise MeasureError(f"ota gain {gain:.4g} is not a low-frequency gain")
+    return abs(gain)
+
+
+def slew_rate(time, signal, start, stop, falling, window=SLEW_WINDOW):
+    # steepest change over a window inside start..stop, on a uniform grid
+    grid = np.arange(start, stop, window / 4)
+    if len(grid) < 8 or start < time[0] or stop > time[-1]:
+        raise MeasureError("the slewing interval lies outside the record")
+    values = np.interp(grid, time, signal)
+    rates = (values[4:] - values[:-4]) / window
+    rate = -np.min(rates) if falling else np.max(rates)
+    if not rate > 0:
+        raise MeasureError("out does not move the way it should slew")
+    return float(rate)
+
+
+def edge_after(time, signal, level, instant, rising):
+    edges = post.crossings(time, signal, level, rising)
+    later = edges[edges > instant]
+    if not len(later):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} edge after {instant:.4e} s")
+    return float(later[0])
+
+
+def held_pairs(table, vdd):
+    # held values at 18 ns and at 200 ns of each stretched hold, with the read instants
+    time, out, phase = post.column(table, "time"), post.column(table, "out"), post.column(table, "p2")
+    starts = post.stretched_starts(time, phase, vdd)
+    instants = np.concatenate([starts + post.HOLD_READ, starts + post.STRETCH_READ])
+    return instants, np.array([post.value_at(time, out, instant) for instant in instants])
+
+
+def model_error(instants, transistors, time, model):
+    if len(instants) != len(transistors) or not len(instants):
+        raise MeasureError("no held values to compare")
+    values = np.array([post.value_at(time, model, instant) for instant in instants])
+    return post.worst(values - transistors)
+
+
+def sndr(samples, cycles):
+    # coherent tone: the signal's bin against all other bins but dc
+    samples = np.asarray(samples, float)
+    count = len(samples)
+    if count < 16 or not 0 < cycles < count / 2:
+        raise MeasureError(f"{count} samples cannot carry {cycles} cycles")
+    spectrum = np.fft.rfft(samples - np.mean(samples))
+    power = np.abs(spectrum) ** 2
+    signal = power[cycles]
+    rest = np.sum(power[1:]) - signal
+    if not rest > 0:
+        raise MeasureError("no noise or distortion in the samples")
+    return 10 * math.log10(signal / rest)
+
+
+def sfdr(samples, cycles):
+    # the signal's bin against the largest other bin but dc
+    samples = np.asarray(samples, float)
+    count = len(samples)
+    if count < 16 or not 0 < cycles < count / 2:
+        raise MeasureError(f"{count} samples cannot carry {cycles} cycles")
+    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    spurs = np.delete(power[1:], cycles - 1)
+    if not np.max(spurs) > 0:
+        raise MeasureError("no spur in the samples")
+    return 10 * math.log10(power[cycles] / np.max(spurs))
+
+
+def read_samples(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such record")
+    values = []
+    with open(path) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                try:
+                    values.append(float(line))
+                except ValueError:
+                    raise MeasureError(f"{path}: unparsed line {line.strip()}") from None
+    return np.array(values)
+
+
+def step_time(deck):
+    # the print step and stop time of the deck's transient
+    for line in deck.split(".control")[-1].splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == "tran":
+            return " ".join(words[1:3])
+    raise MeasureError("the deck has no transient")
+
+
+def circuit_of(text):
+    # a deck's circuit without its title, includes and control block
+    body = text.split(".control")[0].splitlines()[1:]
+    return "\n".join(line for line in body if not line.lower().startswith((".include", ".end"))) + "\n"
+
+
+def netlist_line(netlist, subcircuit, name):
+    inside = False
+    for line in logical_lines(netlist):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == subcircuit:
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == name:
+            return line
+    raise MeasureError(f"{subcircuit} in the netlist has no {name}")
+
+
+class Runner:
+    def __init__(self, folder, header, netlist, parameters):
+        self.folder, self.header, self.netlist, self.parameters = folder, header, netlist, parameters
+
+    def deck(self, title, circuit, control, extra=None):
+        overrides = "".join(f".param {name}={value}\n" for name, value in {**self.parameters, **(extra or {})}.items())
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n{circuit}{overrides}"
+                f".control\nset wr_vecnames\nset wr_singlescale\n{control}.endc\n.end\n")
+
+    def spice(self, name, text):
+        path = os.path.join(self.folder, name + ".sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(os.path.join(self.folder, name + ".log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        with open(os.path.join(self.folder, name + ".log")) as log:
+            failed = re.search(r"^(error|.*\berror\b:)", log.read(), re.IGNORECASE | re.MULTILINE)
+        if result.returncode != 0 or failed:
+            raise MeasureError(f"ngspice failed on {name}.sp")
+
+    def table(self, name):
+        return post.read_table(os.path.join(self.folder, name))
+
+    def verilog(self, name, sources, top, overrides):
+        binary = os.path.join(self.folder, name + ".vvp")
+        flags = [f"-P{top}.{key}={value}" for key, value in overrides.items()]
+        with open(os.path.join(self.folder, name + ".log"), "w") as log:
+            for command in (["iverilog", "-g2012", "-o", binary, "-s", top] + flags + sources,
+                            ["vvp", "-n", binary]):
+                result = subprocess.run(command, cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+                if result.returncode != 0:
+                    raise MeasureError(f"{command[0]} failed on {name}")
+        with open(os.path.join(self.folder, name + ".log")) as log:
+            if re.search(r"^(FATAL|ERROR|VVP ERROR)", log.read(), re.MULTILINE):
+                raise MeasureError(f"the model stopped with an error in {name}")
+
+
+def supply_lines(loop):
+    return "".join(element(loop, name) + "\n" for name in ("vsup", "vss", "iref", "rref"))
+
+
+def gain_table(runner, loop, vcm):
+    # the ota alone, out held at each level by a dc path to its inverting input, which is
+    # grounded for ac (bench-only 1 th and 1 f); the gain is read at 10 hz
+    circuit = (supply_lines(loop) + "vref ref 0 {vcm} ac 1\n" + element(loop, "xload") + "\n"
+               "xcore vcm x out iref vdd vss core\nlpath out path 1e12\nvpath path x dc 0\ncground x 0 1\n"
+               ".param vcm=" + repr(vcm) + "\n")
+    control = ""
+    for index, level in enumerate(GAIN_LEVELS):
+        control += (f"alter vpath dc={level - vcm:.6f}\nop\nwrdata gain_op_{index}.txt v(out)\n"
+                    f"ac lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}\nwrdata gain_ac_{index}.txt v(out) v(vcm)\n")
+    runner.spice("gain", runner.deck("ota gain against output level", circuit, control))
+    rows = []
+    for index in range(len(GAIN_LEVELS)):
+        level = float(post.column(runner.table(f"gain_op_{index}.txt"), "v(out)")[0])
+        ac = runner.table(f"gain_ac_{index}.txt")
+        rows.append((level, dc_gain(post.column(ac, "v(out)")[0], post.column(ac, "v(vcm)")[0])))
+    return rows
+
+
+def loop_figures(runner, loop):
+    # hold network of the loop bench at the middle of the range, then the track loop
+    control = """op
+let vcm_ota = v(vcm)
+let x_hold = v(x)
+let out_hold = v(out)
+wrdata hold_op.txt vcm_ota x_hold out_hold
+alter vprobe acmag=1
+ac dec 40 1k 10g
+wrdata hold_v.txt v(drive) v(out) v(x)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+wrdata hold_i.txt i(vprobe)
+alter vclk dc=0
+alter vpath dc=0
+alter iprobe acmag=0
+alter vprobe acmag=1
+ac dec 40 1k 10g
+wrdata track_v.txt v(drive) v(out)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+wrdata track_i.txt i(vprobe)
+"""
+    runner.spice("loop", runner.deck("hold and track loops", circuit_of(loop), control, {"vheld": HELD_LEVEL}))
+    operating = runner.table("hold_op.txt")
+    if abs(post.column(operating, "x_hold")[0] - post.column(operating, "vcm_ota")[0]) > 1e-3:
+        raise MeasureError("hold operating point: x is not at vcm")
+    figures = {}
+    for state in ("hold", "track"):
+        voltage, current = runner.table(f"{state}_v.txt"), runner.table(f"{state}_i.txt")
+        gain = post.loop_gain(post.column(voltage, "v(drive)"), post.column(voltage, "v(out)"),
+                              post.column(current, "i(vprobe)"))
+        frequency = post.column(voltage, "frequency").real
+        figures[f"ugf_{state}_hz"], figures[f"pm_{state}_deg"] = post.margins(frequency, gain)
+        if state == "hold":
+            ratio = post.column(voltage, "v(x)") / post.column(voltage, "v(out)")
+            figures["beta"] = float(np.interp(np.log10(TRACK_FREQUENCY), np.log10(frequency), np.abs(ratio)))
+    return figures
+
+
+def sampling_capacitor(runner, netlist):
+    # the sampler's capacitor alone at the corner
+    words = netlist_line(netlist, "sampler", "xcs").split()
+    circuit = f"vplate plate 0 dc 0 ac 1\nxcs plate 0 {' '.join(words[3:])}\n"
+    control = f"ac lin 1 {TRACK_FREQUENCY} {TRACK_FREQUENCY}\nwrdata cs.txt i(vplate)\n"
+    runner.spice("cs", runner.deck("sampling capacitor", circuit, control))
+    return capacitance(TRACK_FREQUENCY, -post.column(runner.table("cs.txt"), "i(vplate)")[0], 1.0)
+
+
+def input_network(runner, loop, cs, source):
+    # track phase: plate a against x over the source at each input level, at 10 mhz
+    control = "alter vclk dc=0\nalter vpath dc=0\nalter vsig acmag=1\n"
+    for index, level in enumerate(INPUT_LEVELS):
+        control += (f"alter vsig dc={level}\nac lin 1 {TRACK_FREQUENCY} {TRACK_FREQUENCY}\n"
+                    f"wrdata track_{index}.txt v(xsampler.a) v(x) v(sig)\n")
+    runner.spice("track", runner.deck("input network in track", circuit_of(loop), control))
+    rows = []
+    for index, level in enumerate(INPUT_LEVELS):
+        table = runner.table(f"track_{index}.txt")
+        transfer = (post.column(table, "v(xsampler.a)")[0] - post.column(table, "v(x)")[0]) / post.column(table, "v(sig)")[0]
+        rows.append((level, tracking_resistance(TRACK_FREQUENCY, transfer, cs, source)))
+    return rows
+
+
+def top_level():
+    with open(TOP) as handle:
+        return "".join(line for line in handle if not line.lower().startswith(".include"))
+
+
+def replace_source(circuit, name, line):
+    kept, skipping = [], False
+    for text in circuit.splitlines():
+        if text.split() and text.split()[0].lower() == name:
+            kept.append(line)
+            skipping = True
+        elif skipping and text.startswith("+"):
+            continue
+        else:
+            skipping = False
+            kept.append(text)
+    return "\n".join(kept) + "\n"
+
+
+def large_step(runner, step, parameters, low, vcm):
+    # two normal cycles and one more edge of the step bench's clock, with a dc input:
+    # at the lowest level out slews down in hold and back up in track; at vcm the hold
+    # keeps only the residual offset and charge injection
+    circuit = replace_source(circuit_of(step), "vsig", f"vsig sig 0 dc {low}")
+    control = """tran 20p 125n
+wrdata slew.txt v(out) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p2)
+alter vsig dc={vcm}
+tran 20p 125n
+wrdata offset.txt v(out) v(vcm) v(xdut.p2)
+""".replace("{vcm}", repr(vcm))
+    runner.spice("slew", runner.deck("large step", top_level() + circuit, control))
+    figures = step_timing(runner.table("slew.txt"), parameters["vdd"])
+    figures["offset_v"] = residual_offset(runner.table("offset.txt"), parameters["vdd"])
+    return figures
+
+
+def step_timing(table, vdd, after=50e-9):
+    # phase delays from the clock edges of the second cycle, and the slew rates around them
+    time = post.column(table, "time")
+    half = vdd / 2
+    rise = edge_after(time, post.column(table, "v(clk)"), half, after, True)
+    fall = edge_after(time, post.column(table, "v(clk)"), half, rise, False)
+    p1, p1a, p2 = (post.column(table, f"v(xdut.{name})") for name in ("p1", "p1a", "p2"))
+    hold_start, hold_end = edge_after(time, p2, half, rise, True), edge_after(time, p2, half, fall, False)
+    track_start = edge_after(time, p1a, half, fall, True)
+    delays = {
+        "sample_ns": edge_after(time, p1a, half, rise, False) - rise,
+        "p1_fall_ns": edge_after(time, p1, half, rise, False) - rise,
+        "hold_ns": hold_start - rise,
+        "hold_end_ns": hold_end - fall,
+        "track_ns": track_start - fall,
+        "p1_rise_ns": edge_after(time, p1, half, fall, True) - fall,
+    }
+    figures = {name: value * 1e9 for name, value in delays.items()}
+    out = post.column(table, "v(out)")
+    figures["slew_hold_v_per_s"] = slew_rate(time, out, hold_start, hold_end, falling=True)
+    figures["slew_track_v_per_s"] = slew_rate(time, out, track_start, min(track_start + 15e-9, time[-1]),
+                                              falling=False)
+    return figures
+
+
+def residual_offset(table, vdd, after=50e-9):
+    # out against vcm 18 ns into the first hold after the given time
+    time = post.column(table, "time")
+    starts, _ = post.holds(time, post.column(table, "v(xdut.p2)"), vdd)
+    starts = starts[starts > after]
+    if not len(starts) or starts[0] + post.HOLD_READ > time[-1]:
+        raise MeasureError("no hold to read the offset in")
+    read = starts[0] + post.HOLD_READ
+    return post.value_at(time, post.column(table, "v(out)"), read) - post.value_at(time, post.column(table, "v(vcm)"), read)
+
+
+def write_parameters(path, scalars, ron, gain):
+    with open(path, "w") as handle:
+        handle.write("# karsett model parameters from block simulations at one corner, written by bench/model.py\n")
+        for name, value in scalars.items():
+            handle.write(f"{name} {value:.8g}\n")
+        for level, value in ron:
+            handle.write(f"ron_ohm {level:.6g} {value:.6g}\n")
+        for level, value in gain:
+            handle.write(f"gain {level:.6g} {value:.6g}\n")
+
+
+def run(folder, header, netlist_path, parameters, temperature, seed):
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+    with open(LOOP_DECK) as handle:
+        loop = handle.read()
+    with open(STEP_DECK) as handle:
+        step = handle.read()
+    runner = Runner(folder, header, netlist_path, parameters)
+    values = {**deck_parameters(step), **parameters}
+    vcm = values["vcm"]
+    source = spice_number(element(step, "rsig").split()[3])
+    iref = spice_number(element(step, "iref").split()[3])
+    signal = pwl_points(element(step, "vsig"), values)
+    clock = pwl_points(element(step, "vclk"), values)
+
+    # block simulations
+    gain = gain_table(runner, loop, vcm)
+    cs = sampling_capacitor(runner, netlist)
+    ron = input_network(runner, loop, cs, source)
+    scalars = {"vdd_v": values["vdd"], "iref_a": iref, "temp_c": temperature, "rsrc_ohm": source, "cs_f": cs}
+    scalars.update(loop_figures(runner, loop))
+    scalars.update(large_step(runner, step, values, float(np.min(signal[1])), vcm))
+    model_parameters = os.path.join(folder, "karsett.par")
+    write_parameters(model_parameters, scalars, ron, gain)
+
+    # step bench on the transistors
+    control = f"tran {step_time(step)}\nwrdata step.txt v(out) v(xdut.p2)\n"
+    runner.spice("step", runner.deck("step bench on the transistors", top_level() + circuit_of(step), control))
+    transistors = runner.table("step.txt")
+    transistors = {"time": post.column(transistors, "time"), "out": post.column(transistors, "v(out)"),
+                   "p2": post.column(transistors, "v(xdut.p2)")}
+    instants, held = held_pairs(transistors, values["vdd"])
+
+    # step bench on the model
+    stop = spice_number(step_time(step).split()[1])
+    np.savetxt(os.path.join(folder, "stimulus.txt"), merge_stimulus(signal, clock, stop), fmt="%.9e")
+    # the transistors are silent in transient, so the model's kt/c noise is off for the comparison
+    common = {"PARAMETERS": '"karsett.par"', "VDD": values["vdd"], "VCM": vcm, "IREF": iref, "SEED": seed}
+    runner.verilog("model_step", MODEL + [PWL_BENCH], "pwl_tb", {**common, "STIMULUS": '"stimulus.txt"',
+                                                                 "RECORD": '"model.txt"', "NOISE": 0})
+    model = runner.table("model.txt")
+    error = model_error(instants, held, post.column(model, "time"), post.column(model, "out"))
+
+    # near-nyquist tone on the model
+    rate = 1 / clock_period(clock)
+    frequency = SNDR_CYCLES / SNDR_SAMPLES * rate
+    runner.verilog("model_sine", MODEL + [SINE_BENCH], "sine_tb", {
+        **common, "RECORD": '"samples.txt"', "FS": rate, "FIN": frequency, "CENTRE": SNDR_CENTRE,
+        "AMPLITUDE": SNDR_AMPLITUDE, "COUNT": SNDR_SAMPLES, "READ": scalars["hold_ns"] + post.HOLD_READ * 1e9})
+    samples = read_samples(os.path.join(folder, "samples.txt"))
+    if len(samples) != SNDR_SAMPLES:
+        raise MeasureError(f"{len(samples)} model samples, {SNDR_SAMPLES} expected")
+
+    figures = {"error_mv": abs(error) * 1e3, "signed_error_mv": error * 1e3,
+               "sndr_db": sndr(samples, SNDR_CYCLES),
+               "ugf_mhz": scalars["ugf_hold_hz"] / 1e6, "pm_deg": scalars["pm_hold_deg"],
+               "beta": scalars["beta"], "cs_pf": cs * 1e12, "offset_mv": scalars["offset_v"] * 1e3,
+               "slew_v_per_us": scalars["slew_hold_v_per_s"] / 1e6,
+               "ktc_uvrms": 1e6 * math.sqrt(1.380649e-23 * (temperature + 273.15) / (scalars["beta"] * cs)),
+               "gain_min_db": 20 * math.log10(min(value for _, value in gain)),
+               "ron_max_ohm": max(value for _, value in ron)}
+    for index, (instant, value) in enumerate(zip(instants, held)):
+        figures[f"held_{index + 1}_v"] = value
+    return figures
+
+
+def clock_period(clock):
+    # the step bench's first two rising edges are a normal cycle
+    times, levels = clock
+    half = (np.max(levels) + np.min(levels)) / 2
+    edges = post.crossings(times, levels, half, rising=True)
+    if len(edges) < 2:
+        raise MeasureError("the clock has fewer than two rising edges")
+    return float(edges[1] - edges[0])
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    except (KeyError, ValueError) as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = run(folder, header, netlist, {"vdd": vdd}, temperature, seed)
+    except (MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        post.figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

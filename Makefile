@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending spectra headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions clean
+.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -84,6 +84,14 @@ spectra:
 	-$(PYTHON) records/spectra.py build/spectra/runs build/spectra --jobs 4 > doc/records/spectra.txt
 	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 		cp build/spectra/runs/spec/model/$$corner/karsett.par model/params/$$corner.par || exit 1; done
+
+# the model against the transistors on 64 samples of a near-nyquist tone
+model-sine:
+	@mkdir -p doc/records
+	-signoff sim $(JOBS) signoff/karsett.toml modelsine --corner $(MODEL_CORNERS) --out build/records/modelsine \
+		2>&1 | tee build/records/modelsine.log
+	$(RECORD) "Model against the transistors, 64 samples of a 12.1 MHz tone, extracted core, written by make model-sine" \
+		build/records/modelsine --only '^(sine_[a-z_]+|ron_max_ohm|ugf_mhz)$$' > doc/records/model_sine.txt
 
 # a failed run stays in the record, so the simulations may fail here
 crossings:

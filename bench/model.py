@@ -30,6 +30,9 @@ SNDR_SAMPLES = 1024
 SNDR_CYCLES = 509
 SNDR_CENTRE = 0.55
 SNDR_AMPLITUDE = 0.2
+SINE_CHECK_SAMPLES = 64
+SINE_CHECK_CYCLES = 31
+SINE_CHECK_WARMUP = 3
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -436,7 +439,45 @@ def write_parameters(path, scalars, ron, gain):
             handle.write(f"gain {level:.6g} {value:.6g}\n")
 
 
-def run(folder, header, netlist_path, parameters, temperature, seed):
+def characterise(runner, netlist, loop, step, values, temperature):
+    # block simulations at the corner, written as the model's parameter file
+    vcm = values["vcm"]
+    source = spice_number(element(step, "rsig").split()[3])
+    iref = spice_number(element(step, "iref").split()[3])
+    low = float(np.min(pwl_points(element(step, "vsig"), values)[1]))
+    gain = gain_table(runner, loop, vcm)
+    cs = sampling_capacitor(runner, netlist)
+    ron = input_network(runner, loop, cs, source)
+    scalars = {"vdd_v": values["vdd"], "iref_a": iref, "temp_c": temperature, "rsrc_ohm": source, "cs_f": cs}
+    scalars.update(loop_figures(runner, loop))
+    scalars.update(large_step(runner, step, values, low, vcm))
+    write_parameters(os.path.join(runner.folder, "karsett.par"), scalars, ron, gain)
+    figures = {"ugf_mhz": scalars["ugf_hold_hz"] / 1e6, "pm_deg": scalars["pm_hold_deg"],
+               "beta": scalars["beta"], "cs_pf": cs * 1e12, "offset_mv": scalars["offset_v"] * 1e3,
+               "slew_v_per_us": scalars["slew_hold_v_per_s"] / 1e6,
+               "ktc_uvrms": 1e6 * math.sqrt(1.380649e-23 * (temperature + 273.15) / (scalars["beta"] * cs)),
+               "gain_min_db": 20 * math.log10(min(value for _, value in gain)),
+               "ron_max_ohm": max(value for _, value in ron)}
+    return scalars, figures
+
+
+def transistors_and_model(runner, step, values, seed, circuit, stimulus, stop, name):
+    # one stimulus on the transistors and on the model, kt/c noise off since the transistors
+    # are silent in transient
+    control = f"tran {step_time(step).split()[0]} {stop!r}\nwrdata {name}.txt v(out) v(xdut.p2)\n"
+    runner.spice(name, runner.deck(f"{name} on the transistors", top_level() + circuit, control))
+    table = runner.table(f"{name}.txt")
+    transistors = {"time": post.column(table, "time"), "out": post.column(table, "v(out)"),
+                   "p2": post.column(table, "v(xdut.p2)")}
+    np.savetxt(os.path.join(runner.folder, f"{name}_stimulus.txt"), stimulus, fmt="%.9e")
+    runner.verilog(f"model_{name}", MODEL + [PWL_BENCH], "pwl_tb", {
+        "PARAMETERS": '"karsett.par"', "VDD": values["vdd"], "VCM": values["vcm"], "IREF": values["iref"],
+        "SEED": seed, "STIMULUS": f'"{name}_stimulus.txt"', "RECORD": f'"model_{name}.txt"', "NOISE": 0})
+    table = runner.table(f"model_{name}.txt")
+    return transistors, {"time": post.column(table, "time"), "out": post.column(table, "out")}
+
+
+def run(folder, header, netlist_path, parameters, temperature, seed, sine=False):
     with open(netlist_path) as handle:
         netlist = handle.read()
     with open(LOOP_DECK) as handle:
@@ -445,61 +486,73 @@ def run(folder, header, netlist_path, parameters, temperature, seed):
         step = handle.read()
     runner = Runner(folder, header, netlist_path, parameters)
     values = {**deck_parameters(step), **parameters}
-    vcm = values["vcm"]
-    source = spice_number(element(step, "rsig").split()[3])
-    iref = spice_number(element(step, "iref").split()[3])
+    values["iref"] = spice_number(element(step, "iref").split()[3])
     signal = pwl_points(element(step, "vsig"), values)
     clock = pwl_points(element(step, "vclk"), values)
+    scalars, figures = characterise(runner, netlist, loop, step, values, temperature)
+    if sine:
+        figures.update(sine_check(runner, step, values, seed, clock, scalars))
+        return figures
 
-    # block simulations
-    gain = gain_table(runner, loop, vcm)
-    cs = sampling_capacitor(runner, netlist)
-    ron = input_network(runner, loop, cs, source)
-    scalars = {"vdd_v": values["vdd"], "iref_a": iref, "temp_c": temperature, "rsrc_ohm": source, "cs_f": cs}
-    scalars.update(loop_figures(runner, loop))
-    scalars.update(large_step(runner, step, values, float(np.min(signal[1])), vcm))
-    model_parameters = os.path.join(folder, "karsett.par")
-    write_parameters(model_parameters, scalars, ron, gain)
-
-    # step bench on the transistors
-    control = f"tran {step_time(step)}\nwrdata step.txt v(out) v(xdut.p2)\n"
-    runner.spice("step", runner.deck("step bench on the transistors", top_level() + circuit_of(step), control))
-    transistors = runner.table("step.txt")
-    transistors = {"time": post.column(transistors, "time"), "out": post.column(transistors, "v(out)"),
-                   "p2": post.column(transistors, "v(xdut.p2)")}
-    instants, held = held_pairs(transistors, values["vdd"])
-
-    # step bench on the model
+    # step bench on the transistors and on the model
     stop = spice_number(step_time(step).split()[1])
-    np.savetxt(os.path.join(folder, "stimulus.txt"), merge_stimulus(signal, clock, stop), fmt="%.9e")
-    # the transistors are silent in transient, so the model's kt/c noise is off for the comparison
-    common = {"PARAMETERS": '"karsett.par"', "VDD": values["vdd"], "VCM": vcm, "IREF": iref, "SEED": seed}
-    runner.verilog("model_step", MODEL + [PWL_BENCH], "pwl_tb", {**common, "STIMULUS": '"stimulus.txt"',
-                                                                 "RECORD": '"model.txt"', "NOISE": 0})
-    model = runner.table("model.txt")
-    error = model_error(instants, held, post.column(model, "time"), post.column(model, "out"))
+    transistors, model = transistors_and_model(runner, step, values, seed, circuit_of(step),
+                                               merge_stimulus(signal, clock, stop), stop, "step")
+    instants, held = held_pairs(transistors, values["vdd"])
+    error = model_error(instants, held, model["time"], model["out"])
 
     # near-nyquist tone on the model
     rate = 1 / clock_period(clock)
-    frequency = SNDR_CYCLES / SNDR_SAMPLES * rate
     runner.verilog("model_sine", MODEL + [SINE_BENCH], "sine_tb", {
-        **common, "RECORD": '"samples.txt"', "FS": rate, "FIN": frequency, "CENTRE": SNDR_CENTRE,
-        "AMPLITUDE": SNDR_AMPLITUDE, "COUNT": SNDR_SAMPLES, "READ": scalars["hold_ns"] + post.HOLD_READ * 1e9})
+        "PARAMETERS": '"karsett.par"', "VDD": values["vdd"], "VCM": values["vcm"], "IREF": values["iref"],
+        "SEED": seed, "RECORD": '"samples.txt"', "FS": rate, "FIN": SNDR_CYCLES / SNDR_SAMPLES * rate,
+        "CENTRE": SNDR_CENTRE, "AMPLITUDE": SNDR_AMPLITUDE, "COUNT": SNDR_SAMPLES,
+        "READ": scalars["hold_ns"] + post.HOLD_READ * 1e9})
     samples = read_samples(os.path.join(folder, "samples.txt"))
     if len(samples) != SNDR_SAMPLES:
         raise MeasureError(f"{len(samples)} model samples, {SNDR_SAMPLES} expected")
 
     figures = {"error_mv": abs(error) * 1e3, "signed_error_mv": error * 1e3,
-               "sndr_db": sndr(samples, SNDR_CYCLES),
-               "ugf_mhz": scalars["ugf_hold_hz"] / 1e6, "pm_deg": scalars["pm_hold_deg"],
-               "beta": scalars["beta"], "cs_pf": cs * 1e12, "offset_mv": scalars["offset_v"] * 1e3,
-               "slew_v_per_us": scalars["slew_hold_v_per_s"] / 1e6,
-               "ktc_uvrms": 1e6 * math.sqrt(1.380649e-23 * (temperature + 273.15) / (scalars["beta"] * cs)),
-               "gain_min_db": 20 * math.log10(min(value for _, value in gain)),
-               "ron_max_ohm": max(value for _, value in ron)}
-    for index, (instant, value) in enumerate(zip(instants, held)):
+               "sndr_db": sndr(samples, SNDR_CYCLES), **figures}
+    for index, value in enumerate(held):
         figures[f"held_{index + 1}_v"] = value
     return figures
+
+
+def sine_check(runner, step, values, seed, clock, scalars):
+    # a short near-nyquist tone on the transistors and on the model, for the record: the step
+    # bench's normal cycles repeated, the input a sine through the same source
+    period = clock_period(clock)
+    count = SINE_CHECK_SAMPLES + SINE_CHECK_WARMUP
+    frequency = SINE_CHECK_CYCLES / SINE_CHECK_SAMPLES / period
+    times, levels = clock
+    edges = post.crossings(times, levels, (np.max(levels) + np.min(levels)) / 2, rising=True)
+    start = edges[0]
+    stop = start + count * period
+    pattern = np.array([0, 0.1e-9, period / 2, period / 2 + 0.1e-9])
+    clock_times = np.concatenate([[0.0], (start + period * np.arange(count + 1)[:, None] + pattern).ravel()])
+    clock_levels = np.concatenate([[0.0], np.tile([0.0, values["vdd"], values["vdd"], 0.0], count + 1)])
+    keep = clock_times <= stop
+    clock_times, clock_levels = clock_times[keep], clock_levels[keep]
+    grid = np.arange(0, stop, 50e-12)
+    signal = (grid, SNDR_CENTRE + SNDR_AMPLITUDE * np.sin(2 * math.pi * frequency * grid))
+    points = " ".join(f"{t:.6e} {v:.4f}" for t, v in zip(clock_times, clock_levels))
+    circuit = replace_source(circuit_of(step), "vsig",
+                             f"vsig sig 0 dc {SNDR_CENTRE} sin({SNDR_CENTRE} {SNDR_AMPLITUDE} {frequency!r})")
+    circuit = replace_source(circuit, "vclk", f"vclk clksrc 0 pwl({points})")
+    transistors, model = transistors_and_model(runner, step, values, seed, circuit,
+                                               merge_stimulus(signal, (clock_times, clock_levels), stop),
+                                               stop, "sine")
+    held = post.held_samples(transistors["time"], transistors["out"], transistors["p2"], values["vdd"])
+    starts, _ = post.holds(transistors["time"], transistors["p2"], values["vdd"])
+    reads = starts[:len(held)] + post.HOLD_READ
+    predicted = np.array([post.value_at(model["time"], model["out"], instant) for instant in reads])
+    held, predicted = held[-SINE_CHECK_SAMPLES:], predicted[-SINE_CHECK_SAMPLES:]
+    if len(held) != SINE_CHECK_SAMPLES:
+        raise MeasureError(f"{len(held)} held samples on the transistors, {SINE_CHECK_SAMPLES} expected")
+    return {"sine_error_mv": abs(post.worst(predicted - held)) * 1e3,
+            "sine_sndr_transistors_db": sndr(held, SINE_CHECK_CYCLES),
+            "sine_sndr_model_db": sndr(predicted, SINE_CHECK_CYCLES)}
 
 
 def clock_period(clock):
@@ -524,7 +577,7 @@ def main():
         print(f"model: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        figures = run(folder, header, netlist, {"vdd": vdd}, temperature, seed)
+        figures = run(folder, header, netlist, {"vdd": vdd}, temperature, seed, sine=sys.argv[1:] == ["sine"])
     except (MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ module pwl_tb #(
   parameter bit NOISE = 1,
   parameter real PRINT = 0.1
 );
-  localparam integer SIZE = 4096;
+  localparam integer SIZE = 131072;
 
   real vin, vcm, out, vdd, vss, iref;
   logic clk;

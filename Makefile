@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending headroom headroom-mismatch smallstep crossings junctions clean
+.PHONY: layout sim test pytest signoff pending headroom headroom-mismatch smallstep crossings junctions noise clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -76,6 +76,30 @@ junctions:
 		build/records/junctions/step build/records/junctions/bias \
 		--only '^(x_peak_v|x_above_vdd_ns|held_2_v|settle_2_mv|line_error_mv|x_loss_na|well_in_na)$$' \
 		> doc/records/junctions.txt
+
+# the extracted core renumbers its devices, so the contributors are named from the schematic
+NOISE_CORNERS := tt,ss_cold,ss_hot,ff_hot
+NOISE_HAND_UVRMS := 275
+NOISE_KTC_UVRMS := 64
+
+noise:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) signoff/karsett.toml noise --corner $(NOISE_CORNERS) --out build/records/noise/extracted
+	signoff sim signoff/karsett.toml noise --schematic --corner tt --out build/records/noise/schematic
+	{ $(RECORD) "Output noise, an estimate from .noise in hold and in track plus kT/C (bench/noise.sp), extracted core, written by make noise" \
+		build/records/noise/extracted && \
+	echo "total_uvrms adds in power hold_uvrms (every device in hold, at out), track_uvrms (every device in track but" && \
+	echo "the channels of S_in and S_bp, at the charge frozen on X, referred to out) and ktc_uvrms (k T G/Cs, which stands" && \
+	echo "for those channels; switches_uvrms is their simulated share, not added). Both spectra run from floor_mhz to" && \
+	echo "10 GHz, since the hold phase subtracts the slow noise that the track phase stored on X (subtracted_uvrms)." && \
+	$(RECORD) "== schematic at tt, which names the devices" build/records/noise/schematic \
+		--only '^(total|hold|track|ktc)_uvrms$$' && \
+	grep -h '^contributor' build/records/noise/schematic/spec/noise/tt/post.log && \
+	echo "== plausibility" && \
+	awk -v hand=$(NOISE_HAND_UVRMS) -v ktc=$(NOISE_KTC_UVRMS) '$$1 == "total_uvrms" { found = 1; \
+		printf "tt total on the extracted core %s uVrms: %.2f times the hand estimate of %d uVrms (doc/design_review.rst, DR4 and R6), %.1f times kT/C of 1 pF (%d uVrms)\n", \
+		$$3, $$3 / hand, hand, $$3 / ktc, ktc } END { exit !found }' build/records/noise/extracted/spec/noise/tt/post.log; } \
+		> doc/records/noise.txt
 
 clean:
 	rm -rf build spec

@@ -8,6 +8,18 @@ import numpy as np
 HOLD_READ = 18e-9
 STRETCH_READ = 200e-9
 
+BOLTZMANN = 1.380649e-23
+EULER_GAMMA = 0.5772156649
+
+# the track phase's sample and the hold phase's read are half a period apart
+SAMPLE_TO_READ = 20e-9
+NOISE_FLOOR = 1 / (2 * math.pi * math.exp(EULER_GAMMA) * SAMPLE_TO_READ)
+NOISE_CEILING = 10e9
+
+# the channels that kT/C stands for, in the track phase
+SAMPLING_SWITCHES = ("xsampler.xin_n", "xsampler.xin_p", "xsampler.xbp_n", "xsampler.xbp_p")
+LEADING = 8
+
 
 class MeasureError(Exception):
     pass
@@ -171,19 +183,135 @@ def margins(frequency, gain):
     return crossing, 180 + math.degrees(at_crossing)
 
 
+def read_raw(path):
+    # ngspice's ascii raw file of a real plot; names may repeat (two flicker sources of one device)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such record")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    header, names_from = {}, None
+    for index, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key in ("Flags", "No. Variables", "No. Points"):
+            header[key] = value.strip()
+        if line.strip() == "Variables:":
+            names_from = index + 1
+        if line.strip() == "Values:":
+            values_from = index + 1
+            break
+    else:
+        raise MeasureError(f"{path}: no values")
+    if names_from is None:
+        raise MeasureError(f"{path}: no variables")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+        if header["Flags"] != "real":
+            raise MeasureError(f"{path}: not a real plot")
+        names = [lines[names_from + index].split()[1] for index in range(count)]
+        words = " ".join(lines[values_from:]).split()
+        if len(words) != points * (count + 1):
+            raise MeasureError(f"{path}: {len(words)} values for {points} points of {count} vectors")
+        values = np.array([float(word) for word in words]).reshape(points, count + 1)[:, 1:]
+    except (KeyError, IndexError, ValueError) as error:
+        raise MeasureError(f"{path}: unparsed header or values ({error})") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return names, values
+
+
+def power_law(f1, f2, s1, s2):
+    # areas under straight lines in log-log between points; trapezoids where a density is zero
+    f1, f2, s1, s2 = (np.asarray(value, float) for value in (f1, f2, s1, s2))
+    positive = (s1 > 0) & (s2 > 0)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        ratio = f2 / f1
+        slope = np.where(positive, np.log(s2 / s1) / np.log(ratio), 0.0)
+        flicker = positive & (np.abs(slope + 1) < 1e-9)
+        law = s1 * f1 * (ratio ** (slope + 1) - 1) / (slope + 1)
+        areas = np.where(flicker, s1 * f1 * np.log(ratio), law)
+    return np.where(positive, areas, 0.5 * (s1 + s2) * (f2 - f1))
+
+
+def density_at(frequency, density, point):
+    index = min(max(np.searchsorted(frequency, point) - 1, 0), len(frequency) - 2)
+    f1, f2, s1, s2 = frequency[index], frequency[index + 1], density[index], density[index + 1]
+    share = math.log(point / f1) / math.log(f2 / f1)
+    if s1 <= 0 or s2 <= 0:
+        return s1 + (s2 - s1) * (point - f1) / (f2 - f1)
+    return s1 * (s2 / s1) ** share
+
+
+def integrate(frequency, density, low, high):
+    # power density in V2/Hz from low to high, a power law between points
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if (frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2
+            or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density < 0)):
+        raise MeasureError("a noise sweep needs rising frequencies and densities of zero or more")
+    # ngspice's last point of a decade sweep falls short of its stop by rounding
+    if not (frequency[0] * (1 - 1e-9) <= low < high <= frequency[-1] * (1 + 1e-9)):
+        raise MeasureError(f"{low:.3g} to {high:.3g} Hz is not inside the sweep")
+    low, high = max(low, frequency[0]), min(high, frequency[-1])
+    inside = (frequency > low) & (frequency < high)
+    edges = np.concatenate([[low], frequency[inside], [high]])
+    values = np.concatenate([[density_at(frequency, density, low)], density[inside],
+                             [density_at(frequency, density, high)]])
+    return float(np.sum(power_law(edges[:-1], edges[1:], values[:-1], values[1:])))
+
+
+def device_name(vector):
+    # onoise_n.xcore.xota.xm3.nsg13_lv_pmos is xcore.xota.xm3: the kit's model instance and the
+    # device letter go
+    parts = vector[len("onoise_"):].split(".")
+    return ".".join(parts[1:-1]) if len(parts) > 2 else ".".join(parts)
+
+
+def device_powers(names, values, low=NOISE_FLOOR, high=NOISE_CEILING):
+    # each device's whole output density is a vector of its own, its generators are more vectors
+    # under its name; ngspice's own integrals of them are wrong for the kit's osdi devices
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise MeasureError("noise record has no frequency or onoise_spectrum")
+    frequency = values[:, names.index("frequency")]
+    spectrum = values[:, names.index("onoise_spectrum")] ** 2
+    stems = {name[:cut] for name in names for cut in range(len(name)) if name[cut] == "_"}
+    devices = [index for index, name in enumerate(names)
+               if name.startswith("onoise_") and name != "onoise_spectrum" and name in stems]
+    if not devices:
+        raise MeasureError("noise record has no device contributions")
+    powers = {}
+    for index in devices:
+        label = device_name(names[index])
+        powers[label] = powers.get(label, 0.0) + integrate(frequency, values[:, index] ** 2, low, high)
+    total = integrate(frequency, spectrum, low, high)
+    if abs(sum(powers.values()) - total) > 0.01 * total:
+        raise MeasureError(f"device contributions add to {sum(powers.values()):.4g} V2, the total is {total:.4g} V2")
+    return powers, total
+
+
+def combine(hold, track, ktc):
+    # the three parts are uncorrelated above the floor: powers add
+    if min(hold, track, ktc) < 0:
+        raise MeasureError("a noise power is negative")
+    return math.sqrt(hold + track + ktc)
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def run_loop(folder):
-    figures = {}
-    operating = read_table(os.path.join(folder, "loop_op.txt"))
+def check_hold(path):
+    # the bench-only dc path must hold x at vcm and out at the held value
+    operating = read_table(path)
     vcm, vheld = float(column(operating, "vcm_ota")[0]), float(column(operating, "vheld")[0])
     x_hold, out_hold = float(column(operating, "x_hold")[0]), float(column(operating, "out_hold")[0])
     if abs(x_hold - vcm) > 1e-3 or abs(out_hold - vheld) > 1e-3:
         raise MeasureError(
             f"hold operating point off: x {x_hold:.5f} V against vcm {vcm:.5f} V, "
             f"out {out_hold:.5f} V against vheld {vheld:.5f} V")
+
+
+def run_loop(folder):
+    figures = {}
+    check_hold(os.path.join(folder, "loop_op.txt"))
     for state, ugf_name, pm_name in (("hold", "ugf_mhz", "pm_deg"), ("track", None, "pm_track_deg")):
         table = read_table(os.path.join(folder, f"loop_{state}.txt"))
         gain = loop_gain(column(table, "va"), column(table, "vb"), column(table, "ib"))
@@ -246,9 +374,64 @@ def run_startup(folder, vdd):
     return {"startup_error_mv": errors[0] * 1e3, "startup_last_error_mv": errors[-1] * 1e3}
 
 
+def run_noise(folder, temperature):
+    check_hold(os.path.join(folder, "noise_op.txt"))
+
+    # noise gain (Cs + Cx)/Cs and Cs, from out in hold
+    gains = read_table(os.path.join(folder, "noise_gain.txt"))
+    frequency = float(column(gains, "frequency").real[0])
+    gain = abs(complex(column(gains, "gain")[0]))
+    capacitance = 1 / (2 * math.pi * frequency * abs(complex(column(gains, "transimpedance")[0])))
+    if not 1 <= gain < 1.5 or not 0.5e-12 < capacitance < 2e-12:
+        raise MeasureError(f"noise gain {gain:.4f} or Cs {capacitance * 1e12:.4f} pF out of range")
+
+    # x follows out in track, and the charge probe weighs x by the noise gain
+    levels = read_table(os.path.join(folder, "noise_track_op.txt"))
+    x_track, out_track, plate, charge = (float(column(levels, name)[0])
+                                         for name in ("x_track", "out_track", "plate_track", "charge_track"))
+    if abs(x_track - out_track) > 1e-3:
+        raise MeasureError(f"track operating point off: x {x_track:.5f} V, out {out_track:.5f} V")
+    if abs(charge - (gain * x_track - plate)) > 1e-4:
+        raise MeasureError(f"charge probe reads {charge:.5f} V, not {gain:.4f} x less plate a")
+
+    hold_record = read_raw(os.path.join(folder, "noise_hold.raw"))
+    track_record = read_raw(os.path.join(folder, "noise_track.raw"))
+    hold, hold_total = device_powers(*hold_record)
+    track, track_total = device_powers(*track_record)
+    missing = [name for name in SAMPLING_SWITCHES if name not in track]
+    if missing:
+        raise MeasureError("track record lacks " + ", ".join(missing))
+    switches = sum(track.pop(name) for name in SAMPLING_SWITCHES)
+    track_power = track_total - switches
+    ktc = BOLTZMANN * (temperature + 273.15) * gain / capacitance
+    total = combine(hold_total, track_power, ktc)
+
+    # slow noise that the hold phase subtracts, for the record
+    hold_slow = device_powers(*hold_record, low=1e3, high=NOISE_FLOOR)[1]
+    track_slow = device_powers(*track_record, low=1e3, high=NOISE_FLOOR)[1]
+
+    share = {name: hold.get(name, 0.0) + track.get(name, 0.0) for name in set(hold) | set(track)}
+    leading = sorted(share, key=share.get, reverse=True)[:LEADING]
+    for name in leading:
+        print(f"contributor {name}: hold {math.sqrt(hold.get(name, 0.0)) * 1e6:.1f} uVrms, "
+              f"track {math.sqrt(track.get(name, 0.0)) * 1e6:.1f} uVrms, "
+              f"{100 * share[name] / total ** 2:.1f} % of the total")
+    return {
+        "total_uvrms": total * 1e6,
+        "hold_uvrms": math.sqrt(hold_total) * 1e6,
+        "track_uvrms": math.sqrt(track_power) * 1e6,
+        "ktc_uvrms": math.sqrt(ktc) * 1e6,
+        "switches_uvrms": math.sqrt(switches) * 1e6,
+        "subtracted_uvrms": math.sqrt(hold_slow + track_slow) * 1e6,
+        "noise_gain": gain,
+        "cs_pf": capacitance * 1e12,
+        "floor_mhz": NOISE_FLOOR / 1e6,
+    }
+
+
 def main(arguments):
     benches = {"loop": None, "step": run_step, "linearity": run_linearity, "offset": run_offset,
-               "startup": run_startup}
+               "startup": run_startup, "noise": None}
     if len(arguments) != 1 or arguments[0] not in benches:
         print("usage: post.py " + "|".join(benches), file=sys.stderr)
         return 2
@@ -260,6 +443,11 @@ def main(arguments):
             raise MeasureError("SIGNOFF_VDD is not set")
         if bench == "loop":
             figures = run_loop(folder)
+        elif bench == "noise":
+            temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+            if not math.isfinite(temperature):
+                raise MeasureError("SIGNOFF_TEMP is not set")
+            figures = run_noise(folder, temperature)
         else:
             figures = benches[bench](folder, vdd)
     except MeasureError as error:

@@ -54,3 +54,12 @@ crossings.txt
   at every crossing: the lowest hold margin is 62.6 deg (ss with bcs passives, -40 C, 0.6 V), the lowest
   booster margin 49.6 deg (ff, -40 C), and the p1a advance is 190 ps or more with gaps of 205 ps or
   more (ff, -40 C).
+
+noise.txt
+  ``make noise``: the noise bench (bench/noise.sp) at the four corners on the extracted core, and once
+  on the schematic at tt, which names the leading devices because the extracted core renumbers them.
+  The estimate is above the 150 uVrms stretch limit at every corner, from 281 uVrms at ss_cold to
+  366 uVrms at ff_hot, and 321 uVrms at tt is 1.17 times the hand estimate. The folding sources M3
+  and M4 carry 46 % of it: an operating-point print of the same deck on the schematic at tt gives
+  each of them 3.3 times the drain noise of an input device (gm of 2.80 against 1.46 mS, and 1.7
+  times the noise per gm in the kit's model), where the hand estimate took 1.9 from the ratio of gm.

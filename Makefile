@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending headroom headroom-mismatch smallstep crossings junctions clean
+.PHONY: layout sim test pytest signoff pending headroom headroom-mismatch smallstep crossings junctions plots clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -76,6 +76,18 @@ junctions:
 		build/records/junctions/step build/records/junctions/bias \
 		--only '^(x_peak_v|x_above_vdd_ns|held_2_v|settle_2_mv|line_error_mv|x_loss_na|well_in_na)$$' \
 		> doc/records/junctions.txt
+
+# datasheet curves, extracted core; the spectrum comes from the model once its samples exist
+PLOTS := build/plots
+SPECTRUM ?= build/spectra/tt/samples.txt
+
+plots:
+	rm -rf $(PLOTS)/loop $(PLOTS)/step $(PLOTS)/linearity
+	signoff sim signoff/karsett.toml loop --corner tt,ss_cold,ss_hot --at vheld=0.35,0.55,0.75 -j 1 \
+		--out $(PLOTS)/loop
+	signoff sim signoff/karsett.toml step --corner tt,ss_cold,ss_hot --samples 0 -j 1 --out $(PLOTS)/step
+	signoff sim signoff/karsett.toml linearity --corner tt --samples 0 -j 1 --out $(PLOTS)/linearity
+	$(PYTHON) doc/plots.py --records $(PLOTS) --spectrum $(SPECTRUM) --out doc/plots
 
 clean:
 	rm -rf build spec

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise clean
+.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise plots clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -140,6 +140,18 @@ noise:
 		printf "tt total on the extracted core %s uVrms: %.2f times the hand estimate of %d uVrms (doc/design_review.rst, DR4 and R6), %.1f times kT/C of 1 pF (%d uVrms)\n", \
 		$$3, $$3 / hand, hand, $$3 / ktc, ktc } END { exit !found }' build/records/noise/extracted/spec/noise/tt/post.log; } \
 		> doc/records/noise.txt
+
+# datasheet curves, extracted core; the spectrum comes from the model once its samples exist
+PLOTS := build/plots
+SPECTRUM ?= build/spectra/tt/samples.txt
+
+plots:
+	rm -rf $(PLOTS)/loop $(PLOTS)/step $(PLOTS)/linearity
+	signoff sim signoff/karsett.toml loop --corner tt,ss_cold,ss_hot --at vheld=0.35,0.55,0.75 -j 1 \
+		--out $(PLOTS)/loop
+	signoff sim signoff/karsett.toml step --corner tt,ss_cold,ss_hot --samples 0 -j 1 --out $(PLOTS)/step
+	signoff sim signoff/karsett.toml linearity --corner tt --samples 0 -j 1 --out $(PLOTS)/linearity
+	$(PYTHON) doc/plots.py --records $(PLOTS) --spectrum $(SPECTRUM) --out doc/plots
 
 clean:
 	rm -rf build spec

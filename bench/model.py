@@ -96,7 +96,7 @@ def pwl_points(line, parameters):
 
 def merge_stimulus(signal, clock, stop):
     # one table on the breakpoints of both sources up to the stop time, each flat past its end
-    times = np.union1d(np.union1d(signal[0], clock[0]), [stop])
+    times = np.unique(np.round(np.concatenate([signal[0], clock[0], [stop]]), 15))
     times = times[times <= stop]
     return np.column_stack([times, np.interp(times, *signal), np.interp(times, *clock)])
 
@@ -232,7 +232,7 @@ def netlist_line(netlist, subcircuit, name):
 
 class Runner:
     def __init__(self, folder, header, netlist, parameters):
-        self.folder, self.header, self.netlist, self.parameters = folder, header, netlist, parameters
+        self.folder, self.header, self.netlist, self.parameters = os.path.abspath(folder), header, netlist, parameters
 
     def deck(self, title, circuit, control, extra=None):
         overrides = "".join(f".param {name}={value}\n" for name, value in {**self.parameters, **(extra or {})}.items())
@@ -464,7 +464,7 @@ def characterise(runner, netlist, loop, step, values, temperature):
 def transistors_and_model(runner, step, values, seed, circuit, stimulus, stop, name):
     # one stimulus on the transistors and on the model, kt/c noise off since the transistors
     # are silent in transient
-    control = f"tran {step_time(step).split()[0]} {stop!r}\nwrdata {name}.txt v(out) v(xdut.p2)\n"
+    control = f"tran {step_time(step).split()[0]} {float(stop)!r}\nwrdata {name}.txt v(out) v(xdut.p2)\n"
     runner.spice(name, runner.deck(f"{name} on the transistors", top_level() + circuit, control))
     table = runner.table(f"{name}.txt")
     transistors = {"time": post.column(table, "time"), "out": post.column(table, "v(out)"),

@@ -5,7 +5,7 @@ The plan was reviewed by reading, before any design work, by reviewers who had n
 reading later added R1 and R2. Gain boosting of the OTA's output cascodes changed the architecture, and
 that change was reviewed by a reviewer who had no part in it, with schematic simulations (R3 to R7).
 The runs at the crossings of the specification's ranges, the mismatch runs at the slow corners and the
-drawn core added R8 to R11. Each finding was checked against the plan, and a fix or the reason for none
+drawn core added R8 to R11, and the real-number model R12. Each finding was checked against the plan, and a fix or the reason for none
 is given. No limit of the specification was eased.
 
 .. list-table::
@@ -43,13 +43,14 @@ is given. No limit of the specification was eased.
      - Vdsat is budgeted at ss_hot and thresholds at ss_cold. The pole budgets are kept as ratios to
        the UGF.
      - bench/headroom.sp at ss_cold and ss_hot, recorded in doc/records/headroom.txt; the linearity
-       row at ss_hot.
+       and model_agreement rows at ss_hot.
    * - DR4
      - Typical noise: the folding sources and the mirror add to the input pair's noise (noise factor
        about 3.7), about 230 uVrms against the 150 uVrms stretch limit.
      - moderate
      - The budget carries the noise factor. The stretch row is expected to stay unmet.
-     - The noise bench, which is not built yet (listed in signoff/pending).
+     - The noise bench (``make noise``, doc/records/noise.txt): 281 to 366 uVrms, the stretch row
+       output_noise unmet and listed in signoff/pending.
    * - DR5
      - ss_hot with wcs capacitors: the unity-gain track load is about 1.9 pF, not 1.5 pF, so X barely
        settles within the track phase.
@@ -89,7 +90,8 @@ is given. No limit of the specification was eased.
      - moderate
      - The model settles towards vcm + (vin - vcm) A beta/(1 + A beta) plus the offset, with A the
        average gain between vcm and the held output.
-     - The model is not built yet. The rule stands in its pending row.
+     - model/karsett.sv's held value, and its test in tests/test_karsett_model.py, which tells this
+       expression from the one referred to 0 V; the model_agreement row at every corner.
    * - R3
      - ss_hot, out at 0.75 V, which is every track phase: M6 is 24 mV into triode, the top booster pulls
        its gate down to 0.35 V and leaves its own sink cascode 16 mV. Over 30 mismatch samples the
@@ -125,7 +127,8 @@ is given. No limit of the specification was eased.
        M4 and M10 sit near triode. Hand estimate of the noise: about 275 uVrms in all.
      - minor
      - The noise budget carries the booster terms. The stretch row stays unmet.
-     - The noise bench, not built yet (listed in signoff/pending).
+     - The noise bench's track part reads the charge frozen on X, referred to out, with both
+       boosters' devices counted (the top booster's pair gives 2.8 % each at tt).
    * - R7
      - ff_hot: the diode-side cascodes M7, xm18 and xm29 sit 34 to 51 mV in triode, which gives the
        boosters systematic offsets of about 5 mV.
@@ -164,3 +167,14 @@ is given. No limit of the specification was eased.
        31 fF cap_cmim on pcas (doc/notes/top-booster-margin-drawn.rst).
      - Loop and booster rows on the extracted core at every corner; the locked loop_ugf row in
        signoff/core.toml.
+   * - R12
+     - ss_cold, a 12.4 MHz tone of 200 mV peak: the input network's resistance (S_in with S_bp) runs
+       from 744 ohm at 0.35 V to 1114 ohm at 0.6 V, so the tracking time constant moves by about
+       0.4 ns with the input and the samples carry its distortion.
+     - moderate
+     - None in this cut. The stretch row sndr stays unmet at the slow corners and is listed in
+       signoff/pending. A wider S_in loads out in hold and costs the loop UGF at ss_hot; the
+       specification's later work, a bootstrapped sampling switch, removes the term.
+     - The model's sndr figure at every corner; ``make spectra`` (doc/records/spectra.txt) and
+       ``make model-sine``, which compares the model with the transistors on 64 samples of a 12.1 MHz
+       tone (doc/records/model_sine.txt).

@@ -96,7 +96,10 @@ def main():
         corner = os.path.basename(os.path.dirname(parameters))
         source = os.path.join(arguments.out, corner, f"tone_{CYCLES[-1]}", "samples.txt")
         if os.path.isfile(source):
-            shutil.copy(source, os.path.join(arguments.out, corner, "samples.txt"))
+            with open(source) as handle:
+                text = handle.read()
+            with open(os.path.join(arguments.out, corner, "samples.txt"), "w") as handle:
+                handle.write(f"# corner = {corner}\n" + text)
     return 1 if failed else 0
 
 

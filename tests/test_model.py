@@ -48,6 +48,8 @@ def test_stimulus_merges_both_sources_to_the_stop_time():
     assert table[1, 1] == pytest.approx(0.58)
     assert table[-1, 1] == pytest.approx(0.7)
     assert table[-1, 2] == pytest.approx(1.2)
+    close = model.merge_stimulus(signal, (np.array([0, 4e-9 + 1e-21, 4.1e-9]), np.array([0, 0, 1.2])), 12e-9)
+    assert len(close) == 5
 
 
 def test_capacitance_of_a_known_capacitor():

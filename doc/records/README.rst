@@ -112,3 +112,18 @@ noise.txt
   and M4 carry 46 % of it: an operating-point print of the same deck on the schematic at tt gives
   each of them 3.3 times the drain noise of an input device (gm of 2.80 against 1.46 mS, and 1.7
   times the noise per gm in the kit's model), where the hand estimate took 1.9 from the ratio of gm.
+
+spectra.txt
+  ``make spectra``: the model bench at the four corners on the extracted core, whose parameter files
+  are copied to model/params/, then the model alone on 4096 samples of five coherent tones from
+  0.41 to 12.45 MHz at each corner (records/spectra.py). Failed runs stay in the record as FAILED.
+  At tt the SNDR falls from 66.6 dB at 0.41 MHz to 59.2 dB near Nyquist, at ss_cold from 66.0 to
+  40.8 dB and at ss_hot from 66.2 to 52.1 dB, while ff_hot stays at 65.3 dB or more. The fall follows
+  the input network's resistance against vin (doc/design_review.rst, R12). doc/plots/spectrum.png is
+  the near-Nyquist tone at ss_cold.
+
+model_sine.txt
+  ``make model-sine``: bench/model.py with its sine option at the four corners on the extracted core.
+  It runs 64 samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the transistors and, with the same
+  stimulus, on the model without noise, and prints the worst difference of the held values and each
+  one's SNDR over the 64 samples.

@@ -70,15 +70,31 @@ The limits are the specification's, except the rows marked as the project's own.
 | Booster loop margin, output NMOS cascode (own) | at least 45 deg | 51.4 deg | ss_cold, 0.75 V |
 | Booster loop margin, output PMOS cascode (own) | at least 45 deg | 55.5 deg | ff_hot, 0.35 V |
 | First held value, 120 ns after a 100 ns supply ramp (own) | within 2 mV | 0.18 mV | ff_hot |
-| Model against transistors | at most 1 mV | not built | |
-| SNDR on the model (stretch) | at least 54 dB | not built | |
-| Output noise, estimate (stretch) | at most 150 uVrms | not built | |
+| Model against transistors, held values of the step bench | at most 1 mV | 0.012 mV | ss_cold |
+| SNDR on the model, 1024 samples, 12.4 MHz (stretch) | at least 54 dB | 40.8 dB, unmet | ss_cold |
+| Output noise, estimate from .noise plus kT/C (stretch) | at most 150 uVrms | 366 uVrms, unmet | ff_hot |
 
-Rows that are not met, blocks that are not built yet and budgets of the plan that are missed are
+The datasheet, with every row at every corner, the headroom, poles, noise and model tables and the
+curves, is doc/datasheet.rst. Rows that are not met and budgets of the plan that are missed are
 listed in signoff/pending, which `make test` prints. The OTA's output cascodes are gain-boosted,
 because a plain folded cascode reaches only about 45 dB in this kit at 1.08 V (doc/notes/ota-dc-gain.rst).
 The design review and its coverage are in doc/design_review.rst, and the records made outside the
 check (crossings of the specification's ranges, headroom, junctions) in doc/records/.
+
+## Model
+
+model/karsett.sv is a real-number SystemVerilog model of the whole track-and-hold, run by Icarus
+Verilog (`iverilog -g2012`). It covers the signal-dependent tracking delay, kT/C noise, slewing,
+GBW-limited settling, the finite gain referred to vcm and the residual offset. Its parameters come
+from block simulations that bench/model.py makes at each corner on the same netlists (the extracted
+core), and the same bench compares it with the transistors on the step bench's stimulus
+(model_agreement). model/params/ holds the parameter file of each corner, written by `make spectra`
+with bench/model.py. The planted fault sampling_cap_length (a sampling capacitor drawn a tenth as long)
+moves the model's capacitance, feedback factor and kT/C noise (1.00 to 0.10 pF, 0.943 to 0.629 and
+66 to 254 uVrms at tt) and fails the loop_ugf row (138 MHz at ss_hot).
+
+There is no synthesised logic in Karsett. The clock generator is transistor-level by the
+specification, so no logic bench, reset test or OpenROAD flow applies.
 
 ## Layout
 
@@ -109,7 +125,7 @@ extracted core to within 1 uV (doc/records/headroom_nodes.txt).
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
     make layout  # draw the core into build/gds/core.gds
@@ -117,7 +133,8 @@ ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
     make test    # layout, measurement tests, then signoff run on each configuration, then signoff/pending
 
 `make crossings`, `make junctions`, `make headroom`, `make headroom-nodes`, `make headroom-mismatch`,
-`make poles` and `make smallstep` write the records in doc/records/. `.ci/run` installs the Python packages, checks for the tools and
+`make poles`, `make noise`, `make spectra`, `make model-sine` and `make smallstep` write the records in
+doc/records/, and `make plots` the datasheet's curves in doc/plots/. `.ci/run` installs the Python packages, checks for the tools and
 runs `make test`. On the 8-core design machine a whole `.ci/run` in a fresh clone with an empty HOME
 took 556 s (69 CPU-minutes, most of them in the linearity, step and offset benches on the extracted
 core). A 2-core machine was not measured; at the same CPU time it would need about 35 minutes.

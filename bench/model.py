@@ -550,7 +550,10 @@ def sine_check(runner, step, values, seed, clock, scalars):
     held, predicted = held[-SINE_CHECK_SAMPLES:], predicted[-SINE_CHECK_SAMPLES:]
     if len(held) != SINE_CHECK_SAMPLES:
         raise MeasureError(f"{len(held)} held samples on the transistors, {SINE_CHECK_SAMPLES} expected")
+    # a fixed aperture delay between the two shows in the raw difference; the fit takes it out
     return {"sine_error_mv": abs(post.worst(predicted - held)) * 1e3,
+            "sine_fit_error_transistors_mv": abs(post.worst(post.sine_residuals(held, SINE_CHECK_CYCLES)[0])) * 1e3,
+            "sine_fit_error_model_mv": abs(post.worst(post.sine_residuals(predicted, SINE_CHECK_CYCLES)[0])) * 1e3,
             "sine_sndr_transistors_db": sndr(held, SINE_CHECK_CYCLES),
             "sine_sndr_model_db": sndr(predicted, SINE_CHECK_CYCLES)}
 

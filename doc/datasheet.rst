@@ -106,12 +106,12 @@ The OTA's gain is gm1 Rout with
 
 where M1 is the input device, M4 the folding source, M6 and M8 the output cascodes, M10 the mirror
 device under M8, and Atop and Abot the gains of the boosters that drive the gates of M6 (pcas) and M8
-(ncas). At the drain-source voltages that a 1.08 V supply leaves, a single device reaches a gm ro of only
-13 to 22, so a plain folded cascode stays near 46 dB. The boosters multiply the cascodes' gm ro by about
-30 dB and hold the OTA at 65 to 78 dB over the 0.35 to 0.75 V output range at every corner (the
-model parameters below). Each booster compares
-its cascode's source with the matching node of the diode side (fold2 with fold1, src2 with src1), so
-it also holds the output side's currents to the diode side's.
+(ncas). At the drain-source voltages that a 1.08 V supply leaves, a single device reaches a gm ro of
+only 13 to 22, and the first, unboosted OTA had 34 to 44.5 dB (doc/notes/ota-dc-gain.rst). The
+boosters raise it to 65 to 78 dB over the 0.35 to 0.75 V output range at every corner (model
+parameters below). Each booster compares its cascode's source with the matching node of the diode
+side (fold2 with fold1, src2 with src1), so it also holds the output side's currents to the diode
+side's.
 
 Timing
 ------
@@ -547,8 +547,10 @@ model/params/.
 
 The model bench runs the step bench's stimulus on the transistors and on the model and compares the
 held values at 18 ns and at 200 ns of every stretched hold (model_agreement, at most 1 mV). Its
-worst difference is 0.012 mV (ss_cold), against 0.055 mV at tt. ``make model-sine`` also compares them on 64 samples of a 12.1 MHz tone
-(doc/records/model_sine.txt).
+worst difference is 0.012 mV (ss_cold, the run of make spectra). ``make model-sine`` also compares them
+on 64 samples of a 12.1 MHz tone, 200 mV peak (doc/records/model_sine.txt). There the SNDR of the two
+agrees within 0.6 dB at tt, ss_cold and ss_hot (transistors 59.8, 40.5 and 52.0 dB), and at ff_hot
+the transistors give 75.8 dB against the model's 81.0 dB.
 
 .. list-table:: Model spectra, 4096 samples, 200 mV peak at 0.55 V, from ``make spectra``
    :header-rows: 1

@@ -17,8 +17,23 @@ module pwl_tb #(
   real vin, vcm, out, vdd, vss, iref;
   logic clk;
   real times[0:SIZE-1], inputs[0:SIZE-1], clocks[0:SIZE-1];
-  integer count, fd, code, i;
-  real t, share, stop, next_print;
+  integer count, fd, code, i, k;
+  real t, stop, next_print, low, high;
+
+  // the segment that holds x, searched from point i, which may lie one segment off near a breakpoint
+  function integer segment(input integer i, input real x);
+    integer k;
+    begin
+      k = i;
+      while (k > 0 && x < times[k]) k = k - 1;
+      while (k < count - 2 && x > times[k + 1]) k = k + 1;
+      segment = k;
+    end
+  endfunction
+
+  function real share(input integer k, input real x);
+    share = (x - times[k]) / (times[k + 1] - times[k]);
+  endfunction
 
   karsett #(.PARAMETERS(PARAMETERS), .SEED(SEED), .NOISE(NOISE)) dut (
     .vin(vin), .vcm(vcm), .out(out), .clk(clk), .iref(iref), .vdd(vdd), .vss(vss));
@@ -47,14 +62,22 @@ module pwl_tb #(
     $fdisplay(fd, "time out");
     next_print = 0.0;
     i = 0;
+
+    // vin changes half a step ahead of the model's steps, with its value at those steps, so the model
+    // never races the testbench for it; clk changes at the exact time its level crosses vdd/2
+    #(dut.STEP / 2);
+    low = clocks[0] + share(0, dut.STEP / 2 * 1e-9) * (clocks[1] - clocks[0]);
     while ($realtime < stop) begin
-      t = $realtime * 1e-9;
+      t = ($realtime + dut.STEP / 2) * 1e-9;
       while (i < count - 2 && t > times[i + 1]) i = i + 1;
-      share = (t - times[i]) / (times[i + 1] - times[i]);
-      vin = inputs[i] + share * (inputs[i + 1] - inputs[i]);
-      clk = clocks[i] + share * (clocks[i + 1] - clocks[i]) > VDD / 2;
+      vin = inputs[i] + share(i, t) * (inputs[i + 1] - inputs[i]);
+      k = segment(i, t + dut.STEP * 1e-9);
+      high = clocks[k] + share(k, t + dut.STEP * 1e-9) * (clocks[k + 1] - clocks[k]);
+      if ((low > VDD / 2) != (high > VDD / 2))
+        clk <= #(dut.STEP / 2 + dut.STEP * (0.5 * VDD - low) / (high - low)) high > VDD / 2;
+      low = high;
       if ($realtime >= next_print - 1e-6) begin
-        $fdisplay(fd, "%.6e %.9f", t, out);
+        $fdisplay(fd, "%.6e %.9f", $realtime * 1e-9, out);
         next_print = next_print + PRINT;
       end
       #(dut.STEP);

@@ -25,10 +25,15 @@ module sine_tb #(
   karsett #(.PARAMETERS(PARAMETERS), .SEED(SEED), .NOISE(NOISE)) dut (
     .vin(vin), .vcm(vcm), .out(out), .clk(clk), .iref(iref), .vdd(vdd), .vss(vss));
 
-  // input
-  always begin
-    vin = CENTRE + AMPLITUDE * $sin(2.0 * 3.14159265358979 * FIN * $realtime * 1e-9);
-    #(dut.STEP);
+  // input, half a step ahead of the model's steps with the value at those steps, so the model never
+  // races the testbench for it
+  initial begin
+    vin = CENTRE;
+    #(dut.STEP / 2);
+    forever begin
+      vin = CENTRE + AMPLITUDE * $sin(2.0 * 3.14159265358979 * FIN * ($realtime + dut.STEP / 2) * 1e-9);
+      #(dut.STEP);
+    end
   end
 
   initial begin

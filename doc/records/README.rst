@@ -125,5 +125,10 @@ spectra.txt
 model_sine.txt
   ``make model-sine``: bench/model.py with its sine option at the four corners on the extracted core.
   It runs 64 samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the transistors and, with the same
-  stimulus, on the model without noise, and prints the worst difference of the held values and each
-  one's SNDR over the 64 samples.
+  stimulus, on the model without noise, and prints the worst difference of the held values, each
+  one's worst residual against a fitted sine and each one's SNDR over the 64 samples. The raw
+  difference (1.1 to 1.6 mV) is mostly a fixed aperture delay between the two, which the fit takes
+  out. The SNDR agrees within 0.6 dB at tt, ss_cold and ss_hot (transistors 59.8, 40.5 and 52.0 dB,
+  model 60.2, 41.1 and 52.5 dB), so the transistors confirm the model's fall of SNDR near Nyquist at the
+  slow corners. At ff_hot the transistors give 75.8 dB and the model 81.0 dB, where both residuals
+  stay under 0.06 mV.

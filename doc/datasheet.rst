@@ -151,144 +151,144 @@ LVS.
      - ss_cold
      - ss_hot
      - ff_hot
-   * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V (row, karsett.toml)
+   * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 150 MHz
      - 236.9
      - 255.9
      - 188.2
      - 220.9
-   * - Phase margin, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V (row, karsett.toml)
+   * - Phase margin, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 60 deg
      - 68.63
      - 66.11
      - 70.50
      - 67.98
-   * - Phase margin of the unity-gain loop in the track phase, input at 0.35, 0.55 and 0.75 V (row, karsett.toml)
+   * - Phase margin of the unity-gain loop in the track phase, input at 0.35, 0.55 and 0.75 V
      - at least 60 deg
      - 73.34
      - 68.70
      - 74.50
      - 78.05
-   * - Held value 18 ns into hold against a 200 ns hold, 0.35 V to 0.75 V step and back, then 0.55 V, whole circuit (row, karsett.toml)
+   * - Held value 18 ns into hold against a 200 ns hold, 0.35 V to 0.75 V step and back, then 0.55 V, whole circuit
      - at most 0.5 mV
      - 0.002507
      - 0.005199
      - 0.007517
      - 0.01068
-   * - Held samples against a straight-line fit, 100 cycles at 25 MS/s, 200 mV-peak sine at 0.55 V (row, karsett.toml)
+   * - Held samples against a straight-line fit, 100 cycles at 25 MS/s, 200 mV-peak sine at 0.55 V
      - at most 2 mV
      - 0.03475
      - 0.3766
      - 0.08999
      - 0.006632
-   * - Held samples against a straight-line fit, typical corner alone (row, karsett.toml)
+   * - Held samples against a straight-line fit, typical corner alone
      - at most 2 mV
      - 0.03475
      - 
      - 
      - 
-   * - Untrimmed input-referred offset, mean and 3 sigma of fixed-seed mismatch at typical (row, karsett.toml)
+   * - Untrimmed input-referred offset, mean and 3 sigma of fixed-seed mismatch at typical
      - at least -8, at most 8 mV
      - -0.1300
-     - not measured
-     - not measured
-     - not measured
-   * - Supply current at 25 MS/s (row, karsett.toml)
+     - 
+     - 
+     - 
+   * - Supply current at 25 MS/s
      - at most 1.1 mA
      - 0.6665
      - 
      - 
      - 
-   * - Real-number model against the transistors, held value on the step bench (row, karsett.toml)
+   * - Real-number model against the transistors, held value on the step bench
      - at most 1 mV
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-   * - SNDR on the model, 1024 samples, near-Nyquist tone (stretch, karsett.toml)
+     - 0.008876
+     - 0.01214
+     - 0.01063
+     - 0.009670
+   * - SNDR on the model, 1024 samples, near-Nyquist tone (stretch)
      - at least 54 dB
      - 
-     - not measured
-     - not measured
+     - 40.83
+     - 52.12
      - 
-   * - Integrated output noise, an estimate from .noise plus kT/C (stretch, karsett.toml)
+   * - Integrated output noise, an estimate from .noise plus kT/C (stretch)
      - at most 150 uVrms
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-   * - Settling, 18 ns against 200 ns of hold, every one of 10 fixed-seed mismatch samples (row, karsett.toml)
+     - 321.3
+     - 281.2
+     - 342.8
+     - 365.7
+   * - Settling, 18 ns against 200 ns of hold, every one of 10 fixed-seed mismatch samples
      - at most 0.5 mV
      - 
      - 0.01103
      - 0.007761
      - 
-   * - Held values 18 ns into hold against a line through the step bench's five input levels, every one of 10 mismatch samples (row, karsett.toml)
+   * - Held values 18 ns into hold against a line through the step bench's five input levels, every one of 10 mismatch samples
      - at most 2 mV
      - 
      - 0.01633
      - 0.006928
      - 
-   * - Loop unity-gain frequency in hold at the held value where the switches are most resistive (row, karsett.toml)
+   * - Loop unity-gain frequency in hold at the held value where the switches are most resistive
      - at least 150 MHz
      - 237.3
      - 258.2
      - 190.0
      - 223.0
-   * - Phase margin in hold at the held value where the switches are most resistive (row, karsett.toml)
+   * - Phase margin in hold at the held value where the switches are most resistive
      - at least 60 deg
      - 69.13
      - 65.16
      - 70.32
      - 68.23
-   * - Phase margin of the booster loop around the output NMOS cascode, hold phase (row, karsett.toml)
+   * - Phase margin of the booster loop around the output NMOS cascode, hold phase
      - at least 45 deg
      - 53.26
      - 51.41
      - 55.53
      - 53.53
-   * - Phase margin of the booster loop around the output PMOS cascode, hold phase (row, karsett.toml)
+   * - Phase margin of the booster loop around the output PMOS cascode, hold phase
      - at least 45 deg
      - 57.51
      - 59.47
      - 61.41
      - 55.51
-   * - First held value, 120 ns after a 100 ns supply ramp, against the input (row, karsett.toml)
+   * - First held value, 120 ns after a 100 ns supply ramp, against the input
      - at least -2, at most 2 mV
      - -0.003415
      - 0.05503
      - -0.03114
      - 0.1774
-   * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V, extracted core (row, core.toml)
+   * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V, extracted core (core alone)
      - at least 150 MHz
      - 236.9
      - 255.9
      - 188.2
      - 220.9
-   * - Largest distance from N+ active outside an n-well to a substrate tie (LU.b), own measurement (row, core.toml)
+   * - Largest distance from N+ active outside an n-well to a substrate tie (LU.b), own measurement (core alone)
      - at most 20 um
      - 14.35
      - 14.35
      - 14.35
      - 14.35
-   * - N+ pieces farther than 20 um from a substrate tie, own measurement (row, core.toml)
+   * - N+ pieces farther than 20 um from a substrate tie, own measurement (core alone)
      - at most 0 pieces
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-   * - Places closer to a wide line than its spacing rule allows, Metal1 to Metal5 and TopMetal2, own measurement (row, core.toml)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Places closer to a wide line than its spacing rule allows, Metal1 to Metal5 and TopMetal2, own measurement (core alone)
      - at most 0 places
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-   * - Smallest space beside a wide line less the space its rule requires, own measurement (row, core.toml)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Smallest space beside a wide line less the space its rule requires, own measurement (core alone)
      - at least 0 um
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
+     - 0
+     - 0
+     - 0
+     - 0
 
 .. end of tables written by doc/tables.py
 
@@ -547,7 +547,7 @@ model/params/.
 
 The model bench runs the step bench's stimulus on the transistors and on the model and compares the
 held values at 18 ns and at 200 ns of every stretched hold (model_agreement, at most 1 mV). Its
-worst difference is 0.012 mV (ss_cold, the run of make spectra). ``make model-sine`` also compares them
+worst difference is 0.012 mV (ss_cold). ``make model-sine`` also compares them
 on 64 samples of a 12.1 MHz tone, 200 mV peak (doc/records/model_sine.txt). There the SNDR of the two
 agrees within 0.6 dB at tt, ss_cold and ss_hot (transistors 59.8, 40.5 and 52.0 dB), and at ff_hot
 the transistors give 75.8 dB against the model's 81.0 dB.
@@ -611,7 +611,8 @@ Known limits
 These are the entries of signoff/pending, with their figures.
 
 - SNDR near Nyquist on the model (stretch): 40.8 dB at ss_cold and 52.1 dB at ss_hot over 1024 samples
-  of a 12.4 MHz tone, against 54 dB.
+  of a 12.4 MHz tone, against 54 dB. The transistors give 40.5 and 52.0 dB on 64 samples of a 12.1 MHz
+  tone (``make model-sine``).
 - Output noise (stretch): 281 to 366 uVrms against 150 uVrms, as above.
 - M6 at ss_hot with out at 0.75 V sits 41 mV below Vdsat (59.3 mV at worst over 30 mismatch samples).
   M4 and M6 need 0.344 V of Vdsat in the 0.33 V left, which three recorded attempts showed out of
@@ -622,7 +623,10 @@ These are the entries of signoff/pending, with their figures.
 Curves
 ------
 
-Each plot says in its footer which run made it. doc/plots.py draws them (``make plots``).
+Each plot says in its footer which run made it. doc/plots.py draws them (``make plots``). The
+spectrum is the model's near-Nyquist tone at ss_cold from ``make spectra``; the others are from the
+extracted core. In the settling plot the error jumps about 100 ns into each stretched hold, where the
+step bench moves its input to the next level.
 
 .. image:: plots/loop_gain.png
 

@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed by reading, before any design work, by reviewers who had no part in it. A second
 reading later added R1 and R2. Gain boosting of the OTA's output cascodes changed the architecture, and
-that change was reviewed by a reviewer who had no part in it, with schematic simulations (R3 to R7).
-The runs at the crossings of the specification's ranges, the mismatch runs at the slow corners and the
-drawn core added R8 to R11, and the real-number model R12. Each finding was checked against the plan, and a fix or the reason for none
-is given. No limit of the specification was eased.
+that change was reviewed by a reviewer who had no part in it, with schematic simulations (R3 to R7). The
+runs at the crossings of the specification's ranges, the mismatch runs at the slow corners and the drawn
+core added R8 to R11, and the real-number model R12. Each finding was checked against the plan, and a
+fix or the reason for none is given. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1

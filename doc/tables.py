@@ -80,6 +80,8 @@ def limit_text(row):
 
 
 def number(value):
+    if value == 0:
+        return "0"
     return f"{value:.0f}" if abs(value) >= 1000 else f"{value:#.4g}".rstrip(".")
 
 
@@ -96,7 +98,8 @@ def row_table(configurations):
     for configuration, results in configurations:
         values = values_of(results)
         for row in rows_of(configuration):
-            corners = row.get("corners", CORNERS)
+            # a row with samples and no corners of its own runs at the typical corner
+            corners = row.get("corners", ["tt"] if "samples" in row else CORNERS)
             cells = []
             for corner in CORNERS:
                 if corner not in corners:
@@ -105,9 +108,10 @@ def row_table(configurations):
                     cells.append("not measured")
                 else:
                     cells.append(number(worst(row, values[row["name"]][corner])))
-            kind = "stretch" if row.get("stretch") else "row"
-            lines.append([f"{row.get('about', row['name'])} ({kind}, {os.path.basename(configuration)})",
-                          limit_text(row)] + cells)
+            notes = [word for word, present in (("stretch", row.get("stretch")),
+                                                 ("core alone", configuration.endswith("core.toml"))) if present]
+            title = row.get("about", row["name"]) + (f" ({', '.join(notes)})" if notes else "")
+            lines.append([title, limit_text(row)] + cells)
     return list_table(["Row", "Limit"] + CORNERS, lines, [40, 14, 10, 10, 10, 10])
 
 

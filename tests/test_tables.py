@@ -40,3 +40,20 @@ def test_splice_needs_its_markers():
     assert "old" not in tables.splice(document, "rows", "new", "x")
     with pytest.raises(tables.TableError):
         tables.splice(document, "model", "new", "x")
+
+
+def test_rows_with_samples_run_at_typical(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "offset"\nfigure = "offset.offset_mv"\nmin = -8\nmax = 8\nsamples = 30\n'
+                      '[[spec]]\nname = "ugf"\nfigure = "loop.ugf_mhz"\nmin = 150\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\noffset,\"tt, 3sigma of 30 samples\",-0.13,mV,x\n"
+                      "ugf,tt,237,MHz,x\nugf,ss_hot,188,MHz,x\n")
+    table = tables.row_table([(str(config), str(values))])
+    lines = table.splitlines()
+    offset = lines.index("   * - offset")
+    assert lines[offset + 2:offset + 6] == ["     - -0.1300", "     - ", "     - ", "     - "]
+    ugf = lines.index("   * - ugf")
+    assert lines[ugf + 2:ugf + 6] == ["     - 237.0", "     - not measured", "     - 188.0", "     - not measured"]

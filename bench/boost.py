@@ -112,28 +112,7 @@ def run(folder, header, netlist_path, parameters):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"boost: {missing} is not set", file=sys.stderr)
-        return 2
-    # the loop deck's own defaults come after the header, so the run's values go last
-    parameters = {"vdd": os.environ.get("SIGNOFF_VDD", "")}
-    if "SIGNOFF_VHELD" in os.environ:
-        parameters["vheld"] = os.environ["SIGNOFF_VHELD"]
-    if not parameters["vdd"]:
-        print("boost: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = run(folder, header, netlist, parameters)
-    except (MeasureError, OSError) as error:
-        print(f"boost: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        post.figure(name, value)
-    return 0
+    return post.run_command("boost", run)
 
 
 if __name__ == "__main__":

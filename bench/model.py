@@ -570,23 +570,17 @@ def clock_period(clock):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, parameters = post.command_inputs()
+        temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if not math.isfinite(temperature):
+            raise MeasureError("SIGNOFF_TEMP is not set")
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    except (KeyError, ValueError) as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = run(folder, header, netlist, {"vdd": vdd}, temperature, seed, sine=sys.argv[1:] == ["sine"])
-    except (MeasureError, OSError) as error:
+        figures = run(folder, header, netlist, {"vdd": float(parameters["vdd"])}, temperature, seed,
+                      sine=sys.argv[1:] == ["sine"])
+    except (MeasureError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        post.figure(name, value)
-    return 0
+    return post.report("model", figures)
 
 
 if __name__ == "__main__":

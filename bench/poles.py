@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import sys
 
@@ -171,31 +170,7 @@ def run(folder, header, netlist_path, parameters):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"poles: {missing} is not set", file=sys.stderr)
-        return 2
-    # the loop deck's own defaults come after the header, so the run's values go last
-    parameters = {"vdd": os.environ.get("SIGNOFF_VDD", "")}
-    if "SIGNOFF_VHELD" in os.environ:
-        parameters["vheld"] = os.environ["SIGNOFF_VHELD"]
-    if not parameters["vdd"]:
-        print("poles: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = run(folder, header, netlist, parameters)
-    except (MeasureError, OSError) as error:
-        print(f"poles: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"poles: {name} is not finite", file=sys.stderr)
-            return 1
-        post.figure(name, value)
-    return 0
+    return post.run_command("poles", run)
 
 
 if __name__ == "__main__":

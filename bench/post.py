@@ -298,6 +298,43 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def command_inputs():
+    # what signoff gives a command bench; the loop deck's own defaults come after the header,
+    # so the run's values go last
+    try:
+        folder, header, netlist, vdd = (os.environ[key] for key in
+                                        ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set") from None
+    if not vdd:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    parameters = {"vdd": vdd}
+    if "SIGNOFF_VHELD" in os.environ:
+        parameters["vheld"] = os.environ["SIGNOFF_VHELD"]
+    return folder, header, netlist, parameters
+
+
+def run_command(bench, run):
+    # a command bench: its run on signoff's inputs, then its figures
+    try:
+        figures = run(*command_inputs())
+    except (MeasureError, OSError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    return report(bench, figures)
+
+
+def report(bench, figures):
+    # every figure or none: a value that is not finite fails the run
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        figure(name, value)
+    return 0
+
+
 def check_hold(path):
     # the bench-only dc path must hold x at vcm and out at the held value
     operating = read_table(path)

@@ -19,6 +19,7 @@ module karsett #(
   localparam real BOLTZMANN = 1.380649e-23;
   localparam integer SIZE = 64;
   localparam real PI = 3.14159265358979;
+  localparam integer RON = 0, GAIN = 1;
 
   // block simulation results at one corner
   real par_vdd, par_iref, par_temp;
@@ -26,8 +27,8 @@ module karsett #(
   real ugf_hold, pm_hold, ugf_track, pm_track;
   real slew_hold, slew_track;
   real t_sample, t_p1_fall, t_hold, t_hold_end, t_track, t_p1_rise;
-  real ron_v[0:SIZE-1], ron_r[0:SIZE-1], gain_v[0:SIZE-1], gain_a[0:SIZE-1];
-  integer ron_n, gain_n;
+  real table_x[0:1][0:SIZE-1], table_y[0:1][0:SIZE-1];
+  integer points[0:1];
 
   // switch phases: p1 closes s_in, p1a closes s_bp, p2 closes s_fb
   logic p1, p1a, p2;
@@ -38,25 +39,16 @@ module karsett #(
   integer seed;
 
   // tables are linear between their points and flat beyond their ends
-  function real ron_at(input real v);
-    integer i;
+  function real lookup(input integer kind, input real v);
+    integer i, n;
     begin
+      n = points[kind];
       i = 0;
-      while (i < ron_n - 2 && v > ron_v[i + 1]) i = i + 1;
-      if (v <= ron_v[0]) ron_at = ron_r[0];
-      else if (v >= ron_v[ron_n - 1]) ron_at = ron_r[ron_n - 1];
-      else ron_at = ron_r[i] + (ron_r[i + 1] - ron_r[i]) * (v - ron_v[i]) / (ron_v[i + 1] - ron_v[i]);
-    end
-  endfunction
-
-  function automatic real gain_at(input real v);
-    integer i;
-    begin
-      i = 0;
-      while (i < gain_n - 2 && v > gain_v[i + 1]) i = i + 1;
-      if (v <= gain_v[0]) gain_at = gain_a[0];
-      else if (v >= gain_v[gain_n - 1]) gain_at = gain_a[gain_n - 1];
-      else gain_at = gain_a[i] + (gain_a[i + 1] - gain_a[i]) * (v - gain_v[i]) / (gain_v[i + 1] - gain_v[i]);
+      while (i < n - 2 && v > table_x[kind][i + 1]) i = i + 1;
+      if (v <= table_x[kind][0]) lookup = table_y[kind][0];
+      else if (v >= table_x[kind][n - 1]) lookup = table_y[kind][n - 1];
+      else lookup = table_y[kind][i] + (table_y[kind][i + 1] - table_y[kind][i])
+                    * (v - table_x[kind][i]) / (table_x[kind][i + 1] - table_x[kind][i]);
     end
   endfunction
 
@@ -67,14 +59,14 @@ module karsett #(
     begin
       lo = v < vcm ? v : vcm;
       hi = v < vcm ? vcm : v;
-      if (hi - lo < 1e-6) average_gain = gain_at(v);
+      if (hi - lo < 1e-6) average_gain = lookup(GAIN, v);
       else begin
         steps = 64;
         h = (hi - lo) / steps;
         sum = 0.0;
         for (k = 0; k < steps; k = k + 1) begin
-          a = gain_at(lo + k * h);
-          b = gain_at(lo + (k + 1) * h);
+          a = lookup(GAIN, lo + k * h);
+          b = lookup(GAIN, lo + (k + 1) * h);
           sum = sum + 0.5 * h * (1.0 / a + 1.0 / b);
         end
         average_gain = (hi - lo) / sum;
@@ -149,7 +141,7 @@ module karsett #(
   task track_input(input real v, input real h);
     real tau, slope;
     begin
-      tau = (rsrc + ron_at(v)) * cs;
+      tau = (rsrc + lookup(RON, v)) * cs;
       slope = (v - vin_last) / (h * 1e-9);
       va = v - slope * tau + (va - vin_last + slope * tau) * $exp(-h * 1e-9 / tau);
     end
@@ -170,14 +162,14 @@ module karsett #(
   endfunction
 
   task automatic read_parameters;
-    integer fd, count;
+    integer fd, count, kind;
     string line, name, first, second, extra;
     real x, y;
     begin
       fd = $fopen(PARAMETERS, "r");
       if (fd == 0) $fatal(1, "karsett: cannot open %0s", PARAMETERS);
-      ron_n = 0;
-      gain_n = 0;
+      points[RON] = 0;
+      points[GAIN] = 0;
       par_vdd = -1; par_iref = -1; par_temp = -300; rsrc = -1; cs = -1; beta = -1;
       ugf_hold = -1; pm_hold = -1; ugf_track = -1; pm_track = -1; slew_hold = -1; slew_track = -1;
       t_sample = -1; t_p1_fall = -1; t_hold = -1; t_hold_end = -1; t_track = -1; t_p1_rise = -1;
@@ -208,23 +200,18 @@ module karsett #(
           else if (name == "hold_end_ns") t_hold_end = x;
           else if (name == "track_ns") t_track = x;
           else if (name == "p1_rise_ns") t_p1_rise = x;
-          else if (name == "ron_ohm") begin
-              if (count != 3 || ron_n == SIZE) $fatal(1, "karsett: bad ron_ohm line in %0s", PARAMETERS);
-              ron_v[ron_n] = x;
-              ron_r[ron_n] = y;
-              ron_n = ron_n + 1;
-          end
-          else if (name == "gain") begin
-              if (count != 3 || gain_n == SIZE) $fatal(1, "karsett: bad gain line in %0s", PARAMETERS);
-              gain_v[gain_n] = x;
-              gain_a[gain_n] = y;
-              gain_n = gain_n + 1;
+          else if (name == "ron_ohm" || name == "gain") begin
+            kind = name == "ron_ohm" ? RON : GAIN;
+            if (count != 3 || points[kind] == SIZE) $fatal(1, "karsett: bad %0s line in %0s", name, PARAMETERS);
+            table_x[kind][points[kind]] = x;
+            table_y[kind][points[kind]] = y;
+            points[kind] = points[kind] + 1;
           end
           else $fatal(1, "karsett: unknown parameter %0s in %0s", name, PARAMETERS);
         end
       end
       $fclose(fd);
-      if (ron_n < 2 || gain_n < 2) $fatal(1, "karsett: %0s needs two ron_ohm and two gain lines or more", PARAMETERS);
+      if (points[RON] < 2 || points[GAIN] < 2) $fatal(1, "karsett: %0s needs two ron_ohm and two gain lines or more", PARAMETERS);
       if (par_vdd <= 0 || par_iref <= 0 || par_temp < -273 || rsrc < 0 || cs <= 0 || beta <= 0 || beta > 1
           || ugf_hold <= 0 || pm_hold <= 0 || pm_hold >= 90 || ugf_track <= 0 || pm_track <= 0 || pm_track >= 90
           || slew_hold <= 0 || slew_track <= 0 || t_sample < 0 || t_p1_fall < 0 || t_hold < 0

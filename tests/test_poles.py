@@ -15,29 +15,15 @@ import poles  # noqa: E402
 import post  # noqa: E402
 from post import MeasureError  # noqa: E402
 
+# poles_hold.sp closes the loop of tian_loop.sp, and the records share one format
+from test_post import analytic_loop, write_table  # noqa: E402
+
 KNOWN = {"fold1": (1e3, 1e-12), "fold2": (1e3, 0.5e-12), "mir": (2e3, 1e-12),
          "src1": (500, 0.5e-12), "src2": (250, 0.5e-12)}
 
 
 def rc_pole(resistance, capacitance):
     return 1 / (2 * math.pi * resistance * capacitance)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
-def known_loop(frequency):
-    # the loop of poles_hold.sp, as tian_loop.sp in test_post.py
-    s = 2j * math.pi * frequency
-    first = 1e-3 * 100e3 / (1 + s * 100e3 * 1e-12)
-    divider_bottom = 9e3 / (1 + s * 9e3 * 0.2e-12)
-    load = 1 / (1 / 10e3 + s * 0.5e-12 + 1 / (1e3 + divider_bottom))
-    return first * load / (500 + load) * divider_bottom / (1e3 + divider_bottom)
 
 
 # pole finding
@@ -201,7 +187,7 @@ def test_deck_finds_the_known_poles_and_loop(tmp_path, cells):
                    poles.deck(str(header), str(netlist), circuit, poles.NODES, prefix, path, {}))
     figures = poles.read_figures(str(tmp_path), poles.NODES)
     frequency = np.logspace(3, 10, 281)
-    ugf, margin = post.margins(frequency, known_loop(frequency))
+    ugf, margin = post.margins(frequency, analytic_loop(frequency))
     assert figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.3)
     for net, (resistance, capacitance) in KNOWN.items():

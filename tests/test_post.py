@@ -350,3 +350,27 @@ def test_post_exits_nonzero_on_a_missing_record(tmp_path):
         capture_output=True, text=True)
     assert result.returncode == 1
     assert "settle_mv" not in result.stdout
+
+
+def test_command_inputs_need_every_signoff_variable(monkeypatch):
+    for key, value in (("SIGNOFF_DIR", "run"), ("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                       ("SIGNOFF_VDD", "1.08")):
+        monkeypatch.setenv(key, value)
+    monkeypatch.delenv("SIGNOFF_VHELD", raising=False)
+    assert post.command_inputs() == ("run", "h.spice", "n.spice", {"vdd": "1.08"})
+    monkeypatch.setenv("SIGNOFF_VHELD", "0.6")
+    assert post.command_inputs()[3] == {"vdd": "1.08", "vheld": "0.6"}
+    monkeypatch.setenv("SIGNOFF_VDD", "")
+    with pytest.raises(post.MeasureError):
+        post.command_inputs()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(post.MeasureError):
+        post.command_inputs()
+
+
+def test_report_prints_every_figure_or_none(capsys):
+    assert post.report("bench", {"ugf_mhz": 188.2, "pm_deg": 66.1}) == 0
+    assert capsys.readouterr().out == "ugf_mhz = 188.2\npm_deg = 66.1\n"
+    assert post.report("bench", {"ugf_mhz": 188.2, "pm_deg": float("nan")}) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "pm_deg" in captured.err

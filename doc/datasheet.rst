@@ -143,148 +143,172 @@ LVS.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 10 10 10 10
+   :widths: 34 12 14 10 10 10 10
 
    * - Row
      - Limit
+     - From
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 150 MHz
+     - extracted core, sampler and clkgen schematics
      - 236.9
      - 255.9
      - 188.2
      - 220.9
    * - Phase margin, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 60 deg
+     - extracted core, sampler and clkgen schematics
      - 68.63
      - 66.11
      - 70.50
      - 67.98
    * - Phase margin of the unity-gain loop in the track phase, input at 0.35, 0.55 and 0.75 V
      - at least 60 deg
+     - extracted core, sampler and clkgen schematics
      - 73.34
      - 68.70
      - 74.50
      - 78.05
    * - Held value 18 ns into hold against a 200 ns hold, 0.35 V to 0.75 V step and back, then 0.55 V, whole circuit
      - at most 0.5 mV
+     - extracted core, sampler and clkgen schematics
      - 0.002507
      - 0.005199
      - 0.007517
      - 0.01068
    * - Held samples against a straight-line fit, 100 cycles at 25 MS/s, 200 mV-peak sine at 0.55 V
      - at most 2 mV
+     - extracted core, sampler and clkgen schematics
      - 0.03475
      - 0.3766
      - 0.08999
      - 0.006632
    * - Held samples against a straight-line fit, typical corner alone
      - at most 2 mV
+     - extracted core, sampler and clkgen schematics
      - 0.03475
      - 
      - 
      - 
    * - Untrimmed input-referred offset, mean and 3 sigma of fixed-seed mismatch at typical
      - at least -8, at most 8 mV
+     - extracted core, sampler and clkgen schematics
      - -0.1300
      - 
      - 
      - 
    * - Supply current at 25 MS/s
      - at most 1.1 mA
+     - extracted core, sampler and clkgen schematics
      - 0.6665
      - 
      - 
      - 
    * - Real-number model against the transistors, held value on the step bench
      - at most 1 mV
+     - model, parameters from the extracted core
      - 0.008876
      - 0.01214
      - 0.01063
      - 0.009670
    * - SNDR on the model, 1024 samples, near-Nyquist tone (stretch)
      - at least 54 dB
+     - model, parameters from the extracted core
      - 
      - 40.83
      - 52.12
      - 
    * - Integrated output noise, an estimate from .noise plus kT/C (stretch)
      - at most 150 uVrms
+     - estimate from .noise plus kT/C, extracted core
      - 321.3
      - 281.2
      - 342.8
      - 365.7
    * - Settling, 18 ns against 200 ns of hold, every one of 10 fixed-seed mismatch samples
      - at most 0.5 mV
+     - extracted core, sampler and clkgen schematics
      - 
      - 0.01103
      - 0.007761
      - 
    * - Held values 18 ns into hold against a line through the step bench's five input levels, every one of 10 mismatch samples
      - at most 2 mV
+     - extracted core, sampler and clkgen schematics
      - 
      - 0.01633
      - 0.006928
      - 
    * - Loop unity-gain frequency in hold at the held value where the switches are most resistive
      - at least 150 MHz
+     - extracted core, sampler and clkgen schematics
      - 237.3
      - 258.2
      - 190.0
      - 223.0
    * - Phase margin in hold at the held value where the switches are most resistive
      - at least 60 deg
+     - extracted core, sampler and clkgen schematics
      - 69.13
      - 65.16
      - 70.32
      - 68.23
    * - Phase margin of the booster loop around the output NMOS cascode, hold phase
      - at least 45 deg
+     - extracted core, sampler and clkgen schematics
      - 53.26
      - 51.41
      - 55.53
      - 53.53
    * - Phase margin of the booster loop around the output PMOS cascode, hold phase
      - at least 45 deg
+     - extracted core, sampler and clkgen schematics
      - 57.51
      - 59.47
      - 61.41
      - 55.51
    * - First held value, 120 ns after a 100 ns supply ramp, against the input
      - at least -2, at most 2 mV
+     - extracted core, sampler and clkgen schematics
      - -0.003415
      - 0.05503
      - -0.03114
      - 0.1774
-   * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V, extracted core (core alone)
+   * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V, extracted core
      - at least 150 MHz
+     - extracted core alone
      - 236.9
      - 255.9
      - 188.2
      - 220.9
-   * - Largest distance from N+ active outside an n-well to a substrate tie (LU.b), own measurement (core alone)
+   * - Largest distance from N+ active outside an n-well to a substrate tie (LU.b), own measurement
      - at most 20 um
+     - drawn core
      - 14.35
      - 14.35
      - 14.35
      - 14.35
-   * - N+ pieces farther than 20 um from a substrate tie, own measurement (core alone)
+   * - N+ pieces farther than 20 um from a substrate tie, own measurement
      - at most 0 pieces
+     - drawn core
      - 0
      - 0
      - 0
      - 0
-   * - Places closer to a wide line than its spacing rule allows, Metal1 to Metal5 and TopMetal2, own measurement (core alone)
+   * - Places closer to a wide line than its spacing rule allows, Metal1 to Metal5 and TopMetal2, own measurement
      - at most 0 places
+     - drawn core
      - 0
      - 0
      - 0
      - 0
-   * - Smallest space beside a wide line less the space its rule requires, own measurement (core alone)
+   * - Smallest space beside a wide line less the space its rule requires, own measurement
      - at least 0 um
+     - drawn core
      - 0
      - 0
      - 0

@@ -108,11 +108,21 @@ def row_table(configurations):
                     cells.append("not measured")
                 else:
                     cells.append(number(worst(row, values[row["name"]][corner])))
-            notes = [word for word, present in (("stretch", row.get("stretch")),
-                                                 ("core alone", configuration.endswith("core.toml"))) if present]
-            title = row.get("about", row["name"]) + (f" ({', '.join(notes)})" if notes else "")
-            lines.append([title, limit_text(row)] + cells)
-    return list_table(["Row", "Limit"] + CORNERS, lines, [40, 14, 10, 10, 10, 10])
+            title = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+            lines.append([title, limit_text(row), source_of(row, configuration)] + cells)
+    return list_table(["Row", "Limit", "From"] + CORNERS, lines, [34, 12, 14, 10, 10, 10, 10])
+
+
+def source_of(row, configuration):
+    # what a row's figure is measured on
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model, parameters from the extracted core"
+    if bench == "noise":
+        return "estimate from .noise plus kT/C, extracted core"
+    if configuration.endswith("core.toml"):
+        return "drawn core" if bench == "rules" else "extracted core alone"
+    return "extracted core, sampler and clkgen schematics"
 
 
 def parameters_of(path):

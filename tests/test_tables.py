@@ -54,6 +54,6 @@ def test_rows_with_samples_run_at_typical(tmp_path):
     table = tables.row_table([(str(config), str(values))])
     lines = table.splitlines()
     offset = lines.index("   * - offset")
-    assert lines[offset + 2:offset + 6] == ["     - -0.1300", "     - ", "     - ", "     - "]
+    assert lines[offset + 3:offset + 7] == ["     - -0.1300", "     - ", "     - ", "     - "]
     ugf = lines.index("   * - ugf")
-    assert lines[ugf + 2:ugf + 6] == ["     - 237.0", "     - not measured", "     - 188.0", "     - not measured"]
+    assert lines[ugf + 3:ugf + 7] == ["     - 237.0", "     - not measured", "     - 188.0", "     - not measured"]

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -52,12 +51,6 @@ def probe_netlist(text, net):
     return "\n".join(lines) + "\n", path + local, path
 
 
-def hold_circuit(text):
-    # the circuit of the loop bench, without its title, include and control block
-    body = text.split(".control")[0].splitlines()[1:]
-    return "\n".join(line for line in body if not line.lower().startswith(".include")) + "\n"
-
-
 def deck(header, netlist, circuit, node, path, voltage, current, record, parameters):
     overrides = "".join(f".param {name}={value}\n" for name, value in parameters.items())
     return f"""booster loop probe
@@ -78,21 +71,11 @@ wrdata {record} va vb ib
 """
 
 
-def simulate(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed on {name}.sp")
-
-
 def run(folder, header, netlist_path, parameters):
     with open(netlist_path) as handle:
         netlist = handle.read()
     with open(LOOP_DECK) as handle:
-        circuit = hold_circuit(handle.read())
+        circuit = post.circuit_of(handle.read())
     figures = {}
     for booster, net in BOOSTERS.items():
         probed = os.path.join(folder, f"cells_{booster}.spice")
@@ -100,7 +83,7 @@ def run(folder, header, netlist_path, parameters):
         with open(probed, "w") as handle:
             handle.write(text)
         for kind, voltage, current in (("v", 1, 0), ("i", 0, 1)):
-            simulate(folder, f"{booster}_{kind}", deck(header, probed, circuit, node, path, voltage, current,
+            post.simulate(folder, f"{booster}_{kind}", deck(header, probed, circuit, node, path, voltage, current,
                                                       f"{booster}_{kind}.txt", parameters))
         voltage = post.read_table(os.path.join(folder, f"{booster}_v.txt"))
         current = post.read_table(os.path.join(folder, f"{booster}_i.txt"))

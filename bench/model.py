@@ -211,12 +211,6 @@ def step_time(deck):
     raise MeasureError("the deck has no transient")
 
 
-def circuit_of(text):
-    # a deck's circuit without its title, includes and control block
-    body = text.split(".control")[0].splitlines()[1:]
-    return "\n".join(line for line in body if not line.lower().startswith((".include", ".end"))) + "\n"
-
-
 def netlist_line(netlist, subcircuit, name):
     inside = False
     for line in logical_lines(netlist):
@@ -240,15 +234,7 @@ class Runner:
                 f".control\nset wr_vecnames\nset wr_singlescale\n{control}.endc\n.end\n")
 
     def spice(self, name, text):
-        path = os.path.join(self.folder, name + ".sp")
-        with open(path, "w") as handle:
-            handle.write(text)
-        with open(os.path.join(self.folder, name + ".log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        with open(os.path.join(self.folder, name + ".log")) as log:
-            failed = re.search(r"^(error|.*\berror\b:)", log.read(), re.IGNORECASE | re.MULTILINE)
-        if result.returncode != 0 or failed:
-            raise MeasureError(f"ngspice failed on {name}.sp")
+        post.simulate(self.folder, name, text)
 
     def table(self, name):
         return post.read_table(os.path.join(self.folder, name))
@@ -315,7 +301,7 @@ alter iprobe acmag=1
 ac dec 40 1k 10g
 wrdata track_i.txt i(vprobe)
 """
-    runner.spice("loop", runner.deck("hold and track loops", circuit_of(loop), control, {"vheld": HELD_LEVEL}))
+    runner.spice("loop", runner.deck("hold and track loops", post.circuit_of(loop), control, {"vheld": HELD_LEVEL}))
     operating = runner.table("hold_op.txt")
     if abs(post.column(operating, "x_hold")[0] - post.column(operating, "vcm_ota")[0]) > 1e-3:
         raise MeasureError("hold operating point: x is not at vcm")
@@ -347,7 +333,7 @@ def input_network(runner, loop, cs, source):
     for index, level in enumerate(INPUT_LEVELS):
         control += (f"alter vsig dc={level}\nac lin 1 {TRACK_FREQUENCY} {TRACK_FREQUENCY}\n"
                     f"wrdata track_{index}.txt v(xsampler.a) v(x) v(sig)\n")
-    runner.spice("track", runner.deck("input network in track", circuit_of(loop), control))
+    runner.spice("track", runner.deck("input network in track", post.circuit_of(loop), control))
     rows = []
     for index, level in enumerate(INPUT_LEVELS):
         table = runner.table(f"track_{index}.txt")
@@ -379,7 +365,7 @@ def large_step(runner, step, parameters, low, vcm):
     # two normal cycles and one more edge of the step bench's clock, with a dc input:
     # at the lowest level out slews down in hold and back up in track; at vcm the hold
     # keeps only the residual offset and charge injection
-    circuit = replace_source(circuit_of(step), "vsig", f"vsig sig 0 dc {low}")
+    circuit = replace_source(post.circuit_of(step), "vsig", f"vsig sig 0 dc {low}")
     control = """tran 20p 125n
 wrdata slew.txt v(out) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p2)
 alter vsig dc={vcm}
@@ -443,19 +429,18 @@ def characterise(runner, netlist, loop, step, values, temperature):
     # block simulations at the corner, written as the model's parameter file
     vcm = values["vcm"]
     source = spice_number(element(step, "rsig").split()[3])
-    iref = spice_number(element(step, "iref").split()[3])
     low = float(np.min(pwl_points(element(step, "vsig"), values)[1]))
     gain = gain_table(runner, loop, vcm)
     cs = sampling_capacitor(runner, netlist)
     ron = input_network(runner, loop, cs, source)
-    scalars = {"vdd_v": values["vdd"], "iref_a": iref, "temp_c": temperature, "rsrc_ohm": source, "cs_f": cs}
+    scalars = {"vdd_v": values["vdd"], "iref_a": values["iref"], "temp_c": temperature, "rsrc_ohm": source, "cs_f": cs}
     scalars.update(loop_figures(runner, loop))
     scalars.update(large_step(runner, step, values, low, vcm))
     write_parameters(os.path.join(runner.folder, "karsett.par"), scalars, ron, gain)
     figures = {"ugf_mhz": scalars["ugf_hold_hz"] / 1e6, "pm_deg": scalars["pm_hold_deg"],
                "beta": scalars["beta"], "cs_pf": cs * 1e12, "offset_mv": scalars["offset_v"] * 1e3,
                "slew_v_per_us": scalars["slew_hold_v_per_s"] / 1e6,
-               "ktc_uvrms": 1e6 * math.sqrt(1.380649e-23 * (temperature + 273.15) / (scalars["beta"] * cs)),
+               "ktc_uvrms": 1e6 * math.sqrt(post.BOLTZMANN * (temperature + 273.15) / (scalars["beta"] * cs)),
                "gain_min_db": 20 * math.log10(min(value for _, value in gain)),
                "ron_max_ohm": max(value for _, value in ron)}
     return scalars, figures
@@ -496,7 +481,7 @@ def run(folder, header, netlist_path, parameters, temperature, seed, sine=False)
 
     # step bench on the transistors and on the model
     stop = spice_number(step_time(step).split()[1])
-    transistors, model = transistors_and_model(runner, step, values, seed, circuit_of(step),
+    transistors, model = transistors_and_model(runner, step, values, seed, post.circuit_of(step),
                                                merge_stimulus(signal, clock, stop), stop, "step")
     instants, held = held_pairs(transistors, values["vdd"])
     error = model_error(instants, held, model["time"], model["out"])
@@ -537,7 +522,7 @@ def sine_check(runner, step, values, seed, clock, scalars):
     grid = np.arange(0, stop, 50e-12)
     signal = (grid, SNDR_CENTRE + SNDR_AMPLITUDE * np.sin(2 * math.pi * frequency * grid))
     points = " ".join(f"{t:.6e} {v:.4f}" for t, v in zip(clock_times, clock_levels))
-    circuit = replace_source(circuit_of(step), "vsig",
+    circuit = replace_source(post.circuit_of(step), "vsig",
                              f"vsig sig 0 dc {SNDR_CENTRE} sin({SNDR_CENTRE} {SNDR_AMPLITUDE} {frequency!r})")
     circuit = replace_source(circuit, "vclk", f"vclk clksrc 0 pwl({points})")
     transistors, model = transistors_and_model(runner, step, values, seed, circuit,

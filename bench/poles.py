@@ -163,8 +163,8 @@ def run(folder, header, netlist_path, parameters):
     with open(probed, "w") as handle:
         handle.write(text)
     with open(boost.LOOP_DECK) as handle:
-        circuit = boost.hold_circuit(handle.read())
-    boost.simulate(folder, "poles", deck(header, probed, circuit, NODES, prefix, path, parameters))
+        circuit = post.circuit_of(handle.read())
+    post.simulate(folder, "poles", deck(header, probed, circuit, NODES, prefix, path, parameters))
     figures = read_figures(folder, NODES)
     return doublets(figures, boost.run(folder, header, netlist_path, parameters))
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -292,6 +294,25 @@ def combine(hold, track, ktc):
     if min(hold, track, ktc) < 0:
         raise MeasureError("a noise power is negative")
     return math.sqrt(hold + track + ktc)
+
+
+def circuit_of(text):
+    # a deck's circuit, without its title, includes and control block
+    body = text.split(".control")[0].splitlines()[1:]
+    return "\n".join(line for line in body if not line.lower().startswith(".include")) + "\n"
+
+
+def simulate(folder, name, text):
+    # ngspice -b exits 0 after many errors, so its log is read too
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, name + ".log")) as log:
+        failed = re.search(r"^(error|.*\berror\b:)", log.read(), re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"ngspice failed on {name}.sp")
 
 
 def figure(name, value):

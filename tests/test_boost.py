@@ -7,6 +7,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
 import boost  # noqa: E402
+import post  # noqa: E402
 from post import MeasureError  # noqa: E402
 
 NETLIST = """* cells
@@ -80,6 +81,6 @@ def test_netlist_without_the_ota_fails():
         boost.probe_netlist(".subckt other a b\n.ends other\n", "ncas")
 
 
-def test_hold_circuit_keeps_the_circuit_only():
+def test_circuit_of_keeps_the_circuit_only():
     text = "title line\n.include ../spice/karsett.spice\nvsup vdd 0 1.2\n.control\nop\n.endc\n.end\n"
-    assert boost.hold_circuit(text) == "vsup vdd 0 1.2\n"
+    assert post.circuit_of(text) == "vsup vdd 0 1.2\n"

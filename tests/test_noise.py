@@ -1,6 +1,7 @@
 import math
 import os
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -75,9 +76,16 @@ def test_zero_density_segment():
     assert post.integrate(frequency, np.array([0.0, 1.0, 1.0]), 1.0, 3.0) == pytest.approx(1.5)
 
 
-def test_ngspice_one_pole_against_kt_over_c():
+@pytest.fixture
+def rc_raw(tmp_path):
     # tests/cases/noise_rc.sp: 1 kohm into 1 pF, read through a gain of 3, 1 kHz to 100 GHz
-    names, values = post.read_raw(os.path.join(CASES, "noise_rc.raw"))
+    subprocess.run(["ngspice", "-b", os.path.join(CASES, "noise_rc.sp")], cwd=tmp_path, check=True,
+                   capture_output=True)
+    return str(tmp_path / "noise_rc.raw")
+
+
+def test_ngspice_one_pole_against_kt_over_c(rc_raw):
+    names, values = post.read_raw(rc_raw)
     powers, total = post.device_powers(names, values, low=1e3, high=100e9)
     expected = 9 * KT / 1e-12 * (1 - 2 / math.pi * math.atan(159.15e6 / 100e9))
     assert total == pytest.approx(expected, rel=0.01)
@@ -134,8 +142,8 @@ def test_missing_raw_fails(tmp_path):
         post.read_raw(str(tmp_path / "none.raw"))
 
 
-def test_garbled_raw_fails(tmp_path):
-    header, values = open(os.path.join(CASES, "noise_rc.raw")).read().split("Values:")
+def test_garbled_raw_fails(tmp_path, rc_raw):
+    header, values = open(rc_raw).read().split("Values:")
     text = header + "Values:" + values.replace("e-", "x-", 1)
     path = tmp_path / "bad.raw"
     path.write_text(text)
@@ -143,8 +151,8 @@ def test_garbled_raw_fails(tmp_path):
         post.read_raw(str(path))
 
 
-def test_short_raw_fails(tmp_path):
-    lines = open(os.path.join(CASES, "noise_rc.raw")).read().splitlines()
+def test_short_raw_fails(tmp_path, rc_raw):
+    lines = open(rc_raw).read().splitlines()
     path = tmp_path / "short.raw"
     path.write_text("\n".join(lines[:-3]) + "\n")
     with pytest.raises(post.MeasureError):

@@ -182,8 +182,8 @@ def test_deck_finds_the_known_poles_and_loop(tmp_path, cells):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     with open(os.path.join(CASES, "poles_hold.sp")) as handle:
-        circuit = boost.hold_circuit(handle.read())
-    boost.simulate(str(tmp_path), "poles",
+        circuit = post.circuit_of(handle.read())
+    post.simulate(str(tmp_path), "poles",
                    poles.deck(str(header), str(netlist), circuit, poles.NODES, prefix, path, {}))
     figures = poles.read_figures(str(tmp_path), poles.NODES)
     frequency = np.logspace(3, 10, 281)

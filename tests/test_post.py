@@ -374,3 +374,13 @@ def test_report_prints_every_figure_or_none(capsys):
     assert post.report("bench", {"ugf_mhz": 188.2, "pm_deg": float("nan")}) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "pm_deg" in captured.err
+
+
+def test_simulate_reads_the_log_for_errors(tmp_path):
+    good = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nset wr_vecnames\nop\nwrdata out.txt v(b)\n.endc\n.end\n"
+    post.simulate(str(tmp_path), "good", good)
+    assert post.read_table(str(tmp_path / "out.txt"))["v(b)"][0] == pytest.approx(0.5)
+    # a missing vector leaves ngspice's exit code at 0
+    bad = good.replace("wrdata out.txt v(b)", "wrdata bad.txt v(nowhere)")
+    with pytest.raises(post.MeasureError):
+        post.simulate(str(tmp_path), "bad", bad)

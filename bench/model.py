@@ -160,32 +160,37 @@ def model_error(instants, transistors, time, model):
     return post.worst(values - transistors)
 
 
-def sndr(samples, cycles):
-    # coherent tone: the signal's bin against all other bins but dc
+def bin_powers(samples):
+    # one-sided power per bin in V^2 (a sine of amplitude a gives a^2 / 2)
+    count = len(samples)
+    power = 2 * np.abs(np.fft.rfft(samples) / count) ** 2
+    power[0] /= 2
+    if count % 2 == 0:
+        power[-1] /= 2
+    return power
+
+
+def tone_and_rest(samples, cycles):
+    # a coherent tone's bin, and every other bin but dc
     samples = np.asarray(samples, float)
     count = len(samples)
     if count < 16 or not 0 < cycles < count / 2:
         raise MeasureError(f"{count} samples cannot carry {cycles} cycles")
-    spectrum = np.fft.rfft(samples - np.mean(samples))
-    power = np.abs(spectrum) ** 2
-    signal = power[cycles]
-    rest = np.sum(power[1:]) - signal
-    if not rest > 0:
-        raise MeasureError("no noise or distortion in the samples")
-    return 10 * math.log10(signal / rest)
+    power = bin_powers(samples)
+    rest = np.delete(power[1:], cycles - 1)
+    if not power[cycles] > 0 or not np.sum(rest) > 0:
+        raise MeasureError("no tone, or nothing besides it, in the samples")
+    return power[cycles], rest
+
+
+def sndr(samples, cycles):
+    signal, rest = tone_and_rest(samples, cycles)
+    return 10 * math.log10(signal / np.sum(rest))
 
 
 def sfdr(samples, cycles):
-    # the signal's bin against the largest other bin but dc
-    samples = np.asarray(samples, float)
-    count = len(samples)
-    if count < 16 or not 0 < cycles < count / 2:
-        raise MeasureError(f"{count} samples cannot carry {cycles} cycles")
-    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
-    spurs = np.delete(power[1:], cycles - 1)
-    if not np.max(spurs) > 0:
-        raise MeasureError("no spur in the samples")
-    return 10 * math.log10(power[cycles] / np.max(spurs))
+    signal, rest = tone_and_rest(samples, cycles)
+    return 10 * math.log10(signal / np.max(rest))
 
 
 def read_samples(path):

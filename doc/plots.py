@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
+import model  # noqa: E402
 import post  # noqa: E402
 from post import MeasureError  # noqa: E402
 
@@ -173,32 +174,10 @@ def coherent_cycles(frequency, rate, count):
     return whole
 
 
-def bin_powers(samples):
-    # one-sided power per bin in V^2 (a sine of amplitude a gives a^2 / 2)
-    count = len(samples)
-    spectrum = np.fft.rfft(samples) / count
-    power = 2 * np.abs(spectrum) ** 2
-    power[0] /= 2
-    if count % 2 == 0:
-        power[-1] /= 2
-    return power
-
-
 def spectrum_dbfs(samples, full_scale=FULL_SCALE):
     # a sine of full_scale peak reads 0 dBFS
-    power = bin_powers(samples)
+    power = model.bin_powers(samples)
     return 10 * np.log10(np.maximum(power, 1e-300) / (full_scale ** 2 / 2))
-
-
-def sndr_sfdr(samples, cycles):
-    power = bin_powers(samples)
-    signal = power[cycles]
-    rest = power.copy()
-    rest[0] = 0
-    rest[cycles] = 0
-    if signal <= 0 or rest.sum() <= 0:
-        raise MeasureError("no signal or nothing besides it in the spectrum")
-    return 10 * math.log10(signal / rest.sum()), 10 * math.log10(signal / rest.max())
 
 
 def harmonic_bin(order, cycles, count):
@@ -384,7 +363,7 @@ def plot_spectrum(samples_path, path):
     record = read_samples(samples_path)
     samples, cycles = record["samples"], record["cycles"]
     count = len(samples)
-    sndr, sfdr = sndr_sfdr(samples, cycles)
+    sndr, sfdr = model.sndr(samples, cycles), model.sfdr(samples, cycles)
     level = spectrum_dbfs(samples)
     frequency = np.arange(len(level)) * record["rate"] / count
     figure, (axis,) = new_figure()

@@ -166,6 +166,13 @@ def test_sndr_of_a_tone_with_a_known_harmonic():
         model.sndr(np.full(count, 0.55), cycles)
 
 
+def test_sndr_of_a_tone_in_white_noise():
+    count, cycles, sigma = 4096, 127, 1e-4
+    tone = 0.55 + 0.1 * np.sin(2 * np.pi * cycles * np.arange(count) / count + 0.3)
+    noisy = tone + np.random.default_rng(7).normal(0, sigma, count)
+    assert model.sndr(noisy, cycles) == pytest.approx(10 * math.log10(0.1 ** 2 / 2 / sigma ** 2), abs=0.5)
+
+
 def test_sfdr_picks_the_largest_spur_in_either_order():
     count, cycles = 4096, 2039
     phase = 2 * np.pi * cycles * np.arange(count) / count

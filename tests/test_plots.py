@@ -30,32 +30,7 @@ def write_samples(path, values, count=None, fin=CYCLES * RATE / COUNT, extra="")
     path.write_text("\n".join(lines) + "\n" + extra + "".join(f"{value:.9f}\n" for value in values))
 
 
-# sndr and sfdr
-
-def test_third_harmonic_gives_its_sndr():
-    sndr, sfdr = plots.sndr_sfdr(sine(harmonics=[(3, -60)]), CYCLES)
-    assert sndr == pytest.approx(60, abs=0.5)
-    assert sfdr == pytest.approx(60, abs=0.5)
-
-
-def test_twice_the_harmonic_is_6db_worse():
-    sndr, _ = plots.sndr_sfdr(sine(harmonics=[(3, -60 + 20 * math.log10(2))]), CYCLES)
-    assert sndr == pytest.approx(54, abs=0.5)
-
-
-def test_sfdr_takes_the_larger_spur_in_either_order():
-    for harmonics in ([(3, -60), (5, -70)], [(3, -70), (5, -60)]):
-        sndr, sfdr = plots.sndr_sfdr(sine(harmonics=harmonics), CYCLES)
-        assert sfdr == pytest.approx(60, abs=0.1)
-        assert sndr == pytest.approx(-10 * math.log10(1e-6 + 1e-7), abs=0.1)
-
-
-def test_white_noise_sndr():
-    amplitude, sigma = 0.1, 1e-4
-    noisy = sine(amplitude) + np.random.default_rng(7).normal(0, sigma, COUNT)
-    sndr, _ = plots.sndr_sfdr(noisy, CYCLES)
-    assert sndr == pytest.approx(10 * math.log10(amplitude ** 2 / 2 / sigma ** 2), abs=0.5)
-
+# spectrum
 
 def test_full_scale_and_half_scale_levels():
     assert plots.spectrum_dbfs(sine(0.2))[CYCLES] == pytest.approx(0, abs=0.01)

@@ -33,8 +33,8 @@ def tone(folder, parameters, cycles, seed):
     samples = model.read_samples(os.path.join(folder, "samples.txt"))
     if len(samples) != COUNT:
         raise MeasureError(f"{len(samples)} samples, {COUNT} expected")
-    return {"sndr_db": model.sndr(samples, cycles), "sfdr_db": model.sfdr(samples, cycles),
-            "enob": (model.sndr(samples, cycles) - 1.76) / 6.02}
+    sndr = model.sndr(samples, cycles)
+    return {"sndr_db": sndr, "sfdr_db": model.sfdr(samples, cycles), "enob": (sndr - 1.76) / 6.02}
 
 
 def read_parameters(path):

@@ -107,11 +107,11 @@ The OTA's gain is gm1 Rout with
 where M1 is the input device, M4 the folding source, M6 and M8 the output cascodes, M10 the mirror
 device under M8, and Atop and Abot the gains of the boosters that drive the gates of M6 (pcas) and M8
 (ncas). At the drain-source voltages that a 1.08 V supply leaves, a single device reaches a gm ro of
-only 13 to 22, and the first, unboosted OTA had 34 to 44.5 dB (doc/notes/ota-dc-gain.rst). The
-boosters raise it to 65 to 78 dB over the 0.35 to 0.75 V output range at every corner (model
-parameters below). Each booster compares its cascode's source with the matching node of the diode
-side (fold2 with fold1, src2 with src1), so it also holds the output side's currents to the diode
-side's.
+only 13 to 22, and the first, unboosted OTA had 34 to 44.5 dB on the schematic
+(doc/notes/ota-dc-gain.rst). The boosters raise it to 65 to 78 dB over the 0.35 to 0.75 V output range
+at every corner (the model bench's gain tables on the extracted core, below). Each booster compares its
+cascode's source with the matching node of the diode side (fold2 with fold1, src2 with src1), so it also
+holds the output side's currents to the diode side's.
 
 Timing
 ------
@@ -121,11 +121,11 @@ lowers p2, then raises p1 and p1a (track). The delays from the clk edges to the 
 are the model's timing parameters (table under Model). At tt the sample is taken 0.42 ns after clk
 rises and the hold starts 0.98 ns after it.
 
-p1a falls at least 190 ps ahead of p1 at every corner and at the crossings of the specification's
-ranges (doc/records/crossings.txt). The phases never overlap: the step bench prints each gap at every
-corner. The held value is read 18 ns after p2 rises. After the supply comes up (100 ns ramp), the first
-hold 120 ns later is already within 0.18 mV of the input (startup row), so the bias generator and the
-boosters start by themselves within 120 ns.
+p1a falls at least 190 ps ahead of p1 at every corner and at the crossings of the specification's ranges
+(``make crossings``, extracted core, doc/records/crossings.txt). The phases never overlap: the step
+bench prints each gap at every corner. The held value is read 18 ns after p2 rises. After the supply
+comes up (100 ns ramp), the first hold 120 ns later is already within 0.18 mV of the input (startup row,
+extracted core), so the bias generator and the boosters start by themselves within 120 ns.
 
 Results
 -------

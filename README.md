@@ -91,7 +91,9 @@ core), and the same bench compares it with the transistors on the step bench's s
 (model_agreement). model/params/ holds the parameter file of each corner, written by `make spectra`
 with bench/model.py. The planted fault sampling_cap_length (a sampling capacitor drawn a tenth as long)
 moves the model's capacitance, feedback factor and kT/C noise (1.00 to 0.10 pF, 0.943 to 0.629 and
-66 to 254 uVrms at tt) and fails the loop_ugf row (138 MHz at ss_hot).
+66 to 254 uVrms at tt) and fails the loop_ugf row (138 MHz at ss_hot). Those figures are from the
+model bench at tt and the loop bench at ss_hot, run by hand with signoff sim on a copy with the patch
+applied (extracted core); signoff run's fault check shows the row failing.
 
 There is no synthesised logic in Karsett. The clock generator is transistor-level by the
 specification, so no logic bench, reset test or OpenROAD flow applies.

@@ -138,7 +138,7 @@ ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only 
 `make poles`, `make noise`, `make spectra`, `make model-sine` and `make smallstep` write the records in
 doc/records/, and `make plots` the datasheet's curves in doc/plots/. `.ci/run` installs the Python
 packages, checks for the tools and runs `make test`. On the 8-core design machine a whole `.ci/run` in a
-fresh clone with an empty HOME took 708 s (88 CPU-minutes, most of them in the linearity, step, offset
+fresh clone with an empty HOME took 586 s (72 CPU-minutes, most of them in the linearity, step, offset
 and model benches on the extracted core), and both configurations gave SIGNOFF PASS, with the two
 stretch rows printed as missed. A 2-core machine was not measured; at the same CPU time it would need
-about 45 minutes.
+about 36 minutes.

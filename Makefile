@@ -100,7 +100,7 @@ crossings:
 		--out build/records/crossings/ac 2>&1 | tee build/records/crossings-ac.log
 	-signoff sim $(JOBS) records/crossings.toml step startup --corner $(CROSSINGS) --samples 0 \
 		--out build/records/crossings/tran 2>&1 | tee build/records/crossings-tran.log
-	{ $(RECORD) "Shortest benches at the crossings of the specification's ranges, extracted core, written by make crossings" \
+	{ $(RECORD) "Shortest benches at the crossings of the specification's ranges, written by make crossings: the core from its extracted layout, the sampler and clock generator from their schematics, which is why signoff labels the rows on the schematic" \
 		build/records/crossings/ac build/records/crossings/tran; \
 	echo "== rows"; grep -h '^row ' build/records/crossings-ac.log build/records/crossings-tran.log; } \
 		> doc/records/crossings.txt

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise plots clean
+.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise switch-ron switch-sndr plots clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -140,6 +140,31 @@ noise:
 		printf "tt total on the extracted core %s uVrms: %.2f times the hand estimate of %d uVrms (doc/design_review.rst, DR4 and R6), %.1f times kT/C of 1 pF (%d uVrms)\n", \
 		$$3, $$3 / hand, hand, $$3 / ktc, ktc } END { exit !found }' build/records/noise/extracted/spec/noise/tt/post.log; } \
 		> doc/records/noise.txt
+
+# the bootstrapped input switch against the earlier transmission gate; the gate runs in a copy of the
+# project under build/ with records/transmission_gate.patch applied, as signoff plants a fault
+SWITCH_CORNERS := tt,ss_cold,ss_hot,ff_hot
+GATE_COPY := build/transmission_gate
+
+switch-ron:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) records/switches.toml ron --corner ss_cold,ff_hot --samples 0 --out build/records/ron
+	$(PYTHON) records/switches.py ron "On-resistance of the bootstrapped input switch and of the earlier transmission gate, each alone in track (bench/ron.sp), schematic, written by make switch-ron" \
+		build/records/ron > doc/records/switch_ron.txt
+
+switch-sndr: layout
+	@mkdir -p doc/records
+	rm -rf $(GATE_COPY) build/records/switch_sndr
+	mkdir -p $(GATE_COPY)/build
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C $(GATE_COPY)
+	cp -r build/gds $(GATE_COPY)/build/
+	cd $(GATE_COPY) && patch -p1 < records/transmission_gate.patch
+	signoff sim $(JOBS) signoff/karsett.toml nyquist --corner $(SWITCH_CORNERS) --samples 0 \
+		--out build/records/switch_sndr/bootstrap
+	cd $(GATE_COPY) && signoff sim $(JOBS) signoff/karsett.toml nyquist --corner $(SWITCH_CORNERS) --samples 0 \
+		--out build/nyquist
+	$(PYTHON) records/switches.py sndr "Near-nyquist SNDR and SFDR of the bootstrapped input switch and of the earlier transmission gate, 64 held samples of a 12.1 MHz tone (bench/nyquist.sp), extracted core, written by make switch-sndr" \
+		build/records/switch_sndr/bootstrap $(GATE_COPY)/build/nyquist > doc/records/switch_sndr.txt
 
 # datasheet curves, extracted core; the spectrum comes from the model once its samples exist
 PLOTS := build/plots

@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import post  # noqa: E402
 from post import MeasureError  # noqa: E402
+from post import bin_powers, sfdr, sndr, tone_and_rest  # noqa: E402,F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOOP_DECK = os.path.join(ROOT, "bench", "loop.sp")
@@ -158,39 +159,6 @@ def model_error(instants, transistors, time, model):
         raise MeasureError("no held values to compare")
     values = np.array([post.value_at(time, model, instant) for instant in instants])
     return post.worst(values - transistors)
-
-
-def bin_powers(samples):
-    # one-sided power per bin in V^2 (a sine of amplitude a gives a^2 / 2)
-    count = len(samples)
-    power = 2 * np.abs(np.fft.rfft(samples) / count) ** 2
-    power[0] /= 2
-    if count % 2 == 0:
-        power[-1] /= 2
-    return power
-
-
-def tone_and_rest(samples, cycles):
-    # a coherent tone's bin, and every other bin but dc
-    samples = np.asarray(samples, float)
-    count = len(samples)
-    if count < 16 or not 0 < cycles < count / 2:
-        raise MeasureError(f"{count} samples cannot carry {cycles} cycles")
-    power = bin_powers(samples)
-    rest = np.delete(power[1:], cycles - 1)
-    if not power[cycles] > 0 or not np.sum(rest) > 0:
-        raise MeasureError("no tone, or nothing besides it, in the samples")
-    return power[cycles], rest
-
-
-def sndr(samples, cycles):
-    signal, rest = tone_and_rest(samples, cycles)
-    return 10 * math.log10(signal / np.sum(rest))
-
-
-def sfdr(samples, cycles):
-    signal, rest = tone_and_rest(samples, cycles)
-    return 10 * math.log10(signal / np.max(rest))
 
 
 def read_samples(path):

@@ -48,6 +48,12 @@ iinject 0 x dc 0 ac 0
 eplate plate 0 xsampler.a 0 -1
 echarge charge plate x 0 1
 
+* bench-only dc path of the boost capacitor, which keeps the charge of the last hold and has no dc
+* level of its own: 1 TH holds it at vdd, about 7 % above the boost that charge sharing leaves, and is
+* open over the sweep, so S_in is on in the track phase. the nets are named as ngspice flattens them
+lcharged xsampler.xin.top charged 1e12
+vcharged charged xsampler.xin.bottom dc {vdd}
+
 * level that the operating-point check compares against
 vlevel level 0 {vheld}
 

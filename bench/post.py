@@ -19,8 +19,16 @@ NOISE_FLOOR = 1 / (2 * math.pi * math.exp(EULER_GAMMA) * SAMPLE_TO_READ)
 NOISE_CEILING = 10e9
 
 # the channels that kT/C stands for, in the track phase
-SAMPLING_SWITCHES = ("xsampler.xin_n", "xsampler.xin_p", "xsampler.xbp_n", "xsampler.xbp_p")
+SAMPLING_SWITCHES = ("xsampler.xin.xswitch", "xsampler.xbp_n", "xsampler.xbp_p")
 LEADING = 8
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BOOTSTRAP = os.path.join(ROOT, "spice", "bootstrap.spice")
+MAIN_SWITCH = "xswitch"
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVES = ("cap_cmim", "cparasitic")
+NYQUIST_SAMPLES = 64
+NYQUIST_CYCLES = 31
 
 
 class MeasureError(Exception):
@@ -159,6 +167,95 @@ def excursion(time, signal, level):
 
 def worst(values):
     return float(values[np.argmax(np.abs(values))])
+
+
+def bin_powers(samples):
+    # one-sided power per bin in V^2 (a sine of amplitude a gives a^2 / 2)
+    count = len(samples)
+    power = 2 * np.abs(np.fft.rfft(samples) / count) ** 2
+    power[0] /= 2
+    if count % 2 == 0:
+        power[-1] /= 2
+    return power
+
+
+def tone_and_rest(samples, cycles):
+    # a coherent tone's bin, and every other bin but dc
+    samples = np.asarray(samples, float)
+    count = len(samples)
+    if count < 16 or not 0 < cycles < count / 2:
+        raise MeasureError(f"{count} samples cannot carry {cycles} cycles")
+    power = bin_powers(samples)
+    rest = np.delete(power[1:], cycles - 1)
+    if not power[cycles] > 0 or not np.sum(rest) > 0:
+        raise MeasureError("no tone, or nothing besides it, in the samples")
+    return power[cycles], rest
+
+
+def sndr(samples, cycles):
+    signal, rest = tone_and_rest(samples, cycles)
+    return 10 * math.log10(signal / np.sum(rest))
+
+
+def sfdr(samples, cycles):
+    signal, rest = tone_and_rest(samples, cycles)
+    return 10 * math.log10(signal / np.max(rest))
+
+
+def logical_lines(text):
+    # continuation lines joined, comments and inline comments dropped
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit_transistors(text, name):
+    # each transistor of one subcircuit: instance, then drain, gate, source and bulk
+    devices, inside, found = {}, False, False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = found = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if not plain:
+                raise MeasureError(f"{words[0]} in {name} names no model")
+            model, nodes = plain[-1].lower(), plain[:-1]
+            if model in TRANSISTORS:
+                if len(nodes) != 4:
+                    raise MeasureError(f"{words[0]} in {name} has {len(nodes)} terminals, not 4")
+                devices[words[0].lower()] = tuple(node.lower() for node in nodes)
+            elif model not in PASSIVES:
+                raise MeasureError(f"{words[0]} in {name} is a {model}, which the stress check cannot judge")
+        elif inside and not head.startswith(("c", "r", ".")):
+            raise MeasureError(f"unparsed line in {name}: {line}")
+    if not found:
+        raise MeasureError(f"no subcircuit {name}")
+    if not devices:
+        raise MeasureError(f"subcircuit {name} has no transistor")
+    return devices
+
+
+def terminal_stress(devices, table):
+    # largest |vgs|, |vgd| and |vds| of each device over the record
+    stress = {}
+    for device, (drain, gate, source, _) in devices.items():
+        vd, vg, vs = (column(table, node) for node in (drain, gate, source))
+        stress[device] = {"vgs": float(np.max(np.abs(vg - vs))), "vgd": float(np.max(np.abs(vg - vd))),
+                          "vds": float(np.max(np.abs(vd - vs)))}
+    return stress
 
 
 def loop_gain(va, vb, ib):
@@ -421,6 +518,30 @@ def errors_against_input(folder, record, vdd):
     return samples - float(column(table, "vin")[-1])
 
 
+def run_nyquist(folder, vdd, count=NYQUIST_SAMPLES, cycles=NYQUIST_CYCLES):
+    table = read_table(os.path.join(folder, "nyquist.txt"))
+    samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
+    if len(samples) < count:
+        raise MeasureError(f"{len(samples)} held samples, {count} needed")
+    samples = samples[-count:]
+    figures = {"sndr_db": sndr(samples, cycles), "sfdr_db": sfdr(samples, cycles)}
+
+    if not os.path.isfile(BOOTSTRAP):
+        raise MeasureError(f"{BOOTSTRAP}: no such netlist")
+    with open(BOOTSTRAP) as handle:
+        devices = subcircuit_transistors(handle.read(), "bootstrap")
+    if MAIN_SWITCH not in devices:
+        raise MeasureError(f"the bootstrap has no {MAIN_SWITCH}")
+    stress = terminal_stress(devices, table)
+    for device, pairs in stress.items():
+        for pair, value in pairs.items():
+            figures[f"{device}_{pair}_v"] = value
+    figures["stress_v"] = max(max(pairs.values()) for pairs in stress.values())
+    _, gate, _, bulk = devices[MAIN_SWITCH]
+    figures["gate_bulk_v"] = float(np.max(np.abs(column(table, gate) - column(table, bulk))))
+    return figures
+
+
 def run_offset(folder, vdd):
     # the first sample carries the start-up; the last is the offset
     return {"offset_mv": errors_against_input(folder, "offset.txt", vdd)[-1] * 1e3}
@@ -489,7 +610,7 @@ def run_noise(folder, temperature):
 
 def main(arguments):
     benches = {"loop": None, "step": run_step, "linearity": run_linearity, "offset": run_offset,
-               "startup": run_startup, "noise": None}
+               "startup": run_startup, "nyquist": run_nyquist, "noise": None}
     if len(arguments) != 1 or arguments[0] not in benches:
         print("usage: post.py " + "|".join(benches), file=sys.stderr)
         return 2

@@ -37,7 +37,7 @@ xload out vss cap_cmim w=18.2u l=18.2u
 .option method=gear reltol=1e-4
 
 .control
-save vdd out sig xdut.x xdut.p2 xdut.p1 xdut.p1b xdut.p1a xdut.p1ab xdut.p2b
+save vdd out sig xdut.x xdut.p2 xdut.p1 xdut.p1b xdut.p1a xdut.p1ab xdut.p2b xdut.xsampler.xin.gate
 * the print step caps the time step; local error control paces the plateaus below it
 tran 100p 1285n
 let out = v(out)
@@ -55,6 +55,7 @@ meas tran p1ab_rise when v(xdut.p1ab)=$&half rise=1 td=90n
 meas tran p1_fall when v(xdut.p1)=$&half fall=1 td=90n
 meas tran p1b_rise when v(xdut.p1b)=$&half rise=1 td=90n
 meas tran p2_rise when v(xdut.p2)=$&half rise=1 td=90n
+meas tran gate_fall when v(xdut.xsampler.xin.gate)=$&half fall=1 td=90n
 meas tran p2b_fall when v(xdut.p2b)=$&half fall=1 td=90n
 meas tran p2_fall when v(xdut.p2)=$&half fall=1 td=300n
 meas tran p2b_rise when v(xdut.p2b)=$&half rise=1 td=300n
@@ -63,6 +64,8 @@ meas tran p1b_fall when v(xdut.p1b)=$&half fall=1 td=300n
 meas tran p1a_rise when v(xdut.p1a)=$&half rise=1 td=300n
 meas tran p1ab_fall when v(xdut.p1ab)=$&half fall=1 td=300n
 let gap_p1_p2_ns = (p2_rise - p1_fall)*1e9
+* the input switch is open once its boosted gate is down, so this is the real non-overlap
+let gap_gate_p2_ns = (p2_rise - gate_fall)*1e9
 let gap_p2_p1_ns = (p1_rise - p2_fall)*1e9
 let gap_p2_p1a_ns = (p1a_rise - p2_fall)*1e9
 let p1a_advance_ns = (p1_fall - p1a_fall)*1e9
@@ -73,6 +76,7 @@ let skew_p1a_rise_ps = (p1ab_fall - p1a_rise)*1e12
 let skew_p2_rise_ps = (p2b_fall - p2_rise)*1e12
 let skew_p2_fall_ps = (p2b_rise - p2_fall)*1e12
 echo "gap_p1_p2_ns = $&gap_p1_p2_ns"
+echo "gap_gate_p2_ns = $&gap_gate_p2_ns"
 echo "gap_p2_p1_ns = $&gap_p2_p1_ns"
 echo "gap_p2_p1a_ns = $&gap_p2_p1a_ns"
 echo "p1a_advance_ns = $&p1a_advance_ns"

@@ -11,10 +11,10 @@ xbuffer2_p clock clock_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ twice the nmos
 * late clock for the p1 request
 * the and of the clock and its delayed copy rises late and falls early, so only the sampling edge
 * of p1 is held back for the p1a advance and the p2-to-p1 gap stays set by the feedback
-xdelay1_n delay1 clock vss vss sg13_lv_nmos w=0.3u l=0.4u  $ long and narrow for delay in little area
-xdelay1_p delay1 clock vdd vdd sg13_lv_pmos w=0.6u l=0.4u  $ twice the nmos
-xdelay2_n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.4u  $ as the first stage
-xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.4u  $ as the first stage
+xdelay1_n delay1 clock vss vss sg13_lv_nmos w=0.3u l=0.55u  $ long and narrow; 0.55 um keeps 175 ps of advance at ff_cold
+xdelay1_p delay1 clock vdd vdd sg13_lv_pmos w=0.6u l=0.55u  $ twice the nmos
+xdelay2_n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.55u  $ as the first stage
+xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.55u  $ as the first stage
 xlate_na late_n clock late_stack vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum-size logic
 xlate_nb late_stack delay2 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum-size logic
 xlate_pa late_n clock vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ parallel pair, nand rise not critical
@@ -25,19 +25,19 @@ xlate_p late late_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ twice the nmos
 * non-overlap requests
 * the requests take p1 and p2 from the loaded outputs, so each gap holds at the switch gates;
 * the clock forces one side in either state, so the loop holds no undefined start-up state
-xtrack_na track late vss vss sg13_lv_nmos w=0.5u l=0.2u  $ l 0.2 um slows the nor, 250 ps gaps at ff_hot
+xtrack_na track late vss vss sg13_lv_nmos w=0.5u l=0.2u  $ l 0.2 um slows the nor
 xtrack_nb track p2 vss vss sg13_lv_nmos w=0.5u l=0.2u  $ as above
-xtrack_pa track_stack late vdd vdd sg13_lv_pmos w=2.0u l=0.2u  $ series pair, four times the nmos
-xtrack_pb track p2 track_stack vdd sg13_lv_pmos w=2.0u l=0.2u  $ series pair
-xhold_na hold clock_n vss vss sg13_lv_nmos w=0.5u l=0.2u  $ matches the track nor, equal gaps
+xtrack_pa track_stack late vdd vdd sg13_lv_pmos w=1.3u l=0.2u  $ series pair; sets the p2-to-p1 gap, 220 ps at ff_cold
+xtrack_pb track p2 track_stack vdd sg13_lv_pmos w=1.3u l=0.2u  $ series pair
+xhold_na hold clock_n vss vss sg13_lv_nmos w=0.5u l=0.2u  $ as the track nor
 xhold_nb hold p1 vss vss sg13_lv_nmos w=0.5u l=0.2u  $ as above
-xhold_pa hold_stack clock_n vdd vdd sg13_lv_pmos w=2.0u l=0.2u  $ series pair
-xhold_pb hold p1 hold_stack vdd sg13_lv_pmos w=2.0u l=0.2u  $ series pair
+xhold_pa hold_stack clock_n vdd vdd sg13_lv_pmos w=1.2u l=0.2u  $ series pair; weaker than the track nor for the gate fall
+xhold_pb hold p1 hold_stack vdd sg13_lv_pmos w=1.2u l=0.2u  $ series pair
 
 * p1a request
 * p1a falls straight from the clock, ahead of the late clock, and rises only after p1 is up
-xadvance_na advance_n clock_n advance_stack vss sg13_lv_nmos w=0.7u l=0.13u  $ series pair, raises p1a once p1 is up
-xadvance_nb advance_stack p1 vss vss sg13_lv_nmos w=0.7u l=0.13u  $ as above
+xadvance_na advance_n clock_n advance_stack vss sg13_lv_nmos w=1.1u l=0.13u  $ series pair; p2-to-p1a gap 0.78 ns at ss_cold
+xadvance_nb advance_stack p1 vss vss sg13_lv_nmos w=1.1u l=0.13u  $ as above
 xadvance_pa advance_n clock_n vdd vdd sg13_lv_pmos w=0.7u l=0.13u  $ sets the sampling edge; one stage from the clock
 xadvance_pb advance_n p1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u  $ parallel pair
 
@@ -45,7 +45,7 @@ xadvance_pb advance_n p1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u  $ parallel pair
 * the always-on pass gate stands in for the inverter of the other branch, so both branches have equal depth
 xp1_pass_n p1_true0 vdd track vss sg13_lv_nmos w=1.4u l=0.13u  $ delay matched to the split inverter
 xp1_pass_p p1_true0 vss track vdd sg13_lv_pmos w=1.4u l=0.13u  $ equal to the nmos
-xp1_split_n p1_comp0 track vss vss sg13_lv_nmos w=0.42u l=0.13u  $ trimmed against the pass gate, skew within 7 ps
+xp1_split_n p1_comp0 track vss vss sg13_lv_nmos w=0.42u l=0.13u  $ trimmed against the pass gate
 xp1_split_p p1_comp0 track vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ as above
 
 * p1 drivers
@@ -57,10 +57,10 @@ xp1_lock1_n p1_comp1 p1_true1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ weak cross-
 xp1_lock1_p p1_comp1 p1_true1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
 xp1_lock2_n p1_true1 p1_comp1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as above
 xp1_lock2_p p1_true1 p1_comp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
-xp1_out_n p1 p1_true1 vss vss sg13_lv_nmos w=2.5u l=0.13u  $ 120 ps fall into 80 fF at tt
-xp1_out_p p1 p1_true1 vdd vdd sg13_lv_pmos w=6.7u l=0.13u  $ ratio trimmed for equal crossings at both edges
-xp1b_out_n p1b p1_comp1 vss vss sg13_lv_nmos w=2.5u l=0.13u  $ equal to p1
-xp1b_out_p p1b p1_comp1 vdd vdd sg13_lv_pmos w=6.7u l=0.13u  $ equal to p1
+xp1_out_n p1 p1_true1 vss vss sg13_lv_nmos w=0.8u l=0.13u  $ about 10 fF of bootstrap gates and nor inputs
+xp1_out_p p1 p1_true1 vdd vdd sg13_lv_pmos w=2.1u l=0.13u  $ ratio trimmed for equal crossings at both edges
+xp1b_out_n p1b p1_comp1 vss vss sg13_lv_nmos w=1.2u l=0.13u  $ 1.5 x p1 for the gate pull-down's 6 um
+xp1b_out_p p1b p1_comp1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u  $ as the nmos
 
 * p2 split
 xp2_pass_n p2_true0 vdd hold vss sg13_lv_nmos w=1.4u l=0.13u  $ as the p1 split
@@ -77,15 +77,15 @@ xp2_lock1_n p2_comp1 p2_true1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ weak cross-
 xp2_lock1_p p2_comp1 p2_true1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
 xp2_lock2_n p2_true1 p2_comp1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as above
 xp2_lock2_p p2_true1 p2_comp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
-xp2_out_n p2 p2_true1 vss vss sg13_lv_nmos w=2.0u l=0.13u  $ 105 ps edges into 60 fF at tt
+xp2_out_n p2 p2_true1 vss vss sg13_lv_nmos w=2.8u l=0.13u  $ falls ahead of p2b: S_fb's nmos loads p2 most at low held values
 xp2_out_p p2 p2_true1 vdd vdd sg13_lv_pmos w=5.2u l=0.13u  $ ratio trimmed for equal crossings at both edges
-xp2b_out_n p2b p2_comp1 vss vss sg13_lv_nmos w=2.0u l=0.13u  $ equal to p2
+xp2b_out_n p2b p2_comp1 vss vss sg13_lv_nmos w=1.7u l=0.13u  $ trimmed against p2's rise
 xp2b_out_p p2b p2_comp1 vdd vdd sg13_lv_pmos w=5.2u l=0.13u  $ equal to p2
 
 * p1a split
 xp1a_pass_n p1a_true0 vdd advance_n vss sg13_lv_nmos w=1.4u l=0.13u  $ as the p1 split
 xp1a_pass_p p1a_true0 vss advance_n vdd sg13_lv_pmos w=1.4u l=0.13u  $ as the p1 split
-xp1a_split_n p1a_comp0 advance_n vss vss sg13_lv_nmos w=0.5u l=0.13u  $ wider than in p1, trimmed to within 4 ps
+xp1a_split_n p1a_comp0 advance_n vss vss sg13_lv_nmos w=0.5u l=0.13u  $ wider than in p1, trimmed against the pass gate
 xp1a_split_p p1a_comp0 advance_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ as above
 
 * p1a drivers
@@ -95,7 +95,7 @@ xp1a_lock2_n p1a_true0 p1a_comp0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as above
 xp1a_lock2_p p1a_true0 p1a_comp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
 xp1a_out_n p1a p1a_true0 vss vss sg13_lv_nmos w=0.7u l=0.13u  $ 100 ps edges into 15 fF at tt
 xp1a_out_p p1a p1a_true0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ ratio trimmed for equal crossings at both edges
-xp1ab_out_n p1ab p1a_comp0 vss vss sg13_lv_nmos w=0.7u l=0.13u  $ equal to p1a
-xp1ab_out_p p1ab p1a_comp0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ equal to p1a
+xp1ab_out_n p1ab p1a_comp0 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ p1ab also drives the bootstrap's 6 um bottom-plate switch
+xp1ab_out_p p1ab p1a_comp0 vdd vdd sg13_lv_pmos w=2.1u l=0.13u  $ as the nmos
 
 .ends clkgen

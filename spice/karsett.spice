@@ -1,5 +1,6 @@
 * karsett track-and-hold
 .include core.spice
+.include bootstrap.spice
 .include sampler.spice
 .include clkgen.spice
 

@@ -5,11 +5,9 @@
 * sampling capacitor
 xcs x a cap_cmim w=25.765u l=25.765u  $ 1.00 pF typical from 1.5 fF/um2 and 40 aF/um edge
 
-* input switch
-* the pmos well follows vin, which lowers its threshold at mid-range; plate a is
-* driven through the feedback switch in hold, so its up to 0.4 V forward bias there is harmless
-xin_n a p1 vin vss sg13_lv_nmos w=20u l=0.3u ng=2  $ l 0.3 lowers vt by 0.1 V; 469 ohm at 0.6 V ss_cold with the pmos
-xin_p a p1b vin vin sg13_lv_pmos w=30u l=0.13u ng=6  $ 5 um fingers; 1.5 x the nmos width sets the worst point near 0.6 V
+* input switch, bootstrapped
+* the bootstrap also takes p1ab, which grounds its capacitor's bottom plate until p1a rises
+xin vin a p1 p1b p1ab vdd vss bootstrap
 
 * bypass switch
 * keep the pmos well on vdd: x is kicked to about 1.06 V at the p2 edge and must never see a forward junction
@@ -18,12 +16,11 @@ xbp_p x p1ab out vdd sg13_lv_pmos w=10u l=0.13u ng=2  $ 843 ohm at 0.75 V ss_col
 
 * feedback switch
 xfb_n a p2 out vss sg13_lv_nmos w=20u l=0.3u ng=2  $ pole 6.8 x a 300 MHz loop at 0.6 V ss_cold
-xfb_p a p2b out out sg13_lv_pmos w=30u l=0.13u ng=6  $ as the input switch, well on out
+xfb_p a p2b out out sg13_lv_pmos w=30u l=0.13u ng=6  $ 5 um fingers, 1.5 x the nmos; well on out
 
 * wire and well loads
 xload_x x vss cparasitic c=5f  $ top plate vias and wire to the ota
 xload_a a vss cparasitic c=15f  $ metal5 bottom plate about 8f, wire to three switches
-xwell_in vin vss cparasitic c=10f  $ n-well of xin_p
 xwell_fb out vss cparasitic c=10f  $ n-well of xfb_p
 
 .ends sampler

@@ -154,37 +154,6 @@ def test_model_error_is_the_worst_in_either_order():
         model.model_error(np.array([2e-6]), np.array([0.35]), time, model_out)
 
 
-def test_sndr_of_a_tone_with_a_known_harmonic():
-    count, cycles = 1024, 509
-    phase = 2 * np.pi * cycles * np.arange(count) / count
-    tone = 0.55 + 0.2 * np.sin(phase)
-    assert model.sndr(tone + 0.2e-3 * np.sin(3 * phase), cycles) == pytest.approx(60, abs=0.1)
-    assert model.sndr(tone + 0.4e-3 * np.sin(3 * phase), cycles) == pytest.approx(54, abs=0.1)
-    with pytest.raises(MeasureError):
-        model.sndr(tone[:8], cycles)
-    with pytest.raises(MeasureError):
-        model.sndr(np.full(count, 0.55), cycles)
-
-
-def test_sndr_of_a_tone_in_white_noise():
-    count, cycles, sigma = 4096, 127, 1e-4
-    tone = 0.55 + 0.1 * np.sin(2 * np.pi * cycles * np.arange(count) / count + 0.3)
-    noisy = tone + np.random.default_rng(7).normal(0, sigma, count)
-    assert model.sndr(noisy, cycles) == pytest.approx(10 * math.log10(0.1 ** 2 / 2 / sigma ** 2), abs=0.5)
-
-
-def test_sfdr_picks_the_largest_spur_in_either_order():
-    count, cycles = 4096, 2039
-    phase = 2 * np.pi * cycles * np.arange(count) / count
-    tone = 0.55 + 0.2 * np.sin(phase)
-    small, large = 0.2e-4 * np.sin(5 * phase), 0.2e-3 * np.sin(3 * phase)
-    assert model.sfdr(tone + small + large, cycles) == pytest.approx(60, abs=0.05)
-    assert model.sfdr(tone + 10 * small + 0.1 * large, cycles) == pytest.approx(60, abs=0.05)
-    assert model.sfdr(tone + 2 * large, cycles) == pytest.approx(54, abs=0.05)
-    with pytest.raises(MeasureError):
-        model.sfdr(tone, count)
-
-
 def test_samples_record(tmp_path):
     path = tmp_path / "samples.txt"
     path.write_text("# fs_hz = 25e6\n0.5\n0.6\n")

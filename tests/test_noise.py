@@ -193,7 +193,7 @@ def noise_folder(folder, gain=1.05, capacitance=1e-12, x_track=0.7510, weight=No
     return {
         "hold": sum(part(density, 300e6) for density in white.values()),
         "track": sum(part(density / 2, 200e6) for density in white.values()),
-        "switches": 4 * part(5e-18, 200e6),
+        "switches": len(post.SAMPLING_SWITCHES) * part(5e-18, 200e6),
         "ktc": post.BOLTZMANN * 300.15 * gain / capacitance,
     }
 

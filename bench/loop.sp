@@ -36,7 +36,7 @@ lpath out path 1e12
 vpath path x dc {vheld-vcm}
 
 * bench-only dc path of the boost capacitor, which keeps the charge of the last hold and has no dc
-* level of its own: 1 TH holds it at vdd, about 7 % above the boost that charge sharing leaves, and is
+* level of its own: 1 TH holds it at vdd, 7 to 9 % above the boost that charge sharing leaves, and is
 * open over the sweep, so S_in is on in the track phase. the nets are named as ngspice flattens them
 lcharged xsampler.xin.top charged 1e12
 vcharged charged xsampler.xin.bottom dc {vdd}

@@ -518,13 +518,23 @@ def errors_against_input(folder, record, vdd):
     return samples - float(column(table, "vin")[-1])
 
 
-def run_nyquist(folder, vdd, count=NYQUIST_SAMPLES, cycles=NYQUIST_CYCLES):
-    table = read_table(os.path.join(folder, "nyquist.txt"))
+def nyquist_spectrum(table, vdd, count=NYQUIST_SAMPLES, cycles=NYQUIST_CYCLES):
     samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
     if len(samples) < count:
         raise MeasureError(f"{len(samples)} held samples, {count} needed")
     samples = samples[-count:]
-    figures = {"sndr_db": sndr(samples, cycles), "sfdr_db": sfdr(samples, cycles)}
+    return {"sndr_db": sndr(samples, cycles), "sfdr_db": sfdr(samples, cycles)}
+
+
+def run_spectrum(folder, vdd):
+    # the tone alone, for a copy of the circuit without the bootstrap (the comparison record's
+    # transmission gate)
+    return nyquist_spectrum(read_table(os.path.join(folder, "nyquist.txt")), vdd)
+
+
+def run_nyquist(folder, vdd):
+    table = read_table(os.path.join(folder, "nyquist.txt"))
+    figures = nyquist_spectrum(table, vdd)
 
     if not os.path.isfile(BOOTSTRAP):
         raise MeasureError(f"{BOOTSTRAP}: no such netlist")
@@ -610,7 +620,7 @@ def run_noise(folder, temperature):
 
 def main(arguments):
     benches = {"loop": None, "step": run_step, "linearity": run_linearity, "offset": run_offset,
-               "startup": run_startup, "nyquist": run_nyquist, "noise": None}
+               "startup": run_startup, "nyquist": run_nyquist, "spectrum": run_spectrum, "noise": None}
     if len(arguments) != 1 or arguments[0] not in benches:
         print("usage: post.py " + "|".join(benches), file=sys.stderr)
         return 2

@@ -7,19 +7,19 @@ xswitch a gate vin vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 4 um fingers; 24 to 3
 
 * boost capacitor, top plate on the boosted side
 * the switch's body effect takes gate charge from the boost as vin rises, so the capacitor is about
-* 20 times the 62 fF gate: the boost stays within 7 % of vdd and Ron within 6 ohm over the range
+* 20 times the 62 fF gate: the boost stays at 91 to 93 % of vdd and Ron within 6 ohm over the range
 xboost top bottom cap_cmim w=30u l=30u  $ 1.35 pF
 
 * charge in hold
 * the bottom plate is held by p1ab: it stays grounded until p1a rises, so the gate charges from the
 * top plate without pulling the bottom plate below vss, and p1a's early fall brings the top plate
 * back to vdd before the gate is pulled down
-xcharge top gate vdd top sg13_lv_pmos w=3u l=0.13u  $ recharges the top plate within 2 ns of a hold at ss_cold
+xcharge top gate vdd top sg13_lv_pmos w=3u l=0.13u  $ top plate back within 1 mV of vdd 6 ns into the hold at ss_cold
 xbottom bottom p1ab vss vss sg13_lv_nmos w=6u l=0.13u  $ bottom plate dips 80 mV at ff while the gate charges
 
 * boost in track
 xinput bottom gate vin vss sg13_lv_nmos w=4u l=0.13u  $ lifts the bottom plate to vin once the gate is up
-xtop gate pgate top top sg13_lv_pmos w=4u l=0.13u  $ gate rises in about 100 ps; wider pulls the bottom plate lower
+xtop gate pgate top top sg13_lv_pmos w=4u l=0.13u  $ gate up within 0.5 ns at ss_cold; wider pulls the bottom plate lower
 xstart pgate p1 bottom vss sg13_lv_nmos w=1u l=0.13u  $ pgate only drives xtop's gate
 xkeep pgate gate bottom vss sg13_lv_nmos w=0.5u l=0.13u  $ holds pgate at vin once xstart can no longer pass it
 xrelease pgate p1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ turns xtop off in hold

@@ -179,6 +179,15 @@ def test_nyquist_fails_on_a_missing_node_or_short_record(tmp_path, monkeypatch):
         post.run_nyquist(str(tmp_path), VDD)
 
 
+def test_spectrum_alone_needs_no_bootstrap_nets(tmp_path, monkeypatch):
+    monkeypatch.setattr(post, "BOOTSTRAP", str(tmp_path / "none.spice"))
+    nyquist_record(tmp_path / "nyquist.txt", 0.4e-3, drop="top")
+    assert post.run_spectrum(str(tmp_path), VDD) == pytest.approx({"sndr_db": 54, "sfdr_db": 54}, abs=0.05)
+    nyquist_record(tmp_path / "nyquist.txt", 0.4e-3, holds=40)
+    with pytest.raises(MeasureError):
+        post.run_spectrum(str(tmp_path), VDD)
+
+
 def test_the_product_bootstrap_parses_with_its_main_switch():
     with open(post.BOOTSTRAP) as handle:
         devices = post.subcircuit_transistors(handle.read(), "bootstrap")

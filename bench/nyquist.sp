@@ -35,7 +35,7 @@ xload out vss cap_cmim w=18.2u l=18.2u
 .control
 save out xdut.p2 vin vdd vss xdut.p1 xdut.p1b xdut.p1ab xdut.xsampler.a
 + xdut.xsampler.xin.gate xdut.xsampler.xin.top xdut.xsampler.xin.bottom xdut.xsampler.xin.pgate
-+ xdut.xsampler.xin.off_mid
++ xdut.xsampler.xin.off_mid xdut.xsampler.xin.sense xdut.xsampler.xin.request
 * three warm-up cycles ahead of the 64 samples
 * the print step caps the time step; local error control paces the plateaus below it
 tran 100p 2690n
@@ -53,9 +53,11 @@ let top = v(xdut.xsampler.xin.top)
 let bottom = v(xdut.xsampler.xin.bottom)
 let pgate = v(xdut.xsampler.xin.pgate)
 let off_mid = v(xdut.xsampler.xin.off_mid)
+let sense = v(xdut.xsampler.xin.sense)
+let request = v(xdut.xsampler.xin.request)
 
 set wr_vecnames
 set wr_singlescale
-wrdata nyquist.txt out p2 vin a p1 p1b p1ab vdd vss gate top bottom pgate off_mid
+wrdata nyquist.txt out p2 vin a p1 p1b p1ab vdd vss gate top bottom pgate off_mid sense request
 .endc
 .end

@@ -24,6 +24,17 @@ xstart pgate p1 bottom vss sg13_lv_nmos w=1u l=0.13u  $ pgate only drives xtop's
 xkeep pgate gate bottom vss sg13_lv_nmos w=0.5u l=0.13u  $ holds pgate at vin once xstart can no longer pass it
 xrelease pgate p1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ turns xtop off in hold
 
+* start-up
+* after a power-up in track the capacitor holds no charge and its bottom plate rides up with the top
+* plate, so the gate stays low and the switch open until the first hold. while the gate is below vdd
+* less a threshold, the sense pair pulls request up and xempty grounds the bottom plate, so the
+* capacitor takes a partial charge in track (doc/notes/bootstrap-start-up.rst). the cascode on off_mid
+* keeps xsense's drain within reach of the boosted gate
+xsense sense gate vdd vdd sg13_lv_pmos w=2u l=0.13u  $ outweighs xrequest_off with the gate near vdd/2 at ss_cold
+xsense_cascode request off_mid sense vdd sg13_lv_pmos w=2u l=0.13u  $ as xsense
+xrequest_off request vdd vss vss sg13_lv_nmos w=0.15u l=4u  $ a few uA; request falls within 2 ns of the gate rising
+xempty bottom request vss vss sg13_lv_nmos w=1u l=0.13u  $ small beside xinput, which it fights while request falls
+
 * gate pull-down in hold
 * the cascode keeps the boosted gate off xoff's drain
 xoff_cascode gate vdd off_mid vss sg13_lv_nmos w=6u l=0.13u  $ gate falls through vdd/2 about 50 ps after p1 at ff

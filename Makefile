@@ -142,7 +142,8 @@ noise:
 		> doc/records/noise.txt
 
 # the bootstrapped input switch against the earlier transmission gate; the gate runs in a copy of the
-# project under build/ with records/transmission_gate.patch applied, as signoff plants a fault
+# project under build/ with records/transmission_gate.patch applied, as signoff plants a fault. The gate
+# misses the sndr row at the slow corners, so the runs may fail; the table needs every figure
 SWITCH_CORNERS := tt,ss_cold,ss_hot,ff_hot
 GATE_COPY := build/transmission_gate
 
@@ -159,9 +160,9 @@ switch-sndr: layout
 	git ls-files -z | tar --null -T - -cf - | tar -xf - -C $(GATE_COPY)
 	cp -r build/gds $(GATE_COPY)/build/
 	cd $(GATE_COPY) && patch -p1 < records/transmission_gate.patch
-	signoff sim $(JOBS) signoff/karsett.toml nyquist --corner $(SWITCH_CORNERS) --samples 0 \
+	-signoff sim $(JOBS) signoff/karsett.toml nyquist --corner $(SWITCH_CORNERS) --samples 0 \
 		--out build/records/switch_sndr/bootstrap
-	cd $(GATE_COPY) && signoff sim $(JOBS) signoff/karsett.toml nyquist --corner $(SWITCH_CORNERS) --samples 0 \
+	-cd $(GATE_COPY) && signoff sim $(JOBS) signoff/karsett.toml nyquist --corner $(SWITCH_CORNERS) --samples 0 \
 		--out build/nyquist
 	$(PYTHON) records/switches.py sndr "Near-nyquist SNDR and SFDR of the bootstrapped input switch and of the earlier transmission gate, 64 held samples of a 12.1 MHz tone (bench/nyquist.sp), extracted core, written by make switch-sndr" \
 		build/records/switch_sndr/bootstrap $(GATE_COPY)/build/nyquist > doc/records/switch_sndr.txt

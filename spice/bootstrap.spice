@@ -7,7 +7,7 @@ xswitch a gate vin vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 4 um fingers; 24 to 3
 
 * boost capacitor, top plate on the boosted side
 * the switch's body effect takes gate charge from the boost as vin rises, so the capacitor is about
-* 20 times the 62 fF gate: the boost stays at 91 to 93 % of vdd and Ron within 6 ohm over the range
+* 20 times the 62 fF gate: the boost stays at 91 to 93 % of vdd and Ron within 6.4 ohm over the range
 xboost top bottom cap_cmim w=30u l=30u  $ 1.35 pF
 
 * charge in hold

@@ -132,3 +132,21 @@ model_sine.txt
   model 60.2, 41.1 and 52.5 dB), so the transistors confirm the model's fall of SNDR near Nyquist at the
   slow corners. At ff_hot the transistors give 75.8 dB and the model 81.0 dB, where both residuals
   stay under 0.06 mV.
+
+switch_ron.txt
+  ``make switch-ron``: bench/ron.sp holds the bootstrapped input switch and a copy of the earlier
+  transmission gate (20 um NMOS, 30 um PMOS with its well on vin) side by side, each between an ideal
+  source at vin and a test current, with the real phases of the clock generator after one hold and
+  the clock then low. Schematic, ss_cold and ff_hot, vin from 0 to 1.2 V. From 0.3 to 0.8 V the
+  bootstrap runs from 24.0 to 30.4 ohm at ss_cold and 18.3 to 20.0 ohm at ff_hot, against 92 to
+  453 ohm and 72 to 77 ohm for the gate. The body effect of the bulk on vss keeps the bootstrap's
+  resistance 27 % higher at 0.8 V than at 0.3 V at ss_cold (doc/notes/bootstrap-sizing.rst).
+
+switch_sndr.txt
+  ``make switch-sndr``: the near-Nyquist bench (bench/nyquist.sp, 64 held samples of a 12.1 MHz tone,
+  noiseless, extracted core) on the product and on a copy under build/ with
+  records/transmission_gate.patch, which restores the earlier transmission gate and the clock
+  generator sized for it. The bootstrap gives 69.8 dB at ss_hot to 79.3 dB at ff_hot, and the gate
+  40.5 dB at ss_cold, 51.9 dB at ss_hot, 59.7 dB at tt and 75.7 dB at ff_hot, which matches the
+  transistor column of model_sine.txt within 0.2 dB. The table also gives the bootstrap's largest
+  terminal voltage (1.48 V at ff_hot) and its switch's gate-to-bulk voltage.

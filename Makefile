@@ -132,6 +132,9 @@ noise:
 	echo "the channels of S_in and S_bp, at the charge frozen on X, referred to out) and ktc_uvrms (k T G/Cs, which stands" && \
 	echo "for those channels; switches_uvrms is their simulated share, not added). Both spectra run from floor_mhz to" && \
 	echo "10 GHz, since the hold phase subtracts the slow noise that the track phase stored on X (subtracted_uvrms)." && \
+	echo "vcm_source_uvrms is the noise at out of the bench's vcm source resistor (vcm_source_ohm), in hold and in" && \
+	echo "track alike, not added to total_uvrms. vcm_ktc_ohm is the source resistance at which it would equal" && \
+	echo "ktc_uvrms, scaled from vcm_source_ohm in power. The adc's reference must drive vcm through less than that." && \
 	$(RECORD) "== schematic at tt, which names the devices" build/records/noise/schematic \
 		--only '^(total|hold|track|ktc)_uvrms$$' && \
 	grep -h '^contributor' build/records/noise/schematic/spec/noise/tt/post.log && \

@@ -11,21 +11,24 @@ karsett output noise estimate from .noise in hold and track plus kT/C
 * the track phase stores the ota's offset and slow noise on x and the hold phase subtracts them
 * about 20 ns later. for 1/f noise that difference removes what a brick wall at
 * 1/(2 pi e^0.577 20 ns) = 4.5 MHz would; the white noise lost below it is a few percent.
+* the vcm source's resistor is noisy and counted apart from the ip's own devices, in hold and in
+* track alike, since its noise belongs to the adc's reference.
 
 .param vdd=1.2
 .param vcm=0.75
 .param vheld=0.55
+.param rvcm=1k
 
 vsup vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 20u
 
-* the source resistances are bench-only, and noiseless: their noise belongs to the source
+* the signal source's resistance is bench-only, and noiseless: its noise belongs to the source
 vsig sig 0 {vheld}
 rsig sig vin 100 noisy=0
 
 vref ref 0 {vcm} ac 1
-rref ref vcm 1k noisy=0
+rref ref vcm {rvcm}
 
 * static clock level: high holds, low tracks
 vclk clksrc 0 {vdd}
@@ -67,7 +70,8 @@ let vcm_ota = v(vcm)
 let vheld = v(level)
 let x_hold = v(x)
 let out_hold = v(out)
-wrdata noise_op.txt vcm_ota vheld x_hold out_hold
+let vcm_ohm = @rref[resistance]
+wrdata noise_op.txt vcm_ota vheld x_hold out_hold vcm_ohm
 
 * noise gain and Cs at 100 kHz, where the loop gain is high
 ac lin 1 100k 100k

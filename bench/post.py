@@ -22,6 +22,9 @@ NOISE_CEILING = 10e9
 SAMPLING_SWITCHES = ("xsampler.xin_n", "xsampler.xin_p", "xsampler.xbp_n", "xsampler.xbp_p")
 LEADING = 8
 
+# the bench's vcm source resistor, whose noise belongs to the adc's reference
+VCM_SOURCE = "rref"
+
 
 class MeasureError(Exception):
     pass
@@ -289,6 +292,23 @@ def device_powers(names, values, low=NOISE_FLOOR, high=NOISE_CEILING):
     return powers, total
 
 
+def source_share(powers, total, name=VCM_SOURCE):
+    # one device's power taken out of a record's devices and total
+    if name not in powers:
+        raise MeasureError(f"noise record lacks {name}")
+    rest = dict(powers)
+    source = rest.pop(name)
+    return source, rest, total - source
+
+
+def matching_resistance(resistance, power, target):
+    # a source resistor's white noise scales with its resistance while its pole with the pin's
+    # capacitance stays far above the loop's bandwidth
+    if not resistance > 0 or not power > 0 or not target > 0:
+        raise MeasureError(f"no resistance from {resistance:.4g} ohm, {power:.4g} V2 and {target:.4g} V2")
+    return resistance * target / power
+
+
 def combine(hold, track, ktc):
     # the three parts are uncorrelated above the floor: powers add
     if min(hold, track, ktc) < 0:
@@ -413,6 +433,26 @@ def run_linearity(folder, vdd, count=100, cycles=7):
     }
 
 
+def run_load(folder, vdd):
+    # one stretched hold after a capacitor left at 0 V and one after a capacitor left at the supply
+    table = read_table(os.path.join(folder, "load.txt"))
+    time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
+    starts = stretched_starts(time, phase, vdd)
+    early, late = stretched_holds(time, out, phase, vdd)
+    labels = ["supply" if value_at(time, column(table, "last"), start) > vdd / 2 else "zero" for start in starts]
+    if sorted(labels) != ["supply", "zero"]:
+        raise MeasureError("the load record needs one stretched hold after each precharge, not " + ", ".join(labels))
+    figures = {}
+    for label, start, value, final in zip(labels, starts, early, late):
+        read = start + HOLD_READ
+        figures[f"held_{label}_v"] = value
+        figures[f"settle_{label}_mv"] = abs(value - final) * 1e3
+        figures[f"error_{label}_mv"] = (value - value_at(time, column(table, "vin"), start)) * 1e3
+        figures[f"lag_{label}_mv"] = (value_at(time, column(table, "adc"), read) - value) * 1e3
+    figures["settle_mv"] = max(figures["settle_zero_mv"], figures["settle_supply_mv"])
+    return figures
+
+
 def errors_against_input(folder, record, vdd):
     table = read_table(os.path.join(folder, record))
     samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
@@ -452,10 +492,11 @@ def run_noise(folder, temperature):
     if abs(charge - (gain * x_track - plate)) > 1e-4:
         raise MeasureError(f"charge probe reads {charge:.5f} V, not {gain:.4f} x less plate a")
 
+    resistance = float(column(read_table(os.path.join(folder, "noise_op.txt")), "vcm_ohm")[0])
     hold_record = read_raw(os.path.join(folder, "noise_hold.raw"))
     track_record = read_raw(os.path.join(folder, "noise_track.raw"))
-    hold, hold_total = device_powers(*hold_record)
-    track, track_total = device_powers(*track_record)
+    source_hold, hold, hold_total = source_share(*device_powers(*hold_record))
+    source_track, track, track_total = source_share(*device_powers(*track_record))
     missing = [name for name in SAMPLING_SWITCHES if name not in track]
     if missing:
         raise MeasureError("track record lacks " + ", ".join(missing))
@@ -465,8 +506,9 @@ def run_noise(folder, temperature):
     total = combine(hold_total, track_power, ktc)
 
     # slow noise that the hold phase subtracts, for the record
-    hold_slow = device_powers(*hold_record, low=1e3, high=NOISE_FLOOR)[1]
-    track_slow = device_powers(*track_record, low=1e3, high=NOISE_FLOOR)[1]
+    hold_slow = source_share(*device_powers(*hold_record, low=1e3, high=NOISE_FLOOR))[2]
+    track_slow = source_share(*device_powers(*track_record, low=1e3, high=NOISE_FLOOR))[2]
+    source = source_hold + source_track
 
     share = {name: hold.get(name, 0.0) + track.get(name, 0.0) for name in set(hold) | set(track)}
     leading = sorted(share, key=share.get, reverse=True)[:LEADING]
@@ -484,12 +526,15 @@ def run_noise(folder, temperature):
         "noise_gain": gain,
         "cs_pf": capacitance * 1e12,
         "floor_mhz": NOISE_FLOOR / 1e6,
+        "vcm_source_uvrms": math.sqrt(source) * 1e6,
+        "vcm_source_ohm": resistance,
+        "vcm_ktc_ohm": matching_resistance(resistance, source, ktc),
     }
 
 
 def main(arguments):
     benches = {"loop": None, "step": run_step, "linearity": run_linearity, "offset": run_offset,
-               "startup": run_startup, "noise": None}
+               "startup": run_startup, "noise": None, "load": run_load}
     if len(arguments) != 1 or arguments[0] not in benches:
         print("usage: post.py " + "|".join(benches), file=sys.stderr)
         return 2

@@ -37,7 +37,7 @@ xload out vss cap_cmim w=18.2u l=18.2u
 .option method=gear reltol=1e-4
 
 .control
-save vdd out sig xdut.x xdut.p2 xdut.p1 xdut.p1b xdut.p1a xdut.p1ab xdut.p2b
+save vdd out sig clk xdut.x xdut.p2 xdut.p1 xdut.p1b xdut.p1a xdut.p1ab xdut.p2b
 * the print step caps the time step; local error control paces the plateaus below it
 tran 100p 1285n
 let out = v(out)
@@ -49,7 +49,10 @@ set wr_singlescale
 wrdata step.txt out p2 x vin
 let half = v(vdd)[0]/2
 
-* clock phases around the first stretched hold, for the record
+* clock phases around the first stretched hold, for the record; the clock's own edges give the
+* adc its window in clk terms
+meas tran clk_rise when v(clk)=$&half rise=1 td=90n
+meas tran clk_fall when v(clk)=$&half fall=1 td=300n
 meas tran p1a_fall when v(xdut.p1a)=$&half fall=1 td=90n
 meas tran p1ab_rise when v(xdut.p1ab)=$&half rise=1 td=90n
 meas tran p1_fall when v(xdut.p1)=$&half fall=1 td=90n
@@ -72,6 +75,10 @@ let skew_p1a_fall_ps = (p1ab_rise - p1a_fall)*1e12
 let skew_p1a_rise_ps = (p1ab_fall - p1a_rise)*1e12
 let skew_p2_rise_ps = (p2b_fall - p2_rise)*1e12
 let skew_p2_fall_ps = (p2b_rise - p2_fall)*1e12
+let p1a_fall_after_clk_ns = (p1a_fall - clk_rise)*1e9
+let p2_rise_after_clk_ns = (p2_rise - clk_rise)*1e9
+let p2_fall_after_clk_ns = (p2_fall - clk_fall)*1e9
+let p1a_rise_after_clk_ns = (p1a_rise - clk_fall)*1e9
 echo "gap_p1_p2_ns = $&gap_p1_p2_ns"
 echo "gap_p2_p1_ns = $&gap_p2_p1_ns"
 echo "gap_p2_p1a_ns = $&gap_p2_p1a_ns"
@@ -82,5 +89,9 @@ echo "skew_p1a_fall_ps = $&skew_p1a_fall_ps"
 echo "skew_p1a_rise_ps = $&skew_p1a_rise_ps"
 echo "skew_p2_rise_ps = $&skew_p2_rise_ps"
 echo "skew_p2_fall_ps = $&skew_p2_fall_ps"
+echo "p1a_fall_after_clk_ns = $&p1a_fall_after_clk_ns"
+echo "p2_rise_after_clk_ns = $&p2_rise_after_clk_ns"
+echo "p2_fall_after_clk_ns = $&p2_fall_after_clk_ns"
+echo "p1a_rise_after_clk_ns = $&p1a_rise_after_clk_ns"
 .endc
 .end

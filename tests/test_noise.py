@@ -92,6 +92,31 @@ def test_ngspice_one_pole_against_kt_over_c(rc_raw):
     assert powers == {"r1": pytest.approx(total)}
 
 
+def test_source_share_of_a_shunted_rc(tmp_path):
+    # the source takes r2/(rref + r2) of kT/C, the shunt the rest
+    subprocess.run(["ngspice", "-b", os.path.join(CASES, "noise_source.sp")], cwd=tmp_path, check=True,
+                   capture_output=True)
+    powers, total = post.device_powers(*post.read_raw(str(tmp_path / "noise_source.raw")), low=1e3, high=100e9)
+    expected = 9 * KT / 1e-12 * (1 - 2 / math.pi * math.atan(212.2e6 / 100e9))
+    source, rest, remainder = post.source_share(powers, total)
+    assert source == pytest.approx(0.75 * expected, rel=0.01)
+    assert remainder == pytest.approx(0.25 * expected, rel=0.01)
+    assert rest == {"r2": pytest.approx(remainder)}
+    assert "rref" in powers
+
+
+def test_source_share_needs_the_source():
+    with pytest.raises(post.MeasureError):
+        post.source_share({"r2": 1.0}, 1.0)
+
+
+def test_matching_resistance_scales_with_power():
+    assert post.matching_resistance(1e3, 4e-9, 1e-9) == pytest.approx(250)
+    assert post.matching_resistance(1e3, 1e-9, 4e-9) == pytest.approx(4e3)
+    with pytest.raises(post.MeasureError):
+        post.matching_resistance(1e3, 0.0, 4e-9)
+
+
 @pytest.mark.parametrize("low, high", [(1e2, 1e6), (1e3, 20e9), (1e6, 1e6)])
 def test_bounds_outside_sweep_fail(low, high):
     frequency = sweep()
@@ -170,17 +195,20 @@ def test_contributions_that_miss_the_total_fail(tmp_path):
 
 # the whole post step on made-up records
 
-def noise_folder(folder, gain=1.05, capacitance=1e-12, x_track=0.7510, weight=None):
+def noise_folder(folder, gain=1.05, capacitance=1e-12, x_track=0.7510, weight=None, source=True):
     frequency = sweep()
     white = {"n.xcore.xota.xm3.p": 4e-17, "n.xcore.xota.xm1.n": 1e-17}
     hold = {name: one_pole(frequency, density, 300e6) for name, density in white.items()}
     track = {name: one_pole(frequency, density / 2, 200e6) for name, density in white.items()}
     for switch in post.SAMPLING_SWITCHES:
         track[f"n.{switch}.n"] = one_pole(frequency, 5e-18, 200e6)
+    if source:
+        hold["rref"] = one_pole(frequency, 2e-17, 300e6)
+        track["rref"] = one_pole(frequency, 1e-17, 200e6)
     write_raw(os.path.join(folder, "noise_hold.raw"), spectra(frequency, hold))
     write_raw(os.path.join(folder, "noise_track.raw"), spectra(frequency, track))
     with open(os.path.join(folder, "noise_op.txt"), "w") as handle:
-        handle.write("vcm_ota vheld x_hold out_hold\n0.75 0.55 0.7502 0.5504\n")
+        handle.write("vcm_ota vheld x_hold out_hold vcm_ohm\n0.75 0.55 0.7502 0.5504 1000\n")
     with open(os.path.join(folder, "noise_track_op.txt"), "w") as handle:
         charge = (gain if weight is None else weight) * x_track - 0.55
         handle.write(f"x_track out_track plate_track charge_track\n{x_track} 0.7509 0.55 {charge}\n")
@@ -194,6 +222,7 @@ def noise_folder(folder, gain=1.05, capacitance=1e-12, x_track=0.7510, weight=No
         "hold": sum(part(density, 300e6) for density in white.values()),
         "track": sum(part(density / 2, 200e6) for density in white.values()),
         "switches": 4 * part(5e-18, 200e6),
+        "source": part(2e-17, 300e6) + part(1e-17, 200e6),
         "ktc": post.BOLTZMANN * 300.15 * gain / capacitance,
     }
 
@@ -211,8 +240,24 @@ def test_run_noise(tmp_path, capsys):
     assert figures["cs_pf"] == pytest.approx(1.0, rel=1e-6)
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("contributor")]
     assert [line.split()[1] for line in lines[:2]] == ["xcore.xota.xm3:", "xcore.xota.xm1:"]
-    assert not any("xsampler" in line for line in lines)
+    assert not any("xsampler" in line or "rref" in line for line in lines)
+    assert figures["vcm_source_uvrms"] == pytest.approx(math.sqrt(expected["source"]) * 1e6, rel=3e-3)
+    assert figures["vcm_source_ohm"] == 1000
+    assert figures["vcm_ktc_ohm"] == pytest.approx(1000 * expected["ktc"] / expected["source"], rel=6e-3)
 
+
+def test_record_without_the_vcm_source_fails(tmp_path):
+    noise_folder(str(tmp_path), source=False)
+    with pytest.raises(post.MeasureError):
+        post.run_noise(str(tmp_path), 27.0)
+
+
+def test_vcm_source_resistance_missing_fails(tmp_path):
+    noise_folder(str(tmp_path))
+    with open(tmp_path / "noise_op.txt", "w") as handle:
+        handle.write("vcm_ota vheld x_hold out_hold\n0.75 0.55 0.7502 0.5504\n")
+    with pytest.raises(post.MeasureError):
+        post.run_noise(str(tmp_path), 27.0)
 
 def test_kt_over_c_follows_temperature_and_capacitance(tmp_path):
     noise_folder(str(tmp_path), capacitance=1.1e-12)

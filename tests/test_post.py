@@ -199,6 +199,42 @@ def test_step_without_the_summing_node_fails(tmp_path):
         post.run_step(str(tmp_path), VDD)
 
 
+# adc load
+
+def load_record(levels, tails, vin=0.55):
+    # two stretched holds, each after an adc capacitor left at the given level
+    time, out, phase = stretched_record([vin + 0.1e-3, vin - 0.2e-3], tails)
+    last = np.where(time < 260e-9, levels[0], levels[1])
+    adc = out + np.where(np.mod(time, 260e-9) > 40e-9, 0.05e-3, 0.0)
+    return {"time": time, "out": out, "p2": phase, "vin": np.full_like(time, vin), "adc": adc, "last": last}
+
+
+@pytest.mark.parametrize("levels, tails", [((0.0, VDD), (-2e-3, 4e-3)), ((VDD, 0.0), (4e-3, -2e-3))])
+def test_load_figures_follow_the_precharge(tmp_path, levels, tails):
+    write_table(tmp_path / "load.txt", load_record(levels, tails))
+    figures = post.run_load(str(tmp_path), VDD)
+    assert figures["settle_zero_mv"] == pytest.approx(2 * math.exp(-6), rel=1e-3)
+    assert figures["settle_supply_mv"] == pytest.approx(4 * math.exp(-6), rel=1e-3)
+    assert figures["settle_mv"] == pytest.approx(4 * math.exp(-6), rel=1e-3)
+    zero_error = 0.1 if levels[0] == 0 else -0.2
+    assert figures["error_zero_mv"] == pytest.approx(zero_error - 2 * math.exp(-6), abs=1e-4)
+    assert figures["lag_supply_mv"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_load_with_one_precharge_twice_fails(tmp_path):
+    write_table(tmp_path / "load.txt", load_record((0.0, 0.0), (1e-3, 1e-3)))
+    with pytest.raises(post.MeasureError):
+        post.run_load(str(tmp_path), VDD)
+
+
+def test_load_without_the_adc_node_fails(tmp_path):
+    record = load_record((0.0, VDD), (1e-3, 1e-3))
+    del record["adc"]
+    write_table(tmp_path / "load.txt", record)
+    with pytest.raises(post.MeasureError):
+        post.run_load(str(tmp_path), VDD)
+
+
 # linearity fit
 
 def sampled_sine(amplitude=0.2, delay=0.3, count=100, cycles=7):

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise plots clean
+.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise load-timing input-range overrange plots clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -143,6 +143,42 @@ noise:
 		printf "tt total on the extracted core %s uVrms: %.2f times the hand estimate of %d uVrms (doc/design_review.rst, DR4 and R6), %.1f times kT/C of 1 pF (%d uVrms)\n", \
 		$$3, $$3 / hand, hand, $$3 / ktc, ktc } END { exit !found }' build/records/noise/extracted/spec/noise/tt/post.log; } \
 		> doc/records/noise.txt
+
+# the adc's window in clk terms from the step bench's phases at every corner and crossing, and the
+# adc's precharged capacitor connected at the window's start
+LOAD_CORNERS := tt,ss_hot,ff_hot,$(CROSSINGS)
+
+load-timing:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) records/crossings.toml step --corner $(LOAD_CORNERS) --samples 0 --out build/records/load/phases
+	signoff sim $(JOBS) signoff/karsett.toml load --corner ss_cold,ff_hot --samples 0 --at vheld=0.35,0.55,0.75 \
+		--out build/records/load/bench
+	$(PYTHON) records/load_timing.py "ADC load window from the step bench's clock phases at every corner and crossing, and the load bench at ss_cold and ff_hot, extracted core, written by make load-timing" \
+		build/records/load/phases build/records/load/bench > doc/records/load_timing.txt
+
+RANGE_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+input-range:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) signoff/karsett.toml inputrange --corner $(RANGE_CORNERS) --samples 0 \
+		--out build/records/inputrange
+	{ $(RECORD) "Widest input range around 0.55 V within 2 mV of a line and settled to 0.5 mV, staircase of 50 mV steps, extracted core, written by make input-range" \
+		build/records/inputrange --only '^range_' && \
+	for corner in $$(echo $(RANGE_CORNERS) | tr , ' '); do echo "== levels $$corner"; \
+		grep -h '^level' build/records/inputrange/spec/inputrange/$$corner/post.log || exit 1; done; } \
+		> doc/records/input_range.txt
+
+OVERRANGE_CORNERS := ss_cold,ff_hot
+
+overrange:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) signoff/karsett.toml overrange startup --corner $(OVERRANGE_CORNERS) \
+		--samples 0 --out build/records/overrange
+	{ $(RECORD) "Samples at 0 V and at the supply and the normal samples around them, and the first hold after power-up, extracted core, written by make overrange" \
+		build/records/overrange && \
+	for corner in $$(echo $(OVERRANGE_CORNERS) | tr , ' '); do echo "== samples outside the range, $$corner"; \
+		grep -h '^sample' build/records/overrange/spec/overrange/$$corner/post.log || exit 1; done; } \
+		> doc/records/overrange.txt
 
 # datasheet curves, extracted core; the spectrum comes from the model once its samples exist
 PLOTS := build/plots

@@ -453,6 +453,105 @@ def run_load(folder, vdd):
     return figures
 
 
+def input_range(inputs, early, late, centre=0.55, line_limit=2e-3, settle_limit=0.5e-3):
+    # the widest run of adjacent levels around the centre whose held values lie within the limit of
+    # a line through them and settle within theirs; equal spans go to the one nearer the centre
+    inputs, early, late = (np.asarray(values, float) for values in (inputs, early, late))
+    if not (inputs.ndim == 1 and inputs.shape == early.shape == late.shape and len(inputs) >= 3):
+        raise MeasureError("a range needs three levels or more, each with two reads")
+    if not np.all(np.isfinite(inputs) & np.isfinite(early) & np.isfinite(late)):
+        raise MeasureError("a level or a read is not finite")
+    order = np.argsort(inputs)
+    inputs, early, late = inputs[order], early[order], late[order]
+    if np.any(np.diff(inputs) < 1e-6):
+        raise MeasureError("two levels of the staircase are the same")
+    middle = int(np.argmin(np.abs(inputs - centre)))
+    if abs(inputs[middle] - centre) > 1e-3:
+        raise MeasureError(f"no level at {centre} V")
+    settle = np.abs(early - late)
+    best = None
+    for low in range(0, middle + 1):
+        for high in range(max(middle, low + 2), len(inputs)):
+            inside = slice(low, high + 1)
+            line = np.max(np.abs(line_residuals(inputs[inside], early[inside])))
+            worst_settle = np.max(settle[inside])
+            if line > line_limit or worst_settle > settle_limit:
+                continue
+            key = (inputs[high] - inputs[low], -abs((inputs[high] + inputs[low]) / 2 - centre))
+            if best is None or key > best[0]:
+                best = (key, low, high, line, worst_settle)
+    if best is None:
+        raise MeasureError(f"no three adjacent levels around {centre} V are linear and settled")
+    _, low, high, line, worst_settle = best
+    return inputs[low], inputs[high], line, worst_settle
+
+
+def run_inputrange(folder, vdd):
+    table = read_table(os.path.join(folder, "inputrange.txt"))
+    time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
+    starts = stretched_starts(time, phase, vdd)
+    early, late = stretched_holds(time, out, phase, vdd)
+    inputs = np.array([value_at(time, column(table, "vin"), start) for start in starts])
+    low, high, line, settle = input_range(inputs, early, late)
+
+    # each level against the range's line, and the summing node's peak in its hold
+    inside = (inputs >= low - 1e-6) & (inputs <= high + 1e-6)
+    slope, intercept = np.polyfit(inputs[inside], early[inside], 1)
+    x = column(table, "x")
+    for start, level, value, final in zip(starts, inputs, early, late):
+        peak = np.max(x[(time >= start - 2e-9) & (time <= start + HOLD_READ)])
+        print(f"level {level:.3f} V: held {value:.5f} V, against the line {(value - slope * level - intercept) * 1e3:.3f} mV, "
+              f"settling {abs(value - final) * 1e3:.4f} mV, x peak {peak:.3f} V")
+    return {"range_low_v": low, "range_high_v": high, "range_line_mv": line * 1e3,
+            "range_settle_mv": settle * 1e3, "range_gain": slope}
+
+
+def overrange_recovery(inputs, held, low=0.35, high=0.75):
+    # the samples around each one outside the rated range, against the same level's sample far from
+    # any: its two previous inputs and its next one inside the range, and not one of the first two,
+    # which carry the start-up
+    inputs, held = np.asarray(inputs, float), np.asarray(held, float)
+    if inputs.ndim != 1 or inputs.shape != held.shape or not np.all(np.isfinite(inputs) & np.isfinite(held)):
+        raise MeasureError("overrange needs one finite input for each finite held value")
+    inside = (inputs >= low - 1e-3) & (inputs <= high + 1e-3)
+    events = np.nonzero(~inside)[0]
+    if not len(events):
+        raise MeasureError("no sample outside the range")
+    reference = {}
+    for index in range(2, len(inputs) - 1):
+        if inside[index - 2:index + 2].all():
+            reference.setdefault(round(float(inputs[index]), 3), held[index])
+    errors = {"before": [], "next": [], "second": []}
+    for event in events:
+        for name, offset in (("before", -1), ("next", 1), ("second", 2)):
+            index = event + offset
+            if not 0 <= index < len(inputs) or not inside[index]:
+                continue
+            level = round(float(inputs[index]), 3)
+            if level not in reference:
+                raise MeasureError(f"no sample at {level} V far from an overrange")
+            errors[name].append(held[index] - reference[level])
+    if not errors["next"]:
+        raise MeasureError("no normal sample follows an overrange")
+    return events, {name: np.array(values) for name, values in errors.items()}
+
+
+def run_overrange(folder, vdd):
+    table = read_table(os.path.join(folder, "overrange.txt"))
+    time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
+    starts, _ = holds(time, phase, vdd)
+    held = held_samples(time, out, phase, vdd)
+    inputs = np.array([value_at(time, column(table, "vin"), start) for start in starts[:len(held)]])
+    events, errors = overrange_recovery(inputs, held)
+    for event in events:
+        print(f"sample {event} at {inputs[event]:.3f} V: held {held[event]:.4f} V")
+    figures = {f"{name}_mv": worst(values) * 1e3 for name, values in errors.items() if len(values)}
+    x = column(table, "x")
+    figures.update({"x_peak_v": float(np.max(x)), "x_min_v": float(np.min(x)),
+                    "out_peak_v": float(np.max(out)), "out_min_v": float(np.min(out))})
+    return {"recovery_mv": figures.pop("next_mv"), **figures}
+
+
 def errors_against_input(folder, record, vdd):
     table = read_table(os.path.join(folder, record))
     samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
@@ -534,7 +633,8 @@ def run_noise(folder, temperature):
 
 def main(arguments):
     benches = {"loop": None, "step": run_step, "linearity": run_linearity, "offset": run_offset,
-               "startup": run_startup, "noise": None, "load": run_load}
+               "startup": run_startup, "noise": None, "load": run_load,
+               "inputrange": run_inputrange, "overrange": run_overrange}
     if len(arguments) != 1 or arguments[0] not in benches:
         print("usage: post.py " + "|".join(benches), file=sys.stderr)
         return 2

@@ -235,6 +235,134 @@ def test_load_without_the_adc_node_fails(tmp_path):
         post.run_load(str(tmp_path), VDD)
 
 
+# input range
+
+LEVELS = np.round(np.arange(0.1, 1.0001, 0.05), 3)
+
+
+def staircase(low_bend=0.0, high_bend=0.0):
+    # a line from 0.3 to 0.8 V, bending by the given volts per 50 mV step outside it
+    held = 0.98 * LEVELS + 0.01
+    held = held + low_bend * np.clip((0.3 - LEVELS) / 0.05, 0, None)
+    held = held + high_bend * np.clip((LEVELS - 0.8) / 0.05, 0, None)
+    return held
+
+
+def test_range_of_a_straight_staircase_is_all_of_it():
+    held = staircase()
+    assert post.input_range(LEVELS, held, held) == pytest.approx((0.1, 1.0, 0, 0), abs=1e-9)
+
+
+@pytest.mark.parametrize("low_bend, high_bend, expected", [
+    (-10e-3, 0, (0.3, 1.0)), (0, -10e-3, (0.1, 0.8)), (-10e-3, 10e-3, (0.3, 0.8))])
+def test_range_cut_at_either_end(low_bend, high_bend, expected):
+    held = staircase(low_bend, high_bend)
+    low, high, line, settle = post.input_range(LEVELS, held, held)
+    assert (low, high) == pytest.approx(expected)
+    assert line < 2e-3
+
+
+def test_range_in_any_order():
+    held = staircase(-10e-3, 0)
+    order = np.random.default_rng(3).permutation(len(LEVELS))
+    assert post.input_range(LEVELS[order], held[order], held[order])[:2] == pytest.approx((0.3, 1.0))
+    assert post.input_range(LEVELS[::-1], held[::-1], held[::-1])[:2] == pytest.approx((0.3, 1.0))
+
+
+def test_range_cut_by_settling():
+    held = staircase()
+    late = held.copy()
+    late[LEVELS == 0.85] -= 0.6e-3
+    late[LEVELS == 0.2] += 0.4e-3
+    low, high, line, settle = post.input_range(LEVELS, held, late)
+    assert (low, high) == pytest.approx((0.1, 0.8))
+    assert settle == pytest.approx(0.4e-3)
+
+
+def test_range_line_error_just_inside_the_limit():
+    # a line through five even levels leaves 0.4 of an end level's bend there and at its neighbour
+    levels = np.array([0.45, 0.5, 0.55, 0.6, 0.65])
+    for bend, expected in ((4.9e-3, (0.45, 0.65)), (5.1e-3, (0.5, 0.65))):
+        held = levels + np.where(levels == 0.45, bend, 0.0)
+        assert post.input_range(levels, held, held)[:2] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("inputs, early", [
+    ([0.45, 0.55, 0.55, 0.6], [0.45, 0.55, 0.55, 0.6]),
+    ([0.45, 0.5, 0.6, 0.65], [0.45, 0.5, 0.6, 0.65]),
+    ([0.5, 0.55], [0.5, 0.55]),
+    ([0.5, 0.55, 0.6], [0.5, math.nan, 0.6]),
+    ([0.5, 0.55, 0.6], [0.5, 0.55]),
+    ([0.5, 0.55, 0.6], [0.5, 0.56, 0.6])])
+def test_range_of_a_garbled_staircase_fails(inputs, early):
+    with pytest.raises(post.MeasureError):
+        post.input_range(inputs, early, np.resize(np.asarray(early, float), len(inputs)))
+
+
+def test_input_range_from_record(tmp_path):
+    held = staircase(0, -10e-3)
+    time, out, phase = stretched_record(held, np.full(len(held), 1e-3))
+    period = 260e-9
+    vin = LEVELS[np.minimum((time // period).astype(int), len(LEVELS) - 1)]
+    x = np.full_like(time, 0.75)
+    write_table(tmp_path / "inputrange.txt", {"time": time, "out": out, "p2": phase, "x": x, "vin": vin})
+    figures = post.run_inputrange(str(tmp_path), VDD)
+    assert (figures["range_low_v"], figures["range_high_v"]) == pytest.approx((0.1, 0.8))
+    assert figures["range_settle_mv"] == pytest.approx(math.exp(-6), rel=1e-3)
+    assert figures["range_gain"] == pytest.approx(0.98, rel=1e-4)
+
+
+# overrange
+
+OVERRANGE = np.array([0.55, 0.55, 0.35, 0.55, 0.75, 0.55, 0.0, 0.55, 0.35, 0.55, 1.2, 0.55, 0.75, 0.55])
+
+
+def test_recovery_against_the_samples_far_from_the_overrange():
+    held = OVERRANGE + 0.2e-3
+    held[7] += 0.3e-3
+    held[8] -= 0.1e-3
+    held[5] += 0.05e-3
+    held[11] -= 0.4e-3
+    events, errors = post.overrange_recovery(OVERRANGE, held)
+    assert list(events) == [6, 10]
+    assert errors["next"] == pytest.approx([0.3e-3, -0.4e-3])
+    assert errors["second"] == pytest.approx([-0.1e-3, 0.0])
+    assert errors["before"] == pytest.approx([0.05e-3, 0.0])
+
+
+def test_worst_recovery_in_either_order():
+    for first, second in ((0.3e-3, -0.4e-3), (-0.4e-3, 0.3e-3)):
+        held = OVERRANGE.copy()
+        held[7], held[11] = OVERRANGE[7] + first, OVERRANGE[11] + second
+        assert post.worst(post.overrange_recovery(OVERRANGE, held)[1]["next"]) == pytest.approx(-0.4e-3)
+
+
+@pytest.mark.parametrize("inputs", [
+    OVERRANGE.clip(0.35, 0.75),
+    np.array([0.55, 0.55, 0.35, 0.0, 0.55, 0.35]),
+    np.array([0.55, 0.55, 0.35, 0.55, 0.0, 1.2]),
+    np.append(OVERRANGE, np.nan)])
+def test_overrange_without_its_samples_fails(inputs):
+    with pytest.raises(post.MeasureError):
+        post.overrange_recovery(inputs, np.resize(OVERRANGE, len(inputs)))
+
+
+def test_overrange_figures_from_record(tmp_path):
+    time = np.linspace(0, len(OVERRANGE) * PERIOD, len(OVERRANGE) * 400 + 1)
+    phase = clock(time)
+    index = np.minimum(((time - 20e-9) // PERIOD).astype(int), len(OVERRANGE) - 1).clip(0)
+    held = OVERRANGE + np.where(np.arange(len(OVERRANGE)) == 11, -0.4e-3, 0.0)
+    out = np.where(phase > VDD / 2, held[index], 0.75)
+    vin = OVERRANGE[np.minimum(((time + 10e-9) // PERIOD).astype(int), len(OVERRANGE) - 1)]
+    x = 0.75 + 0.6 * np.exp(-((time - 260.5e-9) / 0.5e-9) ** 2)
+    write_table(tmp_path / "overrange.txt", {"time": time, "out": out, "p2": phase, "x": x, "vin": vin})
+    figures = post.run_overrange(str(tmp_path), VDD)
+    assert figures["recovery_mv"] == pytest.approx(-0.4, rel=1e-6)
+    assert figures["x_peak_v"] == pytest.approx(1.35, abs=1e-3)
+    assert figures["out_peak_v"] == pytest.approx(1.2)
+    assert figures["out_min_v"] == pytest.approx(0.0)
+
+
 # linearity fit
 
 def sampled_sine(amplitude=0.2, delay=0.3, count=100, cycles=7):

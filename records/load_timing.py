@@ -17,6 +17,10 @@ LOAD = re.compile(r"^(held|settle|error|lag)_(zero|supply)_(v|mv)$")
 # the adc's copy of clk and ours
 MARGIN_NS = 1.0
 
+# out is settled 18 ns after p2 rises, in a 20 ns clk-high phase
+HOLD_READ_NS = 18.0
+HALF_PERIOD_NS = 20.0
+
 
 class RecordError(Exception):
     pass
@@ -41,7 +45,7 @@ def phases(folder):
 
 def window(by_corner, margin=MARGIN_NS):
     # the adc connects after the latest sampling edge plus the margin, in 0.1 ns steps, and
-    # releases by clk's fall, which every corner's p2 fall must follow
+    # releases once out is settled and by clk's fall, which every corner's p2 fall must follow
     if not by_corner:
         raise RecordError("no corner to take a window from")
     rows = {}
@@ -53,10 +57,12 @@ def window(by_corner, margin=MARGIN_NS):
             raise RecordError(f"{corner}: p1a falls {sample:.3f} ns and p2 rises {hold:.3f} ns after clk")
         if end <= 0:
             raise RecordError(f"{corner}: p2 falls {end:.3f} ns after clk falls, not after it")
-        rows[corner] = {"sample_ns": sample, "hold_ns": hold, "connect_ns": sample + margin, "release_ns": end}
+        rows[corner] = {"sample_ns": sample, "hold_ns": hold, "connect_ns": sample + margin,
+                        "settled_ns": hold + HOLD_READ_NS - HALF_PERIOD_NS, "release_ns": end}
     connect = math.ceil(round(max(row["connect_ns"] for row in rows.values()) * 10, 6)) / 10
+    settled = max(row["settled_ns"] for row in rows.values())
     release_margin = min(row["release_ns"] for row in rows.values())
-    return rows, connect, release_margin
+    return rows, connect, settled, release_margin
 
 
 def deck_connect(path):
@@ -76,18 +82,20 @@ def main():
     parser.add_argument("--deck", default="bench/load.sp")
     arguments = parser.parse_args()
     try:
-        rows, connect, release_margin = window(phases(arguments.phases))
+        rows, connect, settled, release_margin = window(phases(arguments.phases))
         bench_connect = deck_connect(arguments.deck)
         if bench_connect < connect:
             raise RecordError(f"{arguments.deck} connects {bench_connect} ns after clk rises, before {connect} ns")
         print(arguments.title)
         print(f"== window, times after the clk edge through vdd/2, margin {MARGIN_NS} ns after p1a falls")
-        print("p1a_fall and p2_rise after clk rises; release_by is p2's fall after clk falls")
-        print(f"{'corner':12} {'p1a_fall_ns':>11} {'p2_rise_ns':>10} {'connect_from_ns':>15} {'release_by_ns':>13}")
+        print("p1a_fall, p2_rise and connect_from after clk rises; release_from (p2 rise plus 18 ns) and")
+        print("release_by (p2 fall) against clk's fall")
+        print(f"{'corner':12} {'p1a_fall_ns':>11} {'p2_rise_ns':>10} {'connect_from_ns':>15} {'release_from_ns':>15} {'release_by_ns':>13}")
         for corner, row in sorted(rows.items()):
             print(f"{corner:12} {row['sample_ns']:11.3f} {row['hold_ns']:10.3f} {row['connect_ns']:15.3f} "
-                  f"{row['release_ns']:13.3f}")
+                  f"{row['settled_ns']:15.3f} {row['release_ns']:13.3f}")
         print(f"connect_ns = {connect:g}")
+        print(f"release_from_ns = {settled:.3f}")
         print(f"release_margin_ns = {release_margin:.3f}")
         print(f"bench_connect_ns = {bench_connect:g}")
         runs = sorted(glob.glob(os.path.join(arguments.load, "spec", "load", "*", "")))

@@ -21,19 +21,21 @@ def write_run(folder, name, lines):
 
 
 def test_window_from_known_phases():
-    rows, connect, release = load_timing.window({"slow": corner(0.642, 1.408, 0.520),
-                                                 "fast": corner(0.275, 0.671, 0.257)})
+    rows, connect, settled, release = load_timing.window({"slow": corner(0.642, 1.408, 0.520),
+                                                          "fast": corner(0.275, 0.671, 0.257)})
     assert rows["slow"]["connect_ns"] == pytest.approx(1.642)
     assert rows["fast"]["release_ns"] == pytest.approx(0.257)
     assert connect == pytest.approx(1.7)
+    assert settled == pytest.approx(-0.592)
     assert release == pytest.approx(0.257)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_corner_in_either_order(order):
     values = {"a": corner(0.60, 1.2, 0.30), "b": corner(0.31, 0.9, 0.50)}
-    rows, connect, release = load_timing.window({name: values[name] for name in order})
+    rows, connect, settled, release = load_timing.window({name: values[name] for name in order})
     assert connect == pytest.approx(1.6)
+    assert settled == pytest.approx(-0.8)
     assert release == pytest.approx(0.30)
 
 

@@ -113,6 +113,13 @@ noise.txt
   each of them 3.3 times the drain noise of an input device (gm of 2.80 against 1.46 mS, and 1.7
   times the noise per gm in the kit's model), where the hand estimate took 1.9 from the ratio of gm.
 
+  The noise of the benches' 1 kohm vcm source resistor is counted apart (vcm_source_uvrms), in hold
+  and in track like the IP's devices, and is left out of the total: 93 to 110 uVrms, above kT/C at
+  every corner. vcm_ktc_ohm is the source resistance at which it would equal kT/C, from 348 ohm at
+  ss_cold to 478 ohm at ss_hot (403 ohm at tt), so the ADC's reference must drive vcm through less
+  than about 350 ohm. The figure scales the power with the resistance. The noise bench at tt with
+  rref at 403 ohm (``--at rvcm=403``, extracted core) gives 65.4 uVrms against 65.6 uVrms of kT/C.
+
 spectra.txt
   ``make spectra``: the model bench at the four corners on the extracted core, whose parameter files
   are copied to model/params/, then the model alone on 4096 samples of five coherent tones from
@@ -132,3 +139,89 @@ model_sine.txt
   model 60.2, 41.1 and 52.5 dB), so the transistors confirm the model's fall of SNDR near Nyquist at the
   slow corners. At ff_hot the transistors give 75.8 dB and the model 81.0 dB, where both residuals
   stay under 0.06 mV.
+
+load_timing.txt
+  ``make load-timing``: the step bench's clock phases relative to the clk edges at the four corners
+  and the crossings (records/crossings.toml), extracted core, and the load bench (bench/load.sp) at
+  ss_cold and ff_hot with held values of 0.35, 0.55 and 0.75 V. records/load_timing.py takes the
+  window from the phases and checks that the load bench connects no earlier than its start.
+
+  In the real system the 0.5 pF on out is the ADC's sampling capacitor, which arrives charged to
+  what its last conversion left. Its charge must not reach out before p1a opens S_bp, and out
+  leaves the held value when p2 falls. The window, in clk terms at 25 MS/s with a 50 % clock:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Edge
+       - Limit
+       - Basis
+     * - Connect
+       - at least 1.7 ns after clk rises
+       - p1a falls at most 0.643 ns after clk (ss, bcs passives, -40 C), plus 1 ns for the edge's
+         tail, the ADC's own switch edge and clock skew; p2 rises at most 1.51 ns after clk
+     * - Release
+       - from 0.49 ns before clk falls, up to clk's fall
+       - out is settled 18 ns after p2 rises (at most 1.51 ns after clk, ss_hot), and p2 falls at
+         least 0.257 ns after clk falls (ff, -40 C)
+
+  The load bench replaces the permanent load by a 0.5 pF cap_cmim, reset in track to 0 V or to the
+  supply and connected to out 1.7 ns after clk rises through an NMOS, whose gate is lifted to vdd
+  above out like the ADC's own switch (doc/notes/load-bench-adc-switch.rst), and 100 ohm. Out settles
+  to within 0.014 mV of the 200 ns value 18 ns into hold at both corners and all three held values.
+  The held value is 0.06 to 0.13 mV above the input at ss_cold and 0.42 to 0.56 mV at ff_hot. About
+  0.28 mV of the latter is an offset that the lighter load on out in track adds to S_bp's charge into
+  X: with the 0.5 pF also on out permanently the same run at 0.35 V gives 0.21 and 0.26 mV. A
+  capacitor left at the supply ends 0.01 to 0.07 mV away from one left at 0 V.
+
+input_range.txt
+  ``make input-range``: bench/inputrange.sp samples a staircase of dc levels from 0.1 to 1.0 V in
+  50 mV steps, each held for 220 ns, at the four corners on the extracted core. bench/post.py takes the
+  widest run of adjacent levels around 0.55 V whose held values 18 ns into hold lie within 2 mV of a
+  line through them and within 0.5 mV of their 200 ns value. The record lists each level against the
+  range's line, its settling and the summing node's peak in its hold.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Range
+       - Worst against the line
+       - Worst settling
+     * - tt
+       - 0.20 to 1.00 V
+       - 0.62 mV
+       - 0.37 mV
+     * - ss_cold
+       - 0.15 to 0.90 V
+       - 0.09 mV
+       - 0.16 mV
+     * - ss_hot
+       - 0.25 to 0.85 V
+       - 0.42 mV
+       - 0.013 mV
+     * - ff_hot
+       - 0.20 to 1.00 V
+       - 0.49 mV
+       - 0.49 mV
+
+  At tt and ff_hot the range reaches the top of the staircase. At the first level below the range the
+  held value lies above the line and is still 0.6 to 4.3 mV from its final value 18 ns into hold, as
+  out nears the bottom of the OTA's swing, where the output NMOS stack leaves saturation. Above the
+  range (ss_hot from 0.90 V, ss_cold from 0.95 V) the held value falls 6 to 7 mV short of the line,
+  as the output PMOS stack runs out of headroom. The rated range of 0.35 to 0.75 V lies inside the
+  measured one at every corner.
+
+overrange.txt
+  ``make overrange``: bench/overrange.sp samples 0 V and the supply twice each among normal samples
+  of 0.35, 0.55 and 0.75 V, at ss_cold and ff_hot on the extracted core, and the power-up bench at the
+  same corners. recovery_mv is the worst difference of the sample after an overrange from the same
+  level's sample far from any (18 ns into hold), second_mv the one after that, and before_mv the
+  sample held while the input moves to the overrange level.
+
+  The next sample recovers to within 0.022 mV at both corners. The summing node peaks at 1.46 V after
+  a 0 V sample, 0.38 V above the supply at ss_cold, and falls to -0.15 V at ff_hot after a supply
+  sample, while out clips between 0.014 and 1.26 V. before_mv is -0.33 mV at ff_hot: with the input at
+  0 V during a 0.55 V hold, S_in's PMOS well, which follows vin, is forward-biased from plate A by
+  0.55 V, and the OTA supplies the current through S_fb. The first held value after power-up is within
+  0.18 mV.

@@ -34,15 +34,30 @@ xload out vss cap_cmim w=18.2u l=18.2u
 .option method=gear reltol=1e-4
 
 .control
-save out sig xdut.x xdut.p2
+save out sig vin vdd vss xdut.x xdut.p2 xdut.p1 xdut.p1b xdut.p1ab xdut.xsampler.a
++ xdut.xsampler.xin.gate xdut.xsampler.xin.top xdut.xsampler.xin.bottom xdut.xsampler.xin.pgate
++ xdut.xsampler.xin.off_mid
 * the print step caps the time step; local error control paces the plateaus below it
 tran 100p 845n
 let out = v(out)
 let p2 = v(xdut.p2)
 let x = v(xdut.x)
-let vin = v(sig)
+let level = v(sig)
+
+* the bootstrap's nets under their names in spice/bootstrap.spice
+let vin = v(vin)
+let a = v(xdut.xsampler.a)
+let p1 = v(xdut.p1)
+let p1b = v(xdut.p1b)
+let p1ab = v(xdut.p1ab)
+let gate = v(xdut.xsampler.xin.gate)
+let top = v(xdut.xsampler.xin.top)
+let bottom = v(xdut.xsampler.xin.bottom)
+let pgate = v(xdut.xsampler.xin.pgate)
+let off_mid = v(xdut.xsampler.xin.off_mid)
+
 set wr_vecnames
 set wr_singlescale
-wrdata overrange.txt out p2 x vin
+wrdata overrange.txt out p2 x level vin a p1 p1b p1ab vdd vss gate top bottom pgate off_mid
 .endc
 .end

@@ -638,7 +638,7 @@ def run_overrange(folder, vdd):
     time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
     starts, _ = holds(time, phase, vdd)
     held = held_samples(time, out, phase, vdd)
-    inputs = np.array([value_at(time, column(table, "vin"), start) for start in starts[:len(held)]])
+    inputs = np.array([value_at(time, column(table, "level"), start) for start in starts[:len(held)]])
     events, errors = overrange_recovery(inputs, held)
     for event in events:
         print(f"sample {event} at {inputs[event]:.3f} V: held {held[event]:.4f} V")
@@ -646,6 +646,16 @@ def run_overrange(folder, vdd):
     x = column(table, "x")
     figures.update({"x_peak_v": float(np.max(x)), "x_min_v": float(np.min(x)),
                     "out_peak_v": float(np.max(out)), "out_min_v": float(np.min(out))})
+
+    # the bootstrap's terminal voltages with its input at the rails
+    if not os.path.isfile(BOOTSTRAP):
+        raise MeasureError(f"{BOOTSTRAP}: no such netlist")
+    with open(BOOTSTRAP) as handle:
+        stress = terminal_stress(subcircuit_transistors(handle.read(), "bootstrap"), table)
+    device, pairs = max(stress.items(), key=lambda item: max(item[1].values()))
+    pair = max(pairs, key=pairs.get)
+    print(f"largest stress: {device} {pair} {pairs[pair]:.3f} V")
+    figures["stress_v"] = pairs[pair]
     return {"recovery_mv": figures.pop("next_mv"), **figures}
 
 

@@ -353,14 +353,30 @@ def test_overrange_figures_from_record(tmp_path):
     index = np.minimum(((time - 20e-9) // PERIOD).astype(int), len(OVERRANGE) - 1).clip(0)
     held = OVERRANGE + np.where(np.arange(len(OVERRANGE)) == 11, -0.4e-3, 0.0)
     out = np.where(phase > VDD / 2, held[index], 0.75)
-    vin = OVERRANGE[np.minimum(((time + 10e-9) // PERIOD).astype(int), len(OVERRANGE) - 1)]
+    level = OVERRANGE[np.minimum(((time + 10e-9) // PERIOD).astype(int), len(OVERRANGE) - 1)]
     x = 0.75 + 0.6 * np.exp(-((time - 260.5e-9) / 0.5e-9) ** 2)
-    write_table(tmp_path / "overrange.txt", {"time": time, "out": out, "p2": phase, "x": x, "vin": vin})
+    # every bootstrap net at 0 V but the boosted gate, which reaches 1.5 V once
+    nets = {name: np.zeros_like(time) for name in
+            ("vin", "a", "p1", "p1b", "p1ab", "vdd", "vss", "top", "bottom", "pgate", "off_mid")}
+    nets["gate"] = 1.5 * np.exp(-((time - 300e-9) / 0.5e-9) ** 2)
+    write_table(tmp_path / "overrange.txt", {"time": time, "out": out, "p2": phase, "x": x, "level": level, **nets})
     figures = post.run_overrange(str(tmp_path), VDD)
     assert figures["recovery_mv"] == pytest.approx(-0.4, rel=1e-6)
+    assert figures["stress_v"] == pytest.approx(1.5, rel=1e-3)
     assert figures["x_peak_v"] == pytest.approx(1.35, abs=1e-3)
     assert figures["out_peak_v"] == pytest.approx(1.2)
     assert figures["out_min_v"] == pytest.approx(0.0)
+
+
+def test_overrange_without_the_bootstrap_nets_fails(tmp_path):
+    time = np.linspace(0, len(OVERRANGE) * PERIOD, len(OVERRANGE) * 400 + 1)
+    phase = clock(time)
+    index = np.minimum(((time - 20e-9) // PERIOD).astype(int), len(OVERRANGE) - 1).clip(0)
+    level = OVERRANGE[np.minimum(((time + 10e-9) // PERIOD).astype(int), len(OVERRANGE) - 1)]
+    out = np.where(phase > VDD / 2, OVERRANGE[index], 0.75)
+    write_table(tmp_path / "overrange.txt", {"time": time, "out": out, "p2": phase, "x": out, "level": level})
+    with pytest.raises(post.MeasureError):
+        post.run_overrange(str(tmp_path), VDD)
 
 
 # linearity fit

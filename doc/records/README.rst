@@ -114,11 +114,11 @@ noise.txt
   times the noise per gm in the kit's model), where the hand estimate took 1.9 from the ratio of gm.
 
   The noise of the benches' 1 kohm vcm source resistor is counted apart (vcm_source_uvrms), in hold
-  and in track like the IP's devices, and is left out of the total: 93 to 110 uVrms, above kT/C at
-  every corner. vcm_ktc_ohm is the source resistance at which it would equal kT/C, from 348 ohm at
-  ss_cold to 478 ohm at ss_hot (403 ohm at tt), so the ADC's reference must drive vcm through less
-  than about 350 ohm. The figure scales the power with the resistance. The noise bench at tt with
-  rref at 403 ohm (``--at rvcm=403``, extracted core) gives 65.4 uVrms against 65.6 uVrms of kT/C.
+  and in track like the IP's devices, and is left out of the total: 98 to 111 uVrms, above kT/C at
+  every corner. vcm_ktc_ohm is the source resistance at which it would equal kT/C, from 319 ohm at
+  ss_cold to 462 ohm at ff_hot (391 ohm at tt), so the ADC's reference must drive vcm through less
+  than about 320 ohm. The figure scales the power with the resistance. The noise bench at ss_cold with
+  rref at 319 ohm (``--at rvcm=319``, extracted core) gives 54.8 uVrms against 55.1 uVrms of kT/C.
 
 spectra.txt
   ``make spectra``: the model bench at the four corners on the extracted core, whose parameter files
@@ -158,20 +158,20 @@ load_timing.txt
        - Basis
      * - Connect
        - at least 1.7 ns after clk rises
-       - p1a falls at most 0.643 ns after clk (ss, bcs passives, -40 C), plus 1 ns for the edge's
-         tail, the ADC's own switch edge and clock skew; p2 rises at most 1.51 ns after clk
+       - p1a falls at most 0.663 ns after clk (ss_cold), plus 1 ns for the edge's tail, the ADC's
+         own switch edge and clock skew; p2 rises at most 1.65 ns after clk (ss, bcs passives, 85 C)
      * - Release
-       - from 0.49 ns before clk falls, up to clk's fall
-       - out is settled 18 ns after p2 rises (at most 1.51 ns after clk, ss_hot), and p2 falls at
-         least 0.257 ns after clk falls (ff, -40 C)
+       - from 0.35 ns before clk falls, up to clk's fall
+       - out is settled 18 ns after p2 rises, and p2 falls at least 0.227 ns after clk falls (ff,
+         -40 C)
 
   The load bench replaces the permanent load by a 0.5 pF cap_cmim, reset in track to 0 V or to the
   supply and connected to out 1.7 ns after clk rises through an NMOS, whose gate is lifted to vdd
   above out like the ADC's own switch (doc/notes/load-bench-adc-switch.rst), and 100 ohm. Out settles
-  to within 0.014 mV of the 200 ns value 18 ns into hold at both corners and all three held values.
-  The held value is 0.06 to 0.13 mV above the input at ss_cold and 0.42 to 0.56 mV at ff_hot. About
-  0.28 mV of the latter is an offset that the lighter load on out in track adds to S_bp's charge into
-  X: with the 0.5 pF also on out permanently the same run at 0.35 V gives 0.21 and 0.26 mV. A
+  to within 0.017 mV of the 200 ns value 18 ns into hold at both corners and all three held values.
+  The held value is 0.12 to 0.18 mV above the input at ss_cold and 0.54 to 0.69 mV at ff_hot. About
+  0.39 mV of the latter is an offset that the lighter load on out in track adds to S_bp's charge into
+  X: with the 0.5 pF also on out permanently the same run at 0.35 V gives 0.23 and 0.29 mV. A
   capacitor left at the supply ends 0.01 to 0.07 mV away from one left at 0 V.
 
 input_range.txt
@@ -190,27 +190,28 @@ input_range.txt
        - Worst settling
      * - tt
        - 0.20 to 1.00 V
-       - 0.62 mV
-       - 0.37 mV
+       - 0.61 mV
+       - 0.35 mV
      * - ss_cold
        - 0.15 to 0.90 V
-       - 0.09 mV
-       - 0.16 mV
+       - 0.13 mV
+       - 0.21 mV
      * - ss_hot
        - 0.25 to 0.85 V
-       - 0.42 mV
+       - 0.41 mV
        - 0.013 mV
      * - ff_hot
        - 0.20 to 1.00 V
        - 0.49 mV
-       - 0.49 mV
+       - 0.48 mV
 
   At tt and ff_hot the range reaches the top of the staircase. At the first level below the range the
   held value lies above the line and is still 0.6 to 4.3 mV from its final value 18 ns into hold, as
   out nears the bottom of the OTA's swing, where the output NMOS stack leaves saturation. Above the
   range (ss_hot from 0.90 V, ss_cold from 0.95 V) the held value falls 6 to 7 mV short of the line,
   as the output PMOS stack runs out of headroom. The rated range of 0.35 to 0.75 V lies inside the
-  measured one at every corner.
+  measured one at every corner. The transmission gate that S_in was before gave the same ranges, so
+  for a dc input the OTA and not the input switch sets them.
 
 overrange.txt
   ``make overrange``: bench/overrange.sp samples 0 V and the supply twice each among normal samples
@@ -219,9 +220,14 @@ overrange.txt
   level's sample far from any (18 ns into hold), second_mv the one after that, and before_mv the
   sample held while the input moves to the overrange level.
 
-  The next sample recovers to within 0.022 mV at both corners. The summing node peaks at 1.46 V after
-  a 0 V sample, 0.38 V above the supply at ss_cold, and falls to -0.15 V at ff_hot after a supply
-  sample, while out clips between 0.014 and 1.26 V. before_mv is -0.33 mV at ff_hot: with the input at
-  0 V during a 0.55 V hold, S_in's PMOS well, which follows vin, is forward-biased from plate A by
-  0.55 V, and the OTA supplies the current through S_fb. The first held value after power-up is within
-  0.18 mV.
+  The next sample recovers to within 0.023 mV at both corners, and the sample held while the input
+  moves to a rail moves by at most 0.044 mV (ff_hot). The summing node peaks at 1.37 V after a 0 V
+  sample, 0.29 V above the supply at ss_cold, and falls to 0.23 V after a supply sample, while out
+  clips between 0.013 and 1.27 V. The bootstrap's largest terminal voltage with its input at a rail is
+  1.42 V (xinput, Vds, ff_hot), inside the 1.65 V of the kit. With the earlier transmission gate the
+  held sample moved by 0.33 mV at ff_hot while the input went to 0 V, since that gate's PMOS well
+  followed vin and was forward-biased from plate A.
+
+  The first held value after power-up is 319 mV off at ss_cold and 268 mV off at ff_hot, so the
+  startup row fails with the bootstrapped switch (doc/notes/power-up-boost-capacitor.rst). Every later
+  held value of that bench is within 0.2 mV.

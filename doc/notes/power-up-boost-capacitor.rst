@@ -1,0 +1,17 @@
+Boost capacitor empty at power-up
+=================================
+
+With the bootstrapped input switch the first held value after power-up was 319 mV off at ss_cold and
+268 mV off at ff_hot (startup bench, extracted core), against 2 mV allowed by the startup row. The
+next held values were within 0.2 mV.
+
+Cause: the boost capacitor is charged only in hold, when p1ab grounds its bottom plate. The startup
+bench, like a system that starts its clock with the supply, begins in track, so during the first
+track phase the capacitor still holds almost nothing. At ss_cold its top plate sits at vdd and its
+bottom plate 40 mV below, the switch's gate reaches only 0.52 V and plate A stays near vcm (0.77 V)
+instead of following the 0.45 V input. The first sample is then the track level of out, not the
+input.
+
+Fix: open. The bootstrap needs its capacitor charged before the first track phase, for example by a
+path that grounds the bottom plate while the supply comes up, or by a clock generator that starts in
+hold. The startup row fails until then.

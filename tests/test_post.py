@@ -357,7 +357,7 @@ def test_overrange_figures_from_record(tmp_path):
     x = 0.75 + 0.6 * np.exp(-((time - 260.5e-9) / 0.5e-9) ** 2)
     # every bootstrap net at 0 V but the boosted gate, which reaches 1.5 V once
     nets = {name: np.zeros_like(time) for name in
-            ("vin", "a", "p1", "p1b", "p1ab", "vdd", "vss", "top", "bottom", "pgate", "off_mid")}
+            ("vin", "a", "p1", "p1b", "p1ab", "vdd", "vss", "top", "bottom", "pgate", "off_mid", "sense", "request")}
     nets["gate"] = 1.5 * np.exp(-((time - 300e-9) / 0.5e-9) ** 2)
     write_table(tmp_path / "overrange.txt", {"time": time, "out": out, "p2": phase, "x": x, "level": level, **nets})
     figures = post.run_overrange(str(tmp_path), VDD)

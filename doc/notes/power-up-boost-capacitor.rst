@@ -12,6 +12,7 @@ bottom plate 40 mV below, the switch's gate reaches only 0.52 V and plate A stay
 instead of following the 0.45 V input. The first sample is then the track level of out, not the
 input.
 
-Fix: open. The bootstrap needs its capacitor charged before the first track phase, for example by a
-path that grounds the bottom plate while the supply comes up, or by a clock generator that starts in
-hold. The startup row fails until then.
+Fix: a start-up sense pair in the bootstrap (xsense, xrequest_off and xempty in
+spice/bootstrap.spice) grounds the bottom plate while the gate stays below vdd less a threshold,
+so the capacitor takes a partial charge in the first track phase. The first held value is then
+-0.06 mV off at ss_cold and 0.19 mV off at ff_hot (startup bench, extracted core).

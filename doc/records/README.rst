@@ -220,14 +220,13 @@ overrange.txt
   level's sample far from any (18 ns into hold), second_mv the one after that, and before_mv the
   sample held while the input moves to the overrange level.
 
-  The next sample recovers to within 0.023 mV at both corners, and the sample held while the input
-  moves to a rail moves by at most 0.044 mV (ff_hot). The summing node peaks at 1.37 V after a 0 V
+  The next sample recovers to within 0.022 mV at both corners, and the sample held while the input
+  moves to a rail moves by at most 0.043 mV (ff_hot). The summing node peaks at 1.37 V after a 0 V
   sample, 0.29 V above the supply at ss_cold, and falls to 0.23 V after a supply sample, while out
-  clips between 0.013 and 1.27 V. The bootstrap's largest terminal voltage with its input at a rail is
-  1.42 V (xinput, Vds, ff_hot), inside the 1.65 V of the kit. With the earlier transmission gate the
+  clips between 0.014 and 1.27 V. The bootstrap's largest terminal voltage with its input at a rail is
+  1.53 V (xrequest_off, Vds, ff_hot), inside the 1.65 V of the kit. With the earlier transmission gate the
   held sample moved by 0.33 mV at ff_hot while the input went to 0 V, since that gate's PMOS well
   followed vin and was forward-biased from plate A.
 
-  The first held value after power-up is 319 mV off at ss_cold and 268 mV off at ff_hot, so the
-  startup row fails with the bootstrapped switch (doc/notes/power-up-boost-capacitor.rst). Every later
-  held value of that bench is within 0.2 mV.
+  The first held value after power-up is -0.06 mV off at ss_cold and 0.19 mV off at ff_hot. Before
+  the bootstrap had its start-up sense pair it was about 300 mV off (doc/notes/power-up-boost-capacitor.rst).

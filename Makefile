@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise switch-ron switch-sndr plots clean
+.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise switch-ron switch-sndr load-timing input-range overrange plots clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -132,6 +132,9 @@ noise:
 	echo "the channels of S_in and S_bp, at the charge frozen on X, referred to out) and ktc_uvrms (k T G/Cs, which stands" && \
 	echo "for those channels; switches_uvrms is their simulated share, not added). Both spectra run from floor_mhz to" && \
 	echo "10 GHz, since the hold phase subtracts the slow noise that the track phase stored on X (subtracted_uvrms)." && \
+	echo "vcm_source_uvrms is the noise at out of the bench's vcm source resistor (vcm_source_ohm), in hold and in" && \
+	echo "track alike, not added to total_uvrms. vcm_ktc_ohm is the source resistance at which it would equal" && \
+	echo "ktc_uvrms, scaled from vcm_source_ohm in power. The adc's reference must drive vcm through less than that." && \
 	$(RECORD) "== schematic at tt, which names the devices" build/records/noise/schematic \
 		--only '^(total|hold|track|ktc)_uvrms$$' && \
 	grep -h '^contributor' build/records/noise/schematic/spec/noise/tt/post.log && \
@@ -166,6 +169,43 @@ switch-sndr: layout
 		--out build/nyquist
 	$(PYTHON) records/switches.py sndr "Near-nyquist SNDR and SFDR of the bootstrapped input switch and of the earlier transmission gate, 64 held samples of a 12.1 MHz tone (bench/nyquist.sp), extracted core, written by make switch-sndr" \
 		build/records/switch_sndr/bootstrap $(GATE_COPY)/build/nyquist > doc/records/switch_sndr.txt
+
+# the adc's window in clk terms from the step bench's phases at every corner and crossing, and the
+# adc's precharged capacitor connected at the window's start
+LOAD_CORNERS := tt,ss_hot,ff_hot,$(CROSSINGS)
+
+load-timing:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) records/crossings.toml step --corner $(LOAD_CORNERS) --samples 0 --out build/records/load/phases
+	signoff sim $(JOBS) signoff/karsett.toml load --corner ss_cold,ff_hot --samples 0 --at vheld=0.35,0.55,0.75 \
+		--out build/records/load/bench
+	$(PYTHON) records/load_timing.py "ADC load window from the step bench's clock phases at every corner and crossing, and the load bench at ss_cold and ff_hot, extracted core, written by make load-timing" \
+		build/records/load/phases build/records/load/bench > doc/records/load_timing.txt
+
+RANGE_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+input-range:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) signoff/karsett.toml inputrange --corner $(RANGE_CORNERS) --samples 0 \
+		--out build/records/inputrange
+	{ $(RECORD) "Widest input range around 0.55 V within 2 mV of a line and settled to 0.5 mV, staircase of 50 mV steps, extracted core, written by make input-range" \
+		build/records/inputrange --only '^range_' && \
+	for corner in $$(echo $(RANGE_CORNERS) | tr , ' '); do echo "== levels $$corner"; \
+		grep -h '^level' build/records/inputrange/spec/inputrange/$$corner/post.log || exit 1; done; } \
+		> doc/records/input_range.txt
+
+OVERRANGE_CORNERS := ss_cold,ff_hot
+
+# a missed startup row stays in the record
+overrange:
+	@mkdir -p doc/records build/records
+	-signoff sim $(JOBS) signoff/karsett.toml overrange startup --corner $(OVERRANGE_CORNERS) --samples 0 \
+		--out build/records/overrange 2>&1 | tee build/records/overrange.log
+	{ $(RECORD) "Samples at 0 V and at the supply and the normal samples around them, the bootstrap's terminal voltages there, and the first hold after power-up, extracted core, written by make overrange" \
+		build/records/overrange && \
+	for corner in $$(echo $(OVERRANGE_CORNERS) | tr , ' '); do echo "== samples outside the range, $$corner"; \
+		grep -h -e '^sample' -e '^largest stress' build/records/overrange/spec/overrange/$$corner/post.log || exit 1; done && \
+	echo "== rows" && grep -h '^row ' build/records/overrange.log; } > doc/records/overrange.txt
 
 # datasheet curves, extracted core; the spectrum comes from the model once its samples exist
 PLOTS := build/plots

@@ -30,6 +30,9 @@ PASSIVES = ("cap_cmim", "cparasitic")
 NYQUIST_SAMPLES = 64
 NYQUIST_CYCLES = 31
 
+# the bench's vcm source resistor, whose noise belongs to the adc's reference
+VCM_SOURCE = "rref"
+
 
 class MeasureError(Exception):
     pass
@@ -386,6 +389,23 @@ def device_powers(names, values, low=NOISE_FLOOR, high=NOISE_CEILING):
     return powers, total
 
 
+def source_share(powers, total, name=VCM_SOURCE):
+    # one device's power taken out of a record's devices and total
+    if name not in powers:
+        raise MeasureError(f"noise record lacks {name}")
+    rest = dict(powers)
+    source = rest.pop(name)
+    return source, rest, total - source
+
+
+def matching_resistance(resistance, power, target):
+    # a source resistor's white noise scales with its resistance while its pole with the pin's
+    # capacitance stays far above the loop's bandwidth
+    if not resistance > 0 or not power > 0 or not target > 0:
+        raise MeasureError(f"no resistance from {resistance:.4g} ohm, {power:.4g} V2 and {target:.4g} V2")
+    return resistance * target / power
+
+
 def combine(hold, track, ktc):
     # the three parts are uncorrelated above the floor: powers add
     if min(hold, track, ktc) < 0:
@@ -510,6 +530,135 @@ def run_linearity(folder, vdd, count=100, cycles=7):
     }
 
 
+def run_load(folder, vdd):
+    # one stretched hold after a capacitor left at 0 V and one after a capacitor left at the supply
+    table = read_table(os.path.join(folder, "load.txt"))
+    time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
+    starts = stretched_starts(time, phase, vdd)
+    early, late = stretched_holds(time, out, phase, vdd)
+    labels = ["supply" if value_at(time, column(table, "last"), start) > vdd / 2 else "zero" for start in starts]
+    if sorted(labels) != ["supply", "zero"]:
+        raise MeasureError("the load record needs one stretched hold after each precharge, not " + ", ".join(labels))
+    figures = {}
+    for label, start, value, final in zip(labels, starts, early, late):
+        read = start + HOLD_READ
+        figures[f"held_{label}_v"] = value
+        figures[f"settle_{label}_mv"] = abs(value - final) * 1e3
+        figures[f"error_{label}_mv"] = (value - value_at(time, column(table, "vin"), start)) * 1e3
+        figures[f"lag_{label}_mv"] = (value_at(time, column(table, "adc"), read) - value) * 1e3
+    figures["settle_mv"] = max(figures["settle_zero_mv"], figures["settle_supply_mv"])
+    return figures
+
+
+def input_range(inputs, early, late, centre=0.55, line_limit=2e-3, settle_limit=0.5e-3):
+    # the widest run of adjacent levels around the centre whose held values lie within the limit of
+    # a line through them and settle within theirs; equal spans go to the one nearer the centre
+    inputs, early, late = (np.asarray(values, float) for values in (inputs, early, late))
+    if not (inputs.ndim == 1 and inputs.shape == early.shape == late.shape and len(inputs) >= 3):
+        raise MeasureError("a range needs three levels or more, each with two reads")
+    if not np.all(np.isfinite(inputs) & np.isfinite(early) & np.isfinite(late)):
+        raise MeasureError("a level or a read is not finite")
+    order = np.argsort(inputs)
+    inputs, early, late = inputs[order], early[order], late[order]
+    if np.any(np.diff(inputs) < 1e-6):
+        raise MeasureError("two levels of the staircase are the same")
+    middle = int(np.argmin(np.abs(inputs - centre)))
+    if abs(inputs[middle] - centre) > 1e-3:
+        raise MeasureError(f"no level at {centre} V")
+    settle = np.abs(early - late)
+    best = None
+    for low in range(0, middle + 1):
+        for high in range(max(middle, low + 2), len(inputs)):
+            inside = slice(low, high + 1)
+            line = np.max(np.abs(line_residuals(inputs[inside], early[inside])))
+            worst_settle = np.max(settle[inside])
+            if line > line_limit or worst_settle > settle_limit:
+                continue
+            key = (inputs[high] - inputs[low], -abs((inputs[high] + inputs[low]) / 2 - centre))
+            if best is None or key > best[0]:
+                best = (key, low, high, line, worst_settle)
+    if best is None:
+        raise MeasureError(f"no three adjacent levels around {centre} V are linear and settled")
+    _, low, high, line, worst_settle = best
+    return inputs[low], inputs[high], line, worst_settle
+
+
+def run_inputrange(folder, vdd):
+    table = read_table(os.path.join(folder, "inputrange.txt"))
+    time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
+    starts = stretched_starts(time, phase, vdd)
+    early, late = stretched_holds(time, out, phase, vdd)
+    inputs = np.array([value_at(time, column(table, "vin"), start) for start in starts])
+    low, high, line, settle = input_range(inputs, early, late)
+
+    # each level against the range's line, and the summing node's peak in its hold
+    inside = (inputs >= low - 1e-6) & (inputs <= high + 1e-6)
+    slope, intercept = np.polyfit(inputs[inside], early[inside], 1)
+    x = column(table, "x")
+    for start, level, value, final in zip(starts, inputs, early, late):
+        peak = np.max(x[(time >= start - 2e-9) & (time <= start + HOLD_READ)])
+        print(f"level {level:.3f} V: held {value:.5f} V, against the line {(value - slope * level - intercept) * 1e3:.3f} mV, "
+              f"settling {abs(value - final) * 1e3:.4f} mV, x peak {peak:.3f} V")
+    return {"range_low_v": low, "range_high_v": high, "range_line_mv": line * 1e3,
+            "range_settle_mv": settle * 1e3, "range_gain": slope}
+
+
+def overrange_recovery(inputs, held, low=0.35, high=0.75):
+    # the samples around each one outside the rated range, against the same level's sample far from
+    # any: its two previous inputs and its next one inside the range, and not one of the first two,
+    # which carry the start-up
+    inputs, held = np.asarray(inputs, float), np.asarray(held, float)
+    if inputs.ndim != 1 or inputs.shape != held.shape or not np.all(np.isfinite(inputs) & np.isfinite(held)):
+        raise MeasureError("overrange needs one finite input for each finite held value")
+    inside = (inputs >= low - 1e-3) & (inputs <= high + 1e-3)
+    events = np.nonzero(~inside)[0]
+    if not len(events):
+        raise MeasureError("no sample outside the range")
+    reference = {}
+    for index in range(2, len(inputs) - 1):
+        if inside[index - 2:index + 2].all():
+            reference.setdefault(round(float(inputs[index]), 3), held[index])
+    errors = {"before": [], "next": [], "second": []}
+    for event in events:
+        for name, offset in (("before", -1), ("next", 1), ("second", 2)):
+            index = event + offset
+            if not 0 <= index < len(inputs) or not inside[index]:
+                continue
+            level = round(float(inputs[index]), 3)
+            if level not in reference:
+                raise MeasureError(f"no sample at {level} V far from an overrange")
+            errors[name].append(held[index] - reference[level])
+    if not errors["next"]:
+        raise MeasureError("no normal sample follows an overrange")
+    return events, {name: np.array(values) for name, values in errors.items()}
+
+
+def run_overrange(folder, vdd):
+    table = read_table(os.path.join(folder, "overrange.txt"))
+    time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
+    starts, _ = holds(time, phase, vdd)
+    held = held_samples(time, out, phase, vdd)
+    inputs = np.array([value_at(time, column(table, "level"), start) for start in starts[:len(held)]])
+    events, errors = overrange_recovery(inputs, held)
+    for event in events:
+        print(f"sample {event} at {inputs[event]:.3f} V: held {held[event]:.4f} V")
+    figures = {f"{name}_mv": worst(values) * 1e3 for name, values in errors.items() if len(values)}
+    x = column(table, "x")
+    figures.update({"x_peak_v": float(np.max(x)), "x_min_v": float(np.min(x)),
+                    "out_peak_v": float(np.max(out)), "out_min_v": float(np.min(out))})
+
+    # the bootstrap's terminal voltages with its input at the rails
+    if not os.path.isfile(BOOTSTRAP):
+        raise MeasureError(f"{BOOTSTRAP}: no such netlist")
+    with open(BOOTSTRAP) as handle:
+        stress = terminal_stress(subcircuit_transistors(handle.read(), "bootstrap"), table)
+    device, pairs = max(stress.items(), key=lambda item: max(item[1].values()))
+    pair = max(pairs, key=pairs.get)
+    print(f"largest stress: {device} {pair} {pairs[pair]:.3f} V")
+    figures["stress_v"] = pairs[pair]
+    return {"recovery_mv": figures.pop("next_mv"), **figures}
+
+
 def errors_against_input(folder, record, vdd):
     table = read_table(os.path.join(folder, record))
     samples = held_samples(column(table, "time"), column(table, "out"), column(table, "p2"), vdd)
@@ -583,10 +732,11 @@ def run_noise(folder, temperature):
     if abs(charge - (gain * x_track - plate)) > 1e-4:
         raise MeasureError(f"charge probe reads {charge:.5f} V, not {gain:.4f} x less plate a")
 
+    resistance = float(column(read_table(os.path.join(folder, "noise_op.txt")), "vcm_ohm")[0])
     hold_record = read_raw(os.path.join(folder, "noise_hold.raw"))
     track_record = read_raw(os.path.join(folder, "noise_track.raw"))
-    hold, hold_total = device_powers(*hold_record)
-    track, track_total = device_powers(*track_record)
+    source_hold, hold, hold_total = source_share(*device_powers(*hold_record))
+    source_track, track, track_total = source_share(*device_powers(*track_record))
     missing = [name for name in SAMPLING_SWITCHES if name not in track]
     if missing:
         raise MeasureError("track record lacks " + ", ".join(missing))
@@ -596,8 +746,9 @@ def run_noise(folder, temperature):
     total = combine(hold_total, track_power, ktc)
 
     # slow noise that the hold phase subtracts, for the record
-    hold_slow = device_powers(*hold_record, low=1e3, high=NOISE_FLOOR)[1]
-    track_slow = device_powers(*track_record, low=1e3, high=NOISE_FLOOR)[1]
+    hold_slow = source_share(*device_powers(*hold_record, low=1e3, high=NOISE_FLOOR))[2]
+    track_slow = source_share(*device_powers(*track_record, low=1e3, high=NOISE_FLOOR))[2]
+    source = source_hold + source_track
 
     share = {name: hold.get(name, 0.0) + track.get(name, 0.0) for name in set(hold) | set(track)}
     leading = sorted(share, key=share.get, reverse=True)[:LEADING]
@@ -615,12 +766,16 @@ def run_noise(folder, temperature):
         "noise_gain": gain,
         "cs_pf": capacitance * 1e12,
         "floor_mhz": NOISE_FLOOR / 1e6,
+        "vcm_source_uvrms": math.sqrt(source) * 1e6,
+        "vcm_source_ohm": resistance,
+        "vcm_ktc_ohm": matching_resistance(resistance, source, ktc),
     }
 
 
 def main(arguments):
     benches = {"loop": None, "step": run_step, "linearity": run_linearity, "offset": run_offset,
-               "startup": run_startup, "nyquist": run_nyquist, "spectrum": run_spectrum, "noise": None}
+               "startup": run_startup, "nyquist": run_nyquist, "spectrum": run_spectrum, "noise": None,
+               "load": run_load, "inputrange": run_inputrange, "overrange": run_overrange}
     if len(arguments) != 1 or arguments[0] not in benches:
         print("usage: post.py " + "|".join(benches), file=sys.stderr)
         return 2

@@ -85,13 +85,15 @@ spectra:
 	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 		cp build/spectra/runs/spec/model/$$corner/karsett.par model/params/$$corner.par || exit 1; done
 
-# the model against the transistors on 64 samples of a near-nyquist tone
+# the model against the transistors on the step bench and on 64 samples of a near-nyquist tone,
+# with the model bench's parameters
 model-sine:
-	@mkdir -p doc/records
-	-signoff sim $(JOBS) signoff/karsett.toml modelsine --corner $(MODEL_CORNERS) --out build/records/modelsine \
+	@mkdir -p doc/records build/records
+	-signoff sim $(JOBS) signoff/karsett.toml model --corner $(MODEL_CORNERS) --out build/records/modelsine \
 		2>&1 | tee build/records/modelsine.log
-	$(RECORD) "Model against the transistors, 64 samples of a 12.1 MHz tone, extracted core, written by make model-sine" \
-		build/records/modelsine --only '^(sine_[a-z_]+|ron_max_ohm|ugf_mhz)$$' > doc/records/model_sine.txt
+	$(RECORD) "Model bench on the extracted core and the model, written by make model-sine: the model against the transistors (error_mv on the step bench, sine_error_mv on 64 samples of a 12.1 MHz tone, no fitted delay, noise off), and sndr_db on 1024 samples of the model with its whole noise (kT/C plus the OTA and switches from .noise)" \
+		build/records/modelsine --only '^(error_mv|sine_[a-z_]+|sndr_db|sample_ns|p1a_fall_ns|sample_skew_ps|lag_ns|out_(low|high)_v|beta|noise_beta|ktc_uvrms|noise_rest_uvrms|noise_uvrms|offset_mv|ron_max_ohm|ugf_mhz)$$' \
+		> doc/records/model_sine.txt
 
 # a failed run stays in the record, so the simulations may fail here
 crossings:

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import contextlib
 import math
 import os
 import re
@@ -17,6 +18,7 @@ LOOP_DECK = os.path.join(ROOT, "bench", "loop.sp")
 STEP_DECK = os.path.join(ROOT, "bench", "step.sp")
 TOP = os.path.join(ROOT, "spice", "karsett.spice")
 MODEL = [os.path.join(ROOT, "model", "karsett.sv")]
+NOISE_DECK = os.path.join(ROOT, "bench", "noise.sp")
 PWL_BENCH = os.path.join(ROOT, "model", "pwl_tb.sv")
 SINE_BENCH = os.path.join(ROOT, "model", "sine_tb.sv")
 
@@ -33,6 +35,15 @@ SNDR_AMPLITUDE = 0.2
 SINE_CHECK_SAMPLES = 64
 SINE_CHECK_CYCLES = 31
 SINE_CHECK_WARMUP = 3
+
+# ramps through a level that the step bench never holds: dc, dc, rising, dc, falling
+RAMP_LEVEL = 0.45
+RAMP_RATE = 10e6
+RAMP_BEFORE = 12e-9
+RAMP_AFTER = 3e-9
+RAMP_CYCLES = (0, 0, 1, 0, -1)
+RAMP_REPEAT = 50e-6
+RAMP_SETTLE = 2e-9
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -366,21 +377,13 @@ def replace_source(circuit, name, line):
     return "\n".join(kept) + "\n"
 
 
-def large_step(runner, step, parameters, low, vcm):
-    # two normal cycles and one more edge of the step bench's clock, with a dc input:
-    # at the lowest level out slews down in hold and back up in track; at vcm the hold
-    # keeps only the residual offset and charge injection
+def large_step(runner, step, parameters, low):
+    # two normal cycles and one more edge of the step bench's clock, with a dc input at the lowest
+    # level: out slews down in hold and back up in track
     circuit = replace_source(post.circuit_of(step), "vsig", f"vsig sig 0 dc {low}")
-    control = """tran 20p 125n
-wrdata slew.txt v(out) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p2)
-alter vsig dc={vcm}
-tran 20p 125n
-wrdata offset.txt v(out) v(vcm) v(xdut.p2)
-""".replace("{vcm}", repr(vcm))
+    control = "tran 20p 125n\nwrdata slew.txt v(out) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p2)\n"
     runner.spice("slew", runner.deck("large step", top_level() + circuit, control))
-    figures = step_timing(runner.table("slew.txt"), parameters["vdd"])
-    figures["offset_v"] = residual_offset(runner.table("offset.txt"), parameters["vdd"])
-    return figures
+    return step_timing(runner.table("slew.txt"), parameters["vdd"])
 
 
 def step_timing(table, vdd, after=50e-9):
@@ -393,7 +396,7 @@ def step_timing(table, vdd, after=50e-9):
     hold_start, hold_end = edge_after(time, p2, half, rise, True), edge_after(time, p2, half, fall, False)
     track_start = edge_after(time, p1a, half, fall, True)
     delays = {
-        "sample_ns": edge_after(time, p1a, half, rise, False) - rise,
+        "p1a_fall_ns": edge_after(time, p1a, half, rise, False) - rise,
         "p1_fall_ns": edge_after(time, p1, half, rise, False) - rise,
         "hold_ns": hold_start - rise,
         "hold_end_ns": hold_end - fall,
@@ -408,15 +411,168 @@ def step_timing(table, vdd, after=50e-9):
     return figures
 
 
-def residual_offset(table, vdd, after=50e-9):
-    # out against vcm 18 ns into the first hold after the given time
-    time = post.column(table, "time")
-    starts, _ = post.holds(time, post.column(table, "v(xdut.p2)"), vdd)
-    starts = starts[starts > after]
-    if not len(starts) or starts[0] + post.HOLD_READ > time[-1]:
-        raise MeasureError("no hold to read the offset in")
-    read = starts[0] + post.HOLD_READ
-    return post.value_at(time, post.column(table, "v(out)"), read) - post.value_at(time, post.column(table, "v(vcm)"), read)
+def regular_clock(start, period, count, vdd):
+    # the step bench's normal cycle repeated from its first rising edge, with 100 ps edges
+    pattern = np.array([0, 0.1e-9, period / 2, period / 2 + 0.1e-9])
+    times = np.concatenate([[0.0], (start + period * np.arange(count + 1)[:, None] + pattern).ravel()])
+    levels = np.concatenate([[0.0], np.tile([0.0, vdd, vdd, 0.0], count + 1)])
+    stop = start + count * period
+    keep = times <= stop
+    return times[keep], levels[keep], stop
+
+
+def ramp_input(edges, crossings, cycles, period, rate=RAMP_RATE, before=RAMP_BEFORE, after=RAMP_AFTER,
+               settle=RAMP_SETTLE):
+    # each cycle's input from early in the track phase before its sampling edge to early in the
+    # next one: a level, or a ramp through it (direction 1 or -1) that crosses it at the given time
+    if not len(edges) == len(crossings) == len(cycles):
+        raise MeasureError("a ramp needs one clock edge and one crossing per cycle")
+    times, levels = [], []
+    for index, (edge, crossing, (level, direction)) in enumerate(zip(edges, crossings, cycles)):
+        begin, end = edge - period / 2 + settle, edge + period / 2 + settle
+        if direction:
+            if not begin + 0.1e-9 < crossing - before < crossing + after < end:
+                raise MeasureError(f"a ramp through {level} V crossing at {crossing:.4e} s does not fit its cycle")
+            first, last = level - direction * rate * before, level + direction * rate * after
+            profile = [(begin + 0.1e-9, first), (crossing - before, first), (crossing + after, last)]
+        else:
+            profile = [(begin + 0.1e-9, level)]
+        if index == 0:
+            times, levels = [0.0], [profile[0][1]]
+        elif not begin > times[-1]:
+            raise MeasureError("the ramp cycles overlap")
+        else:
+            times.append(begin)
+            levels.append(levels[-1])
+        for time, value in profile:
+            times.append(time)
+            levels.append(value)
+    return np.array(times), np.array(levels)
+
+
+def sampling_instant(held, edges, crossings, directions, rate, lag, repeat=RAMP_REPEAT):
+    # plate a lags vin by the input network's time constant, so a ramp that crosses the level at c
+    # is held at the level's own value plus rate (t - lag - c), where t is the instant at which
+    # s_bp stopped taking charge; even-order errors cancel in the mean of the two directions.
+    # the first cycle carries the start-up and is left out.
+    held, edges, crossings = (np.asarray(values, float) for values in (held, edges, crossings))
+    if not len(held) == len(edges) == len(crossings) == len(directions):
+        raise MeasureError(f"{len(held)} held values for {len(directions)} ramp cycles")
+    flat = [held[index] for index, direction in enumerate(directions) if not direction][1:]
+    if len(flat) < 1 or sorted(direction for direction in directions if direction) != [-1, 1]:
+        raise MeasureError("a sampling instant needs a dc level and one ramp each way")
+    if np.ptp(flat) > repeat:
+        raise MeasureError(f"the level's held value moves by {np.ptp(flat) * 1e3:.4f} mV between cycles")
+    if not rate > 0 or not lag >= 0:
+        raise MeasureError("a ramp needs a positive rate and a lag of zero or more")
+    reference = float(np.mean(flat))
+    instants = {}
+    for index, direction in enumerate(directions):
+        if direction:
+            instants[direction] = (crossings[index] + lag + (held[index] - reference) / (direction * rate)
+                                   - edges[index])
+    return (instants[1] + instants[-1]) / 2, instants[1] - instants[-1], reference
+
+
+def ramp_run(runner, step, values, lag, guess, print_step):
+    # the transistors on ramps through a level, each aimed to reach plate a at the guessed
+    # instant, and then on an input at each rail
+    clock = pwl_points(element(step, "vclk"), values)
+    period, start = clock_period(clock), first_edge(clock)
+    cycles = [(RAMP_LEVEL, direction) for direction in RAMP_CYCLES] + [(0.0, 0), (values["vdd"], 0)]
+    clock_times, clock_levels, stop = regular_clock(start, period, len(cycles), values["vdd"])
+    stop = stop - period + post.HOLD_READ + 2e-9
+    source_edges = start + 0.05e-9 + period * np.arange(len(cycles))
+    crossings = source_edges + guess - lag
+    times, levels = ramp_input(source_edges, crossings, cycles, period)
+    circuit = replace_source(post.circuit_of(step), "vsig", f"vsig sig 0 pwl({pwl_text(times, levels)})")
+    circuit = replace_source(circuit, "vclk", f"vclk clksrc 0 pwl({pwl_text(clock_times, clock_levels)})")
+    control = f"tran {print_step} {float(stop)!r}\nwrdata ramp.txt v(out) v(clk) v(xdut.p2)\n"
+    runner.spice("ramp", runner.deck("ramps through a level, and the rails", top_level() + circuit, control))
+    record = runner.table("ramp.txt")
+    time = post.column(record, "time")
+    held = post.held_samples(time, post.column(record, "v(out)"), post.column(record, "v(xdut.p2)"), values["vdd"])
+    edges = post.crossings(time, post.column(record, "v(clk)"), values["vdd"] / 2, rising=True)
+    if len(edges) != len(cycles) or len(held) != len(cycles):
+        raise MeasureError(f"{len(edges)} clock edges and {len(held)} held values in the ramp run, "
+                           f"{len(cycles)} expected")
+    count = len(RAMP_CYCLES)
+    instant, skew, reference = sampling_instant(held[:count], edges[:count], crossings[:count], RAMP_CYCLES,
+                                                RAMP_RATE, lag)
+    return instant, skew, reference, limits(held[count], held[count + 1], values["vcm"])
+
+
+def pwl_text(times, levels):
+    return " ".join(f"{time:.6e} {level:.6f}" for time, level in zip(times, levels))
+
+
+def first_edge(clock):
+    times, levels = clock
+    edges = post.crossings(times, levels, (np.max(levels) + np.min(levels)) / 2, rising=True)
+    if not len(edges):
+        raise MeasureError("the clock never rises")
+    return float(edges[0])
+
+
+def tracking_lag(ron, level, source, capacitor):
+    # the input network's time constant at a level, as the model takes it from its table
+    levels, values = zip(*ron)
+    return (source + float(np.interp(level, levels, values))) * capacitor
+
+
+def held_level(sample, vcm, gain, beta, offset=0.0):
+    # the model's held value: the gain averaged over 1/A between vcm and the held value
+    levels, values = (np.array(column) for column in zip(*gain))
+    held = sample
+    for _ in range(4):
+        low, high = min(held, vcm), max(held, vcm)
+        if high - low < 1e-6:
+            average = float(np.interp(held, levels, values))
+        else:
+            grid = np.linspace(low, high, 65)
+            average = (high - low) / float(np.trapezoid(1 / np.interp(grid, levels, values), grid))
+        loop = average * beta
+        held = vcm + (sample - vcm) * loop / (1 + loop) + offset
+    return held
+
+
+def residual_offset(held, level, vcm, gain, beta):
+    # what the transistors hold at a dc level beyond the model's gain error
+    if not 0 < beta <= 1 or not all(value > 0 for _, value in gain):
+        raise MeasureError("the offset needs a feedback factor and gains above zero")
+    return held - held_level(level, vcm, gain, beta)
+
+
+def limits(low, high, vcm):
+    # the held values of an input at each rail, where the ota's gain has fallen
+    if not low < vcm < high:
+        raise MeasureError(f"output limits {low:.4f} and {high:.4f} V do not enclose vcm {vcm:.4f} V")
+    return {"out_low_v": low, "out_high_v": high}
+
+
+def noise_terms(runner, temperature):
+    # the noise bench's circuit and analyses at the corner, read by the noise bench's own
+    # post-processing; its list of contributors goes to a file
+    with open(NOISE_DECK) as handle:
+        deck = handle.read()
+    control = deck.split(".control", 1)[1].split(".endc", 1)[0]
+    runner.spice("noise", runner.deck("output noise", post.circuit_of(deck), control.lstrip("\n")))
+    with open(os.path.join(runner.folder, "noise_contributors.txt"), "w") as handle:
+        with contextlib.redirect_stdout(handle):
+            figures = post.run_noise(runner.folder, temperature)
+    return figures
+
+
+def noise_parameters(figures):
+    # kT/C at the sampling instant and the rest (the ota in hold and in track, the other
+    # switches) as a second term, both in V rms
+    try:
+        ktc, hold, track = (float(figures[name]) * 1e-6 for name in ("ktc_uvrms", "hold_uvrms", "track_uvrms"))
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the noise figures lack ktc_uvrms, hold_uvrms or track_uvrms") from None
+    if not min(ktc, hold, track) >= 0 or not ktc > 0:
+        raise MeasureError("a noise term is negative or kT/C is zero")
+    return {"noise_ktc_v": ktc, "noise_rest_v": math.hypot(hold, track)}
 
 
 def write_parameters(path, scalars, ron, gain):
@@ -440,12 +596,28 @@ def characterise(runner, netlist, loop, step, values, temperature):
     ron = input_network(runner, loop, cs, source)
     scalars = {"vdd_v": values["vdd"], "iref_a": values["iref"], "temp_c": temperature, "rsrc_ohm": source, "cs_f": cs}
     scalars.update(loop_figures(runner, loop))
-    scalars.update(large_step(runner, step, values, low, vcm))
+    timing = large_step(runner, step, values, low)
+
+    # sampling instant and offset from ramps through a level and that level as dc, output limits
+    # from the rails
+    lag = tracking_lag(ron, RAMP_LEVEL, source, cs)
+    sample, skew, held, stops = ramp_run(runner, step, values, lag, timing["p1a_fall_ns"] * 1e-9,
+                                         step_time(step).split()[0])
+    scalars["sample_ns"] = sample * 1e9
+    scalars.update(stops)
+    scalars.update({name: value for name, value in timing.items() if name != "p1a_fall_ns"})
+    scalars["offset_v"] = residual_offset(held, RAMP_LEVEL, vcm, gain, scalars["beta"])
+
+    noise = noise_terms(runner, temperature)
+    scalars.update(noise_parameters(noise))
     write_parameters(os.path.join(runner.folder, "karsett.par"), scalars, ron, gain)
     figures = {"ugf_mhz": scalars["ugf_hold_hz"] / 1e6, "pm_deg": scalars["pm_hold_deg"],
-               "beta": scalars["beta"], "cs_pf": cs * 1e12, "offset_mv": scalars["offset_v"] * 1e3,
-               "slew_v_per_us": scalars["slew_hold_v_per_s"] / 1e6,
-               "ktc_uvrms": 1e6 * math.sqrt(post.BOLTZMANN * (temperature + 273.15) / (scalars["beta"] * cs)),
+               "beta": scalars["beta"], "noise_beta": 1 / noise["noise_gain"], "cs_pf": cs * 1e12,
+               "offset_mv": scalars["offset_v"] * 1e3, "slew_v_per_us": scalars["slew_hold_v_per_s"] / 1e6,
+               "sample_ns": scalars["sample_ns"], "p1a_fall_ns": timing["p1a_fall_ns"], "sample_skew_ps": skew * 1e12,
+               "lag_ns": lag * 1e9, "out_low_v": scalars["out_low_v"], "out_high_v": scalars["out_high_v"],
+               "ktc_uvrms": scalars["noise_ktc_v"] * 1e6, "noise_rest_uvrms": scalars["noise_rest_v"] * 1e6,
+               "noise_uvrms": math.hypot(scalars["noise_ktc_v"], scalars["noise_rest_v"]) * 1e6,
                "gain_min_db": 20 * math.log10(min(value for _, value in gain)),
                "ron_max_ohm": max(value for _, value in ron)}
     return scalars, figures
@@ -467,7 +639,7 @@ def transistors_and_model(runner, step, values, seed, circuit, stimulus, stop, n
     return transistors, {"time": post.column(table, "time"), "out": post.column(table, "out")}
 
 
-def run(folder, header, netlist_path, parameters, temperature, seed, sine=False):
+def run(folder, header, netlist_path, parameters, temperature, seed):
     with open(netlist_path) as handle:
         netlist = handle.read()
     with open(LOOP_DECK) as handle:
@@ -480,9 +652,6 @@ def run(folder, header, netlist_path, parameters, temperature, seed, sine=False)
     signal = pwl_points(element(step, "vsig"), values)
     clock = pwl_points(element(step, "vclk"), values)
     scalars, figures = characterise(runner, netlist, loop, step, values, temperature)
-    if sine:
-        figures.update(sine_check(runner, step, values, seed, clock, scalars))
-        return figures
 
     # step bench on the transistors and on the model
     stop = spice_number(step_time(step).split()[1])
@@ -491,9 +660,12 @@ def run(folder, header, netlist_path, parameters, temperature, seed, sine=False)
     instants, held = held_pairs(transistors, values["vdd"])
     error = model_error(instants, held, model["time"], model["out"])
 
-    # near-nyquist tone on the model
+    # near-nyquist tone on the transistors and on the model
+    figures.update(sine_check(runner, step, values, seed, clock))
+
+    # long near-nyquist tone on the model, with its noise
     rate = 1 / clock_period(clock)
-    runner.verilog("model_sine", MODEL + [SINE_BENCH], "sine_tb", {
+    runner.verilog("model_sine_long", MODEL + [SINE_BENCH], "sine_tb", {
         "PARAMETERS": '"karsett.par"', "VDD": values["vdd"], "VCM": values["vcm"], "IREF": values["iref"],
         "SEED": seed, "RECORD": '"samples.txt"', "FS": rate, "FIN": SNDR_CYCLES / SNDR_SAMPLES * rate,
         "CENTRE": SNDR_CENTRE, "AMPLITUDE": SNDR_AMPLITUDE, "COUNT": SNDR_SAMPLES,
@@ -509,43 +681,39 @@ def run(folder, header, netlist_path, parameters, temperature, seed, sine=False)
     return figures
 
 
-def sine_check(runner, step, values, seed, clock, scalars):
-    # a short near-nyquist tone on the transistors and on the model, for the record: the step
-    # bench's normal cycles repeated, the input a sine through the same source
+def sine_check(runner, step, values, seed, clock):
+    # 64 samples of a near-nyquist tone on the transistors and on the model: the step bench's
+    # normal cycles repeated, the input a sine through the same source
     period = clock_period(clock)
-    count = SINE_CHECK_SAMPLES + SINE_CHECK_WARMUP
     frequency = SINE_CHECK_CYCLES / SINE_CHECK_SAMPLES / period
-    times, levels = clock
-    edges = post.crossings(times, levels, (np.max(levels) + np.min(levels)) / 2, rising=True)
-    start = edges[0]
-    stop = start + count * period
-    pattern = np.array([0, 0.1e-9, period / 2, period / 2 + 0.1e-9])
-    clock_times = np.concatenate([[0.0], (start + period * np.arange(count + 1)[:, None] + pattern).ravel()])
-    clock_levels = np.concatenate([[0.0], np.tile([0.0, values["vdd"], values["vdd"], 0.0], count + 1)])
-    keep = clock_times <= stop
-    clock_times, clock_levels = clock_times[keep], clock_levels[keep]
+    clock_times, clock_levels, stop = regular_clock(first_edge(clock), period,
+                                                    SINE_CHECK_SAMPLES + SINE_CHECK_WARMUP, values["vdd"])
     grid = np.arange(0, stop, 50e-12)
     signal = (grid, SNDR_CENTRE + SNDR_AMPLITUDE * np.sin(2 * math.pi * frequency * grid))
-    points = " ".join(f"{t:.6e} {v:.4f}" for t, v in zip(clock_times, clock_levels))
     circuit = replace_source(post.circuit_of(step), "vsig",
                              f"vsig sig 0 dc {SNDR_CENTRE} sin({SNDR_CENTRE} {SNDR_AMPLITUDE} {frequency!r})")
-    circuit = replace_source(circuit, "vclk", f"vclk clksrc 0 pwl({points})")
+    circuit = replace_source(circuit, "vclk", f"vclk clksrc 0 pwl({pwl_text(clock_times, clock_levels)})")
     transistors, model = transistors_and_model(runner, step, values, seed, circuit,
                                                merge_stimulus(signal, (clock_times, clock_levels), stop),
                                                stop, "sine")
-    held = post.held_samples(transistors["time"], transistors["out"], transistors["p2"], values["vdd"])
-    starts, _ = post.holds(transistors["time"], transistors["p2"], values["vdd"])
-    reads = starts[:len(held)] + post.HOLD_READ
-    predicted = np.array([post.value_at(model["time"], model["out"], instant) for instant in reads])
-    held, predicted = held[-SINE_CHECK_SAMPLES:], predicted[-SINE_CHECK_SAMPLES:]
-    if len(held) != SINE_CHECK_SAMPLES:
-        raise MeasureError(f"{len(held)} held samples on the transistors, {SINE_CHECK_SAMPLES} expected")
-    # a fixed aperture delay between the two shows in the raw difference; the fit takes it out
+    held, predicted = sine_pairs(transistors, model, values["vdd"])
     return {"sine_error_mv": abs(post.worst(predicted - held)) * 1e3,
             "sine_fit_error_transistors_mv": abs(post.worst(post.sine_residuals(held, SINE_CHECK_CYCLES)[0])) * 1e3,
             "sine_fit_error_model_mv": abs(post.worst(post.sine_residuals(predicted, SINE_CHECK_CYCLES)[0])) * 1e3,
             "sine_sndr_transistors_db": sndr(held, SINE_CHECK_CYCLES),
             "sine_sndr_model_db": sndr(predicted, SINE_CHECK_CYCLES)}
+
+
+def sine_pairs(transistors, model, vdd, count=SINE_CHECK_SAMPLES):
+    # the last held values of the transistors and the model's out at the same instants, with no
+    # delay fitted between them
+    held = post.held_samples(transistors["time"], transistors["out"], transistors["p2"], vdd)
+    starts, _ = post.holds(transistors["time"], transistors["p2"], vdd)
+    if len(held) < count:
+        raise MeasureError(f"{len(held)} held samples on the transistors, {count} expected")
+    reads = starts[len(held) - count:len(held)] + post.HOLD_READ
+    predicted = np.array([post.value_at(model["time"], model["out"], instant) for instant in reads])
+    return held[-count:], predicted
 
 
 def clock_period(clock):
@@ -565,8 +733,7 @@ def main():
         if not math.isfinite(temperature):
             raise MeasureError("SIGNOFF_TEMP is not set")
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        figures = run(folder, header, netlist, {"vdd": float(parameters["vdd"])}, temperature, seed,
-                      sine=sys.argv[1:] == ["sine"])
+        figures = run(folder, header, netlist, {"vdd": float(parameters["vdd"])}, temperature, seed)
     except (MeasureError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

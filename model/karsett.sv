@@ -16,14 +16,13 @@ module karsett #(
   input real vss
 );
 
-  localparam real BOLTZMANN = 1.380649e-23;
   localparam integer SIZE = 64;
   localparam real PI = 3.14159265358979;
   localparam integer RON = 0, GAIN = 1;
 
   // block simulation results at one corner
   real par_vdd, par_iref, par_temp;
-  real rsrc, cs, beta, offset;
+  real rsrc, cs, beta, offset, out_low, out_high, noise_ktc, noise_rest;
   real ugf_hold, pm_hold, ugf_track, pm_track;
   real slew_hold, slew_track;
   real t_sample, t_p1_fall, t_hold, t_hold_end, t_track, t_p1_rise;
@@ -34,9 +33,9 @@ module karsett #(
   logic p1, p1a, p2;
 
   real va, vs, target, z, last, vin_last, vin_slope;
-  real w_hold, w_hold_2, w_track, w_track_2, sigma;
+  real w_hold, w_hold_2, w_track, w_track_2;
   real phi_hold[0:3], phi_track[0:3];
-  integer seed;
+  integer seed_ktc, seed_rest;
 
   // tables are linear between their points and flat beyond their ends
   function real lookup(input integer kind, input real v);
@@ -147,9 +146,18 @@ module karsett #(
     end
   endtask
 
-  // gaussian from the seeded generator, in units of one sigma
-  function automatic real normal();
-    normal = $dist_normal(seed, 0, 1000000) / 1.0e6;
+  // out stops where the ota's output stage does
+  function automatic real limited(input real v);
+    limited = v > out_high ? out_high : v < out_low ? out_low : v;
+  endfunction
+
+  // gaussians in units of one sigma, one seeded generator for each noise term
+  function automatic real normal_ktc();
+    normal_ktc = $dist_normal(seed_ktc, 0, 1000000) / 1.0e6;
+  endfunction
+
+  function automatic real normal_rest();
+    normal_rest = $dist_normal(seed_rest, 0, 1000000) / 1.0e6;
   endfunction
 
   function automatic real number(input string word);
@@ -173,7 +181,7 @@ module karsett #(
       par_vdd = -1; par_iref = -1; par_temp = -300; rsrc = -1; cs = -1; beta = -1;
       ugf_hold = -1; pm_hold = -1; ugf_track = -1; pm_track = -1; slew_hold = -1; slew_track = -1;
       t_sample = -1; t_p1_fall = -1; t_hold = -1; t_hold_end = -1; t_track = -1; t_p1_rise = -1;
-      offset = 1e9;
+      offset = 1e9; out_low = 1e9; out_high = -1e9; noise_ktc = -1; noise_rest = -1;
       while (!$feof(fd)) begin
         count = $fgets(line, fd);
         if (count > 0) count = $sscanf(line, "%s %s %s %s", name, first, second, extra);
@@ -188,6 +196,10 @@ module karsett #(
           else if (name == "cs_f") cs = x;
           else if (name == "beta") beta = x;
           else if (name == "offset_v") offset = x;
+          else if (name == "out_low_v") out_low = x;
+          else if (name == "out_high_v") out_high = x;
+          else if (name == "noise_ktc_v") noise_ktc = x;
+          else if (name == "noise_rest_v") noise_rest = x;
           else if (name == "ugf_hold_hz") ugf_hold = x;
           else if (name == "pm_hold_deg") pm_hold = x;
           else if (name == "ugf_track_hz") ugf_track = x;
@@ -215,15 +227,19 @@ module karsett #(
       if (par_vdd <= 0 || par_iref <= 0 || par_temp < -273 || rsrc < 0 || cs <= 0 || beta <= 0 || beta > 1
           || ugf_hold <= 0 || pm_hold <= 0 || pm_hold >= 90 || ugf_track <= 0 || pm_track <= 0 || pm_track >= 90
           || slew_hold <= 0 || slew_track <= 0 || t_sample < 0 || t_p1_fall < 0 || t_hold < 0
-          || t_hold_end < 0 || t_track < 0 || t_p1_rise < 0 || offset > 1)
+          || t_hold_end < 0 || t_track < 0 || t_p1_rise < 0 || offset > 1
+          || out_low < 0 || out_high > par_vdd || out_low >= out_high || noise_ktc < 0 || noise_rest < 0)
         $fatal(1, "karsett: %0s lacks a parameter or has one out of range", PARAMETERS);
+      if (t_sample >= t_p1_fall)
+        $fatal(1, "karsett: %0s samples at %g ns, after s_in opens at %g ns", PARAMETERS, t_sample, t_p1_fall);
     end
   endtask
 
   initial begin
     read_parameters;
-    seed = SEED;
-    sigma = $sqrt(BOLTZMANN * (par_temp + 273.15) / (beta * cs));
+    // the second generator starts far from the first, so the two terms are not drawn alike
+    seed_ktc = SEED;
+    seed_rest = SEED + 1000003;
     w_hold = integrator(ugf_hold, pm_hold);
     w_hold_2 = second_pole(ugf_hold, pm_hold);
     w_track = integrator(ugf_track, pm_track);
@@ -254,15 +270,16 @@ module karsett #(
     p1a <= #(t_track) 1'b1;
   end
 
-  // sample with kT/C noise on the summing node as p1a opens
+  // sample as s_bp stops taking charge: kT/C on the summing node, and the ota and the other
+  // switches in track and hold as one more term at out
   always @(negedge p1a) begin
     if (p1 && $realtime > last) begin
       track_input(vin_last + vin_slope * ($realtime - last), $realtime - last);
       vin_last = vin_last + vin_slope * ($realtime - last);
       last = $realtime;
     end
-    vs = va + (NOISE ? sigma * normal() : 0.0);
-    target = held_value(vs);
+    vs = va + (NOISE ? noise_ktc * normal_ktc() : 0.0);
+    target = held_value(vs) + (NOISE ? noise_rest * normal_rest() : 0.0);
   end
 
   // hold and track start from rest
@@ -274,8 +291,8 @@ module karsett #(
     va = vin;
     vin_last = vin;
     vin_slope = 0;
-    out = vcm;
-    z = vcm;
+    out = limited(vcm);
+    z = out;
     target = vcm;
     last = 0;
   end
@@ -291,8 +308,7 @@ module karsett #(
     if (p2) settle(target, 1, STEP * 1e-9);
     else if (p1a) settle(vcm, 0, STEP * 1e-9);
 
-    if (out > vdd) out = vdd;
-    if (out < vss) out = vss;
+    out = limited(out);
     if ($realtime > last) vin_slope = (vin - vin_last) / ($realtime - last);
     vin_last = vin;
     last = $realtime;

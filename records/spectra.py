@@ -79,8 +79,8 @@ def main():
         results = list(pool.map(work, jobs))
 
     print(f"Model spectra, {COUNT} samples at {RATE / 1e6:g} MS/s, {model.SNDR_AMPLITUDE * 1e3:g} mV peak at "
-          f"{model.SNDR_CENTRE} V, kT/C noise seed {arguments.seed}, parameters from the model bench on the "
-          "extracted core, written by make spectra")
+          f"{model.SNDR_CENTRE} V, with the whole noise estimate (kT/C plus the OTA and switches from .noise, "
+          f"seed {arguments.seed}), parameters from the model bench on the extracted core, written by make spectra")
     print(f"{'corner':10} {'fin_mhz':>9} {'sndr_db':>8} {'sfdr_db':>8} {'enob':>6}")
     failed = 0
     for (corner, cycles, _), figures, error in results:

@@ -108,20 +108,49 @@ def test_sample_lags_a_ramp_by_the_input_time_constant(tmp_path):
     assert held == pytest.approx(VCM + (sample - VCM) * gain / (1 + gain), abs=0.1e-3)
 
 
-def test_ktc_noise_has_the_sigma_of_the_capacitances(tmp_path):
-    parameters(tmp_path)
-    runner = model.Runner(str(tmp_path), None, None, {})
-    spreads = []
-    for seed in (1, 2):
-        runner.verilog(f"noise_{seed}", model.MODEL + [model.SINE_BENCH], "sine_tb", {
-            "PARAMETERS": '"karsett.par"', "RECORD": f'"noise_{seed}.txt"', "VCM": VCM, "SEED": seed,
-            "AMPLITUDE": 0.0, "CENTRE": 0.45, "COUNT": 400})
-        samples = model.read_samples(str(tmp_path / f"noise_{seed}.txt"))
-        assert len(samples) == 400
-        spreads.append(samples)
-    sigma = math.sqrt(1.380649e-23 * 300.15 / (0.9 * 1e-12))
-    assert np.std(spreads[0]) == pytest.approx(sigma, rel=0.15)
-    assert not np.array_equal(spreads[0], spreads[1])
+def noise_samples(folder, seed=1, noise=1, count=400):
+    runner = model.Runner(str(folder), None, None, {})
+    name = f"noise_{seed}_{noise}"
+    runner.verilog(name, model.MODEL + [model.SINE_BENCH], "sine_tb", {
+        "PARAMETERS": '"karsett.par"', "RECORD": f'"{name}.txt"', "VCM": VCM, "SEED": seed, "NOISE": noise,
+        "AMPLITUDE": 0.0, "CENTRE": 0.45, "COUNT": count})
+    samples = model.read_samples(str(folder / f"{name}.txt"))
+    assert len(samples) == count
+    return samples
+
+
+def test_each_noise_term_has_the_rms_of_its_parameter(tmp_path):
+    for ktc, rest in ((100e-6, 0.0), (0.0, 300e-6), (100e-6, 300e-6)):
+        parameters(tmp_path, noise_ktc_v=ktc, noise_rest_v=rest)
+        assert np.std(noise_samples(tmp_path)) == pytest.approx(math.hypot(ktc, rest), rel=0.12)
+    # the terms come from two generators, so they add in power and not in amplitude
+    parameters(tmp_path, noise_ktc_v=300e-6, noise_rest_v=300e-6)
+    assert np.std(noise_samples(tmp_path)) == pytest.approx(300e-6 * math.sqrt(2), rel=0.12)
+
+
+def test_noise_repeats_with_its_seed_and_stays_off_without_it(tmp_path):
+    parameters(tmp_path, noise_ktc_v=100e-6, noise_rest_v=300e-6)
+    first, again, other = noise_samples(tmp_path), noise_samples(tmp_path), noise_samples(tmp_path, seed=2)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+    assert np.ptp(noise_samples(tmp_path, noise=0)) < 1e-9
+
+
+def test_out_stops_at_the_output_limits(tmp_path):
+    clock_stimulus(tmp_path, lambda t: 0.35)
+    parameters(tmp_path, out_low_v=0.4)
+    time, out = run_step(tmp_path)
+    assert post.value_at(time, out, 101e-9 + 18e-9) == pytest.approx(0.4, abs=1e-9)
+    assert np.min(out) == pytest.approx(0.4, abs=1e-9)
+    parameters(tmp_path, out_low_v=0.3)
+    time, out = run_step(tmp_path)
+    assert post.value_at(time, out, 101e-9 + 18e-9) == pytest.approx(0.35, abs=1e-3)
+    assert np.min(out) > 0.34
+    # out returns to vcm in track, above this limit
+    parameters(tmp_path, out_high_v=0.7)
+    time, out = run_step(tmp_path)
+    assert post.value_at(time, out, 95e-9) == pytest.approx(0.7, abs=1e-9)
+    assert np.max(out) == pytest.approx(0.7, abs=1e-9)
 
 
 def test_missing_or_garbled_parameters_stop_the_model(tmp_path):
@@ -135,3 +164,8 @@ def test_missing_or_garbled_parameters_stop_the_model(tmp_path):
     parameters(tmp_path, gain=None)
     with pytest.raises(MeasureError):
         run_step(tmp_path)
+    for changes in ({"noise_rest_v": None}, {"noise_ktc_v": -1e-6}, {"out_high_v": 0.04},
+                    {"out_low_v": None}, {"sample_ns": 0.8}):
+        parameters(tmp_path, **changes)
+        with pytest.raises(MeasureError):
+            run_step(tmp_path)

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
 import model  # noqa: E402
+import post  # noqa: E402
 from post import MeasureError  # noqa: E402
 
 
@@ -121,7 +122,7 @@ def clocked_record(offset=0.0):
 def test_step_timing_reads_each_edge():
     figures = model.step_timing(clocked_record(), 1.2)
     assert figures["hold_ns"] == pytest.approx(0.9, abs=0.03)
-    assert figures["sample_ns"] == pytest.approx(0.4, abs=0.03)
+    assert figures["p1a_fall_ns"] == pytest.approx(0.4, abs=0.03)
     assert figures["p1_fall_ns"] == pytest.approx(0.6, abs=0.03)
     assert figures["hold_end_ns"] == pytest.approx(0.3, abs=0.03)
     assert figures["p1_rise_ns"] == pytest.approx(0.7, abs=0.03)
@@ -130,14 +131,143 @@ def test_step_timing_reads_each_edge():
     assert figures["slew_track_v_per_s"] == pytest.approx(8e8, rel=0.02)
 
 
+GAIN = [(0.3, 1000.0), (0.75, 3000.0), (0.8, 3000.0)]
+
+
+def test_held_level_refers_the_gain_error_to_vcm():
+    flat = [(0.3, 1000.0), (0.8, 1000.0)]
+    assert model.held_level(0.45, 0.75, flat, 1.0) == pytest.approx(0.75 - 0.3 * 1000 / 1001, abs=1e-9)
+    assert model.held_level(0.45, 0.75, flat, 0.5) == pytest.approx(0.75 - 0.3 * 500 / 501, abs=1e-9)
+    assert model.held_level(0.75, 0.75, flat, 1.0, offset=1e-3) == pytest.approx(0.751, abs=1e-9)
+    # the gain is averaged over 1/A between vcm and the held value, not read at either end
+    grid = np.linspace(0.45, 0.75, 4001)
+    average = 0.3 / np.trapezoid(1 / np.interp(grid, *zip(*GAIN)), grid)
+    assert model.held_level(0.45, 0.75, GAIN, 1.0) == pytest.approx(0.75 - 0.3 * average / (1 + average), abs=2e-7)
+
+
 def test_residual_offset_keeps_its_sign():
-    record = clocked_record(offset=1e-3)
-    record["v(out)"][(record["time"] > 61e-9) & (record["time"] < 80.5e-9)] = 0.751
-    assert model.residual_offset(record, 1.2) == pytest.approx(1e-3, abs=1e-6)
-    record["v(out)"][(record["time"] > 61e-9) & (record["time"] < 80.5e-9)] = 0.749
-    assert model.residual_offset(record, 1.2) == pytest.approx(-1e-3, abs=1e-6)
+    for offset in (0.3e-3, -0.3e-3):
+        held = model.held_level(0.45, 0.75, GAIN, 0.9) + offset
+        assert model.residual_offset(held, 0.45, 0.75, GAIN, 0.9) == pytest.approx(offset, abs=1e-8)
+    # holding the input exactly lies below the model's gain error, which pulls towards vcm
+    flat = [(0.3, 1000.0), (0.8, 1000.0)]
+    assert model.residual_offset(0.45, 0.45, 0.75, flat, 1.0) == pytest.approx(-0.3 / 1001, rel=1e-6)
+    assert model.residual_offset(0.95, 0.95, 0.75, flat, 1.0) == pytest.approx(0.2 / 1001, rel=1e-6)
+    for beta, gain in ((0.0, GAIN), (1.2, GAIN), (0.9, [(0.3, 1000.0), (0.8, -5.0)])):
+        with pytest.raises(MeasureError):
+            model.residual_offset(0.45, 0.45, 0.75, gain, beta)
+
+
+def ramp_held(instant, lag, rate=1e7, level=0.45, even=0.0, directions=model.RAMP_CYCLES, period=40e-9):
+    # held values of ramps aimed at 0.4 ns after each edge, sampled at the given instant
+    edges = 20.1e-9 + period * np.arange(len(directions))
+    crossings = edges + 0.4e-9 - lag
+    held = [level + direction * rate * (edge + instant - lag - crossing) + (even if direction else 0.0)
+            for edge, crossing, direction in zip(edges, crossings, directions)]
+    return np.array(held), edges, crossings
+
+
+def test_sampling_instant_of_known_ramps():
+    held, edges, crossings = ramp_held(0.33e-9, 0.9e-9)
+    instant, skew, level = model.sampling_instant(held, edges, crossings, model.RAMP_CYCLES, 1e7, 0.9e-9)
+    assert instant == pytest.approx(0.33e-9, abs=1e-15)
+    assert skew == pytest.approx(0, abs=1e-15)
+    assert level == pytest.approx(0.45)
+    # a lag left in would move the instant by itself
+    held, edges, crossings = ramp_held(0.33e-9, 1.2e-9)
+    instant, _, _ = model.sampling_instant(held, edges, crossings, model.RAMP_CYCLES, 1e7, 0.9e-9)
+    assert instant == pytest.approx(0.03e-9, abs=1e-15)
+
+
+def test_sampling_instant_cancels_even_errors_in_either_order():
+    for directions in ((0, 0, 1, 0, -1), (0, 0, -1, 0, 1)):
+        held, edges, crossings = ramp_held(0.25e-9, 0.9e-9, even=50e-6, directions=directions)
+        instant, skew, _ = model.sampling_instant(held, edges, crossings, directions, 1e7, 0.9e-9)
+        assert instant == pytest.approx(0.25e-9, abs=1e-15)
+        assert skew == pytest.approx(10e-12, abs=1e-15)
+    held, edges, crossings = ramp_held(0.25e-9, 0.9e-9, rate=2e7)
+    instant, _, _ = model.sampling_instant(held, edges, crossings, model.RAMP_CYCLES, 2e7, 0.9e-9)
+    assert instant == pytest.approx(0.25e-9, abs=1e-15)
+
+
+def test_sampling_instant_refuses_garbled_ramps():
+    held, edges, crossings = ramp_held(0.3e-9, 0.9e-9)
     with pytest.raises(MeasureError):
-        model.residual_offset(record, 1.2, after=100e-9)
+        model.sampling_instant(held[:-1], edges, crossings, model.RAMP_CYCLES, 1e7, 0.9e-9)
+    moved = held.copy()
+    moved[3] += 0.2e-3
+    with pytest.raises(MeasureError):
+        model.sampling_instant(moved, edges, crossings, model.RAMP_CYCLES, 1e7, 0.9e-9)
+    with pytest.raises(MeasureError):
+        model.sampling_instant(held, edges, crossings, (0, 0, 1, 0, 1), 1e7, 0.9e-9)
+    with pytest.raises(MeasureError):
+        model.sampling_instant(held, edges, crossings, model.RAMP_CYCLES, -1e7, 0.9e-9)
+    # the first cycle carries the start-up and may differ
+    started = held.copy()
+    started[0] += 1e-3
+    assert model.sampling_instant(started, edges, crossings, model.RAMP_CYCLES, 1e7, 0.9e-9)[0] == \
+        pytest.approx(0.3e-9, abs=1e-15)
+
+
+def test_ramp_input_crosses_its_level_at_the_given_instants():
+    edges = 20.1e-9 + 40e-9 * np.arange(7)
+    crossings = edges - 0.5e-9
+    cycles = [(0.45, direction) for direction in model.RAMP_CYCLES] + [(0.0, 0), (1.2, 0)]
+    times, levels = model.ramp_input(edges, crossings, cycles, 40e-9)
+    assert np.all(np.diff(times) > 0)
+    for edge, crossing, (level, direction) in zip(edges, crossings, cycles):
+        if direction:
+            assert np.interp(crossing, times, levels) == pytest.approx(0.45, abs=1e-12)
+            slope = (np.interp(crossing + 1e-9, times, levels) - np.interp(crossing - 1e-9, times, levels)) / 2e-9
+            assert slope == pytest.approx(direction * 1e7, rel=1e-9)
+            assert np.interp(crossing - 15e-9, times, levels) == pytest.approx(0.45 - direction * 0.12, abs=1e-9)
+            # the ramp's end level stays through the hold, while s_in is open
+            assert np.interp(edge + 19e-9, times, levels) == pytest.approx(0.45 + direction * 0.03, abs=1e-9)
+        else:
+            assert np.interp(edge - 10e-9, times, levels) == pytest.approx(level)
+            assert np.interp(edge + 19e-9, times, levels) == pytest.approx(level)
+    with pytest.raises(MeasureError):
+        model.ramp_input(edges, edges - 25e-9, cycles, 40e-9)
+    with pytest.raises(MeasureError):
+        model.ramp_input(edges[:4], crossings, cycles, 40e-9)
+    with pytest.raises(MeasureError):
+        model.ramp_input(edges[::-1], crossings[::-1], cycles, 40e-9)
+
+
+def test_regular_clock_repeats_a_normal_cycle():
+    times, levels, stop = model.regular_clock(20.05e-9, 40e-9, 3, 1.2)
+    assert stop == pytest.approx(140.05e-9)
+    rising = post.crossings(times, levels, 0.6, rising=True)
+    falling = post.crossings(times, levels, 0.6, rising=False)
+    assert list(rising) == pytest.approx([20.1e-9, 60.1e-9, 100.1e-9], abs=1e-15)
+    assert list(falling) == pytest.approx([40.1e-9, 80.1e-9, 120.1e-9], abs=1e-15)
+    assert times[-1] <= stop
+
+
+def test_tracking_lag_follows_the_table():
+    ron = [(0.3, 700.0), (0.5, 900.0), (0.8, 1000.0)]
+    assert model.tracking_lag(ron, 0.45, 100, 1e-12) == pytest.approx(0.95e-9)
+    assert model.tracking_lag(ron, 0.2, 100, 2e-12) == pytest.approx(1.6e-9)
+
+
+def test_output_limits_enclose_vcm():
+    assert model.limits(0.054, 1.006, 0.75) == {"out_low_v": 0.054, "out_high_v": 1.006}
+    for low, high in ((1.006, 0.054), (0.8, 1.0), (0.05, 0.7)):
+        with pytest.raises(MeasureError):
+            model.limits(low, high, 0.75)
+
+
+def test_noise_parameters_add_the_rest_in_power():
+    terms = model.noise_parameters({"ktc_uvrms": 65.0, "hold_uvrms": 300.0, "track_uvrms": 400.0, "total_uvrms": 1})
+    assert terms["noise_ktc_v"] == pytest.approx(65e-6)
+    assert terms["noise_rest_v"] == pytest.approx(500e-6)
+    terms = model.noise_parameters({"ktc_uvrms": 65.0, "hold_uvrms": 400.0, "track_uvrms": 300.0})
+    assert terms["noise_rest_v"] == pytest.approx(500e-6)
+    for figures in ({"ktc_uvrms": 65.0, "hold_uvrms": 300.0}, {"ktc_uvrms": 65.0, "hold_uvrms": -3.0, "track_uvrms": 4.0},
+                    {"ktc_uvrms": 0.0, "hold_uvrms": 3.0, "track_uvrms": 4.0},
+                    {"ktc_uvrms": "x", "hold_uvrms": 3.0, "track_uvrms": 4.0}):
+        with pytest.raises(MeasureError):
+            model.noise_parameters(figures)
 
 
 def test_model_error_is_the_worst_in_either_order():
@@ -204,3 +334,33 @@ def test_netlist_line_and_step_time():
     assert model.step_time("t\n.control\ntran 100p 1285n\n.endc\n") == "100p 1285n"
     with pytest.raises(MeasureError):
         model.step_time("t\n.control\nac dec 10 1 1g\n.endc\n")
+
+
+def hold_record(values, period=40e-9):
+    # p2 high over the second half of each period with 100 ps edges, out at each value through its hold
+    time = np.arange(0, period * len(values) + 0.05e-9, 0.05e-9)
+    phase = np.mod(time, period)
+    p2 = 1.2 * np.clip((phase - period / 2) / 0.1e-9, 0, 1)
+    cycle = np.minimum((time // period).astype(int), len(values) - 1)
+    out = np.where(phase > period / 2, np.asarray(values)[cycle], 0.75)
+    return {"time": time, "out": out, "p2": p2}
+
+
+def test_sine_pairs_read_both_at_the_transistors_hold_instants():
+    values = [0.40, 0.45, 0.50, 0.55, 0.60]
+    transistors = hold_record(values)
+    shifted = hold_record([0.40, 0.45, 0.5003, 0.5495, 0.60])
+    held, predicted = model.sine_pairs(transistors, shifted, 1.2, count=3)
+    assert list(held) == pytest.approx([0.50, 0.55, 0.60])
+    assert post.worst(predicted - held) == pytest.approx(-0.5e-3, abs=1e-9)
+    held, predicted = model.sine_pairs(shifted, transistors, 1.2, count=3)
+    assert post.worst(predicted - held) == pytest.approx(0.5e-3, abs=1e-9)
+    # the model's out is read at the transistors' instants, so a late model shows as a difference
+    late = dict(transistors, time=transistors["time"] + 2.5e-9)
+    held, predicted = model.sine_pairs(transistors, late, 1.2, count=3)
+    assert list(predicted) == pytest.approx([0.50, 0.55, 0.60])
+    late = dict(transistors, time=transistors["time"] + 20e-9)
+    held, predicted = model.sine_pairs(transistors, late, 1.2, count=3)
+    assert list(predicted) == pytest.approx([0.75, 0.75, 0.75])
+    with pytest.raises(MeasureError):
+        model.sine_pairs(transistors, shifted, 1.2, count=6)

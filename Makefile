@@ -76,12 +76,13 @@ poles:
 # the model's long spectra at every corner, from parameters that the model bench takes on the
 # extracted core; a failed run stays in the record
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+SPECTRA_JOBS ?= 4
 
 spectra:
 	@mkdir -p doc/records model/params build/spectra
 	-signoff sim $(JOBS) signoff/karsett.toml model --corner $(MODEL_CORNERS) --out build/spectra/runs \
 		2>&1 | tee build/spectra/runs.log
-	-$(PYTHON) records/spectra.py build/spectra/runs build/spectra --jobs 4 > doc/records/spectra.txt
+	-$(PYTHON) records/spectra.py build/spectra/runs build/spectra --jobs $(SPECTRA_JOBS) > doc/records/spectra.txt
 	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 		cp build/spectra/runs/spec/model/$$corner/karsett.par model/params/$$corner.par || exit 1; done
 

@@ -123,12 +123,17 @@ spectra.txt
   the near-Nyquist tone at ss_cold.
 
 model_sine.txt
-  ``make model-sine``: bench/model.py with its sine option at the four corners on the extracted core.
-  It runs 64 samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the transistors and, with the same
-  stimulus, on the model without noise, and prints the worst difference of the held values, each
-  one's worst residual against a fitted sine and each one's SNDR over the 64 samples. The raw
-  difference (1.1 to 1.6 mV) is mostly a fixed aperture delay between the two, which the fit takes
-  out. The SNDR agrees within 0.6 dB at tt, ss_cold and ss_hot (transistors 59.8, 40.5 and 52.0 dB,
-  model 60.2, 41.1 and 52.5 dB), so the transistors confirm the model's fall of SNDR near Nyquist at the
-  slow corners. At ff_hot the transistors give 75.8 dB and the model 81.0 dB, where both residuals
-  stay under 0.06 mV.
+  ``make model-sine``: the model bench (bench/model.py) at the four corners on the extracted core. It
+  takes the model's parameters from block simulations, then runs the step bench's stimulus and 64
+  samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the transistors and, with the same stimulus,
+  on the model with its noise off. error_mv is the worst difference on the step bench's held values,
+  sine_error_mv the worst over the tone's held values with no delay fitted between the two (0.08 mV at
+  tt to 0.42 mV at ss_cold), and each side's worst residual against a fitted sine and SNDR over the 64
+  samples follow. sndr_db is the model alone on 1024 samples of a 12.4 MHz tone with its whole noise,
+  kT/C (ktc_uvrms) and the OTA and the other switches in hold and track (noise_rest_uvrms), both from
+  the bench's own run of bench/noise.sp. sample_ns is the instant at which S_bp stops taking charge,
+  from ramps on the transistors, 68 to 89 ps ahead of p1a's fall through vdd/2 (p1a_fall_ns). beta is
+  the hold loop's feedback factor and noise_beta the inverse of the noise gain
+  (doc/notes/model-feedback-factors.rst). out_low_v and out_high_v are the held values of an input at
+  each rail.
+

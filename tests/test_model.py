@@ -364,3 +364,11 @@ def test_sine_pairs_read_both_at_the_transistors_hold_instants():
     assert list(predicted) == pytest.approx([0.75, 0.75, 0.75])
     with pytest.raises(MeasureError):
         model.sine_pairs(transistors, shifted, 1.2, count=6)
+
+
+def test_first_edge_of_a_clock():
+    times, levels = np.array([0, 20e-9, 20.1e-9, 40e-9, 40.1e-9, 60e-9, 60.1e-9]), np.array([0, 0, 1.2, 1.2, 0, 0, 1.2])
+    assert model.first_edge((times, levels)) == pytest.approx(20.05e-9)
+    assert model.clock_period((times, levels)) == pytest.approx(40e-9)
+    with pytest.raises(MeasureError):
+        model.first_edge((times, np.full_like(times, 1.2)))

@@ -114,26 +114,32 @@ noise.txt
   times the noise per gm in the kit's model), where the hand estimate took 1.9 from the ratio of gm.
 
 spectra.txt
-  ``make spectra``: the model bench at the four corners on the extracted core, whose parameter files
-  are copied to model/params/, then the model alone on 4096 samples of five coherent tones from
-  0.41 to 12.45 MHz at each corner (records/spectra.py). Failed runs stay in the record as FAILED.
-  At tt the SNDR falls from 66.6 dB at 0.41 MHz to 59.2 dB near Nyquist, at ss_cold from 66.0 to
-  40.8 dB and at ss_hot from 66.2 to 52.1 dB, while ff_hot stays at 65.3 dB or more. The fall follows
-  the input network's resistance against vin (doc/design_review.rst, R12). doc/plots/spectrum.png is
-  the near-Nyquist tone at ss_cold.
+  ``make spectra``: the model bench at the four corners on the extracted core, with the bootstrapped
+  input switch, whose parameter files are copied to model/params/, then the model alone on 4096
+  samples of five coherent tones from 0.41 to 12.45 MHz at each corner (records/spectra.py). Failed
+  runs stay in the record as FAILED. The model carries the whole noise estimate, kT/C and the OTA and
+  the other switches from .noise (291 uVrms at ss_cold to 369 uVrms at ff_hot), and the SNDR is set by
+  it: 53.7 dB at ss_cold, 52.1 dB at ss_hot, 52.7 dB at tt and 51.6 dB at ff_hot, within 0.03 dB from
+  0.41 MHz to near Nyquist. doc/plots/spectrum.png is the near-Nyquist tone at ss_cold.
 
 model_sine.txt
-  ``make model-sine``: the model bench (bench/model.py) at the four corners on the extracted core. It
-  takes the model's parameters from block simulations, then runs the step bench's stimulus and 64
-  samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the transistors and, with the same stimulus,
-  on the model with its noise off. error_mv is the worst difference on the step bench's held values,
-  sine_error_mv the worst over the tone's held values with no delay fitted between the two (0.08 mV at
-  tt to 0.42 mV at ss_cold), and each side's worst residual against a fitted sine and SNDR over the 64
-  samples follow. sndr_db is the model alone on 1024 samples of a 12.4 MHz tone with its whole noise,
-  kT/C (ktc_uvrms) and the OTA and the other switches in hold and track (noise_rest_uvrms), both from
-  the bench's own run of bench/noise.sp. sample_ns is the instant at which S_bp stops taking charge,
-  from ramps on the transistors, 68 to 89 ps ahead of p1a's fall through vdd/2 (p1a_fall_ns). beta is
-  the hold loop's feedback factor and noise_beta the inverse of the noise gain
-  (doc/notes/model-feedback-factors.rst). out_low_v and out_high_v are the held values of an input at
-  each rail.
+  ``make model-sine``: the model bench (bench/model.py) at the four corners on the extracted core, with
+  the bootstrapped input switch. It takes the model's parameters from block simulations, then runs
+  the step bench's stimulus and 64 samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the
+  transistors and, with the same stimulus, on the model with its noise off. error_mv is the worst
+  difference on the step bench's held values, sine_error_mv the worst over the tone's held values with
+  no delay fitted between the two (0.11 mV at tt to 0.34 mV at ss_cold), and each side's worst residual
+  against a fitted sine and SNDR over the 64 samples follow. sndr_db is the model alone on 1024
+  samples of a 12.4 MHz tone with its whole noise, kT/C (ktc_uvrms) and the OTA and the other switches
+  in hold and track (noise_rest_uvrms), both from the bench's own run of bench/noise.sp. sample_ns is
+  the instant at which S_bp stops taking charge, from ramps on the transistors, 67 to 86 ps ahead of
+  p1a's fall through vdd/2 (p1a_fall_ns). beta is the hold loop's feedback factor and noise_beta the
+  inverse of the noise gain (doc/notes/model-feedback-factors.rst). out_low_v and out_high_v are the
+  held values of an input at each rail.
+
+  Most of what sine_error_mv still shows is an amplitude error, 0.16 % at ss_cold. The model's input
+  network is one pole whose time constant is fitted to the phase of plate A against the input at
+  10 MHz (0.81 ns at ss_cold), but the magnitude there fits 0.35 ns, so the model attenuates the tone
+  slightly more than the transistors do. The transistors' own distortion on the tone (fit residual
+  0.06 mV at ss_cold) is also above the model's (0.013 mV).
 

@@ -14,4 +14,5 @@ Fix: bench/model.py now takes the sampling instant from the transistors. Ramps o
 0.45 V, once rising and once falling, and their held values are compared with that of 0.45 V held
 as DC, after the input network's lag at 0.45 V is taken out. The mean of the two directions is the
 model's sample_ns (0.351 ns at tt), and its difference between them is printed as sample_skew_ps.
-The largest difference on the tone fell to 0.08 mV at tt.
+With the transmission-gate input switch of that time, the largest difference on the tone fell to
+0.08 mV at tt and 0.42 mV at ss_cold (model bench, extracted core).

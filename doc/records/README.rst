@@ -118,7 +118,7 @@ spectra.txt
   input switch, whose parameter files are copied to model/params/, then the model alone on 4096
   samples of five coherent tones from 0.41 to 12.45 MHz at each corner (records/spectra.py). Failed
   runs stay in the record as FAILED. The model carries the whole noise estimate, kT/C and the OTA and
-  the other switches from .noise (291 uVrms at ss_cold to 369 uVrms at ff_hot), and the SNDR is set by
+  the other switches from .noise (292 uVrms at ss_cold to 369 uVrms at ff_hot), and the SNDR is set by
   it: 53.7 dB at ss_cold, 52.1 dB at ss_hot, 52.7 dB at tt and 51.6 dB at ff_hot, within 0.03 dB from
   0.41 MHz to near Nyquist. doc/plots/spectrum.png is the near-Nyquist tone at ss_cold.
 
@@ -128,7 +128,7 @@ model_sine.txt
   the step bench's stimulus and 64 samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the
   transistors and, with the same stimulus, on the model with its noise off. error_mv is the worst
   difference on the step bench's held values, sine_error_mv the worst over the tone's held values with
-  no delay fitted between the two (0.11 mV at tt to 0.34 mV at ss_cold), and each side's worst residual
+  no delay fitted between the two (0.11 mV at tt to 0.33 mV at ss_cold), and each side's worst residual
   against a fitted sine and SNDR over the 64 samples follow. sndr_db is the model alone on 1024
   samples of a 12.4 MHz tone with its whole noise, kT/C (ktc_uvrms) and the OTA and the other switches
   in hold and track (noise_rest_uvrms), both from the bench's own run of bench/noise.sp. sample_ns is

@@ -121,24 +121,34 @@ noise.txt
   rref at 319 ohm (``--at rvcm=319``, extracted core) gives 54.8 uVrms against 55.1 uVrms of kT/C.
 
 spectra.txt
-  ``make spectra``: the model bench at the four corners on the extracted core, whose parameter files
-  are copied to model/params/, then the model alone on 4096 samples of five coherent tones from
-  0.41 to 12.45 MHz at each corner (records/spectra.py). Failed runs stay in the record as FAILED.
-  At tt the SNDR falls from 66.6 dB at 0.41 MHz to 59.2 dB near Nyquist, at ss_cold from 66.0 to
-  40.8 dB and at ss_hot from 66.2 to 52.1 dB, while ff_hot stays at 65.3 dB or more. The fall follows
-  the input network's resistance against vin (doc/design_review.rst, R12). doc/plots/spectrum.png is
-  the near-Nyquist tone at ss_cold.
+  ``make spectra``: the model bench at the four corners on the extracted core, with the bootstrapped
+  input switch, whose parameter files are copied to model/params/, then the model alone on 4096
+  samples of five coherent tones from 0.41 to 12.45 MHz at each corner (records/spectra.py). Failed
+  runs stay in the record as FAILED. The model carries the whole noise estimate, kT/C and the OTA and
+  the other switches from .noise (292 uVrms at ss_cold to 369 uVrms at ff_hot), and the SNDR is set by
+  it: 53.7 dB at ss_cold, 52.1 dB at ss_hot, 52.7 dB at tt and 51.6 dB at ff_hot, within 0.03 dB from
+  0.41 MHz to near Nyquist. doc/plots/spectrum.png is the near-Nyquist tone at ss_cold.
 
 model_sine.txt
-  ``make model-sine``: bench/model.py with its sine option at the four corners on the extracted core.
-  It runs 64 samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the transistors and, with the same
-  stimulus, on the model without noise, and prints the worst difference of the held values, each
-  one's worst residual against a fitted sine and each one's SNDR over the 64 samples. The raw
-  difference (1.1 to 1.6 mV) is mostly a fixed aperture delay between the two, which the fit takes
-  out. The SNDR agrees within 0.6 dB at tt, ss_cold and ss_hot (transistors 59.8, 40.5 and 52.0 dB,
-  model 60.2, 41.1 and 52.5 dB), so the transistors confirm the model's fall of SNDR near Nyquist at the
-  slow corners. At ff_hot the transistors give 75.8 dB and the model 81.0 dB, where both residuals
-  stay under 0.06 mV.
+  ``make model-sine``: the model bench (bench/model.py) at the four corners on the extracted core, with
+  the bootstrapped input switch. It takes the model's parameters from block simulations, then runs
+  the step bench's stimulus and 64 samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the
+  transistors and, with the same stimulus, on the model with its noise off. error_mv is the worst
+  difference on the step bench's held values, sine_error_mv the worst over the tone's held values with
+  no delay fitted between the two (0.11 mV at tt to 0.33 mV at ss_cold), and each side's worst residual
+  against a fitted sine and SNDR over the 64 samples follow. sndr_db is the model alone on 1024
+  samples of a 12.4 MHz tone with its whole noise, kT/C (ktc_uvrms) and the OTA and the other switches
+  in hold and track (noise_rest_uvrms), both from the bench's own run of bench/noise.sp. sample_ns is
+  the instant at which S_bp stops taking charge, from ramps on the transistors, 67 to 86 ps ahead of
+  p1a's fall through vdd/2 (p1a_fall_ns). beta is the hold loop's feedback factor and noise_beta the
+  inverse of the noise gain (doc/notes/model-feedback-factors.rst). out_low_v and out_high_v are the
+  held values of an input at each rail.
+
+  Most of what sine_error_mv still shows is an amplitude error, 0.16 % at ss_cold. The model's input
+  network is one pole whose time constant is fitted to the phase of plate A against the input at
+  10 MHz (0.81 ns at ss_cold), but the magnitude there fits 0.35 ns, so the model attenuates the tone
+  slightly more than the transistors do. The transistors' own distortion on the tone (fit residual
+  0.06 mV at ss_cold) is also above the model's (0.013 mV).
 
 switch_ron.txt
   ``make switch-ron``: bench/ron.sp holds the bootstrapped input switch and a copy of the earlier
@@ -154,9 +164,10 @@ switch_sndr.txt
   noiseless, extracted core) on the product and on a copy under build/ with
   records/transmission_gate.patch, which restores the earlier transmission gate and the clock
   generator sized for it. The bootstrap gives 69.8 dB at ss_hot to 79.3 dB at ff_hot, and the gate
-  40.5 dB at ss_cold, 51.9 dB at ss_hot, 59.7 dB at tt and 75.7 dB at ff_hot, which matches the
-  transistor column of model_sine.txt within 0.2 dB. The table also gives the bootstrap's largest
-  terminal voltage (1.48 V at ff_hot) and its switch's gate-to-bulk voltage.
+  40.5 dB at ss_cold, 51.9 dB at ss_hot, 59.7 dB at tt and 75.7 dB at ff_hot. The gate's figures are
+  within 0.2 dB of the transistor column of model_sine.txt as it stood with the gate, and the
+  bootstrap's within 0.5 dB of today's. The table also gives the bootstrap's largest terminal
+  voltage (1.48 V at ff_hot) and its switch's gate-to-bulk voltage.
 
 load_timing.txt
   ``make load-timing``: the step bench's clock phases relative to the clk edges at the four corners

@@ -108,7 +108,7 @@ crossings:
 	echo "== rows"; grep -h '^row ' build/records/crossings-ac.log build/records/crossings-tran.log; } \
 		> doc/records/crossings.txt
 
-# the summing node above the supply, and the input switch's well in hold
+# the summing node above the supply, and the leakage through the open input switch in hold
 junctions:
 	@mkdir -p doc/records
 	signoff sim $(JOBS) records/crossings.toml step --corner ss_cold,ss_hot,ff_lowv_hot --samples 0 \
@@ -117,7 +117,7 @@ junctions:
 		--out build/records/junctions/bias
 	$(RECORD) "Summing node above the supply (step bench, extracted core) and switch junctions in hold (sampler), written by make junctions" \
 		build/records/junctions/step build/records/junctions/bias \
-		--only '^(x_peak_v|x_above_vdd_ns|held_2_v|settle_2_mv|line_error_mv|x_loss_na|well_in_na)$$' \
+		--only '^(x_peak_v|x_above_vdd_ns|held_2_v|settle_2_mv|line_error_mv|x_loss_na|input_leak_na)$$' \
 		> doc/records/junctions.txt
 
 # the extracted core renumbers its devices, so the contributors are named from the schematic

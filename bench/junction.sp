@@ -27,8 +27,8 @@ xsampler vin x out p1 p1b p1a p1ab p2 p2b vdd vss sampler
 op
 * current out of x through S_bp (its drain junction and channel), and from plate A through the open S_in
 let x_loss_na = -i(vx)*1e9
-let well_in_na = i(vlow)*1e9
+let input_leak_na = i(vlow)*1e9
 echo "x_loss_na = $&x_loss_na"
-echo "well_in_na = $&well_in_na"
+echo "input_leak_na = $&input_leak_na"
 .endc
 .end

@@ -202,10 +202,12 @@ OVERRANGE_CORNERS := ss_cold,ff_hot
 # a missed startup row stays in the record
 overrange:
 	@mkdir -p doc/records build/records
-	-signoff sim $(JOBS) signoff/karsett.toml overrange startup --corner $(OVERRANGE_CORNERS) --samples 0 \
+	-signoff sim $(JOBS) signoff/karsett.toml overrange --corner $(OVERRANGE_CORNERS) --samples 0 \
 		--out build/records/overrange 2>&1 | tee build/records/overrange.log
-	{ $(RECORD) "Samples at 0 V and at the supply and the normal samples around them, the bootstrap's terminal voltages there, and the first hold after power-up, extracted core, written by make overrange" \
-		build/records/overrange && \
+	-signoff sim $(JOBS) signoff/karsett.toml startup --corner $(OVERRANGE_CORNERS) --samples 0 --at vdc=0.45,0.75 \
+		--out build/records/overrange_startup 2>&1 | tee -a build/records/overrange.log
+	{ $(RECORD) "Samples at 0 V and at the supply and the normal samples around them, the bootstrap's terminal voltages there, and the first hold after power-up at inputs of 0.45 V (the startup row's) and 0.75 V, extracted core, written by make overrange" \
+		build/records/overrange build/records/overrange_startup && \
 	for corner in $$(echo $(OVERRANGE_CORNERS) | tr , ' '); do echo "== samples outside the range, $$corner"; \
 		grep -h -e '^sample' -e '^largest stress' build/records/overrange/spec/overrange/$$corner/post.log || exit 1; done && \
 	echo "== rows" && grep -h '^row ' build/records/overrange.log; } > doc/records/overrange.txt

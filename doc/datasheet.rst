@@ -2,8 +2,9 @@ Karsett track-and-hold
 ======================
 
 Karsett is a 25 MS/s single-ended track-and-hold on IHP SG13G2, built as the input stage of a 10-bit
-SAR ADC. It samples a 0.35 to 0.75 V input on a 1 pF MIM capacitor with bottom-plate sampling, flips
-the capacitor around a gain-boosted folded-cascode OTA and drives the ADC's 0.5 pF sampling capacitor.
+SAR ADC. It samples a 0.35 to 0.75 V input through a bootstrapped switch onto a 1 pF MIM capacitor
+with bottom-plate sampling, flips the capacitor around a gain-boosted folded-cascode OTA and drives the
+ADC's 0.5 pF sampling capacitor.
 The held output settles to within 0.5 mV 18 ns into each hold phase. It runs from one 1.2 V supply and
 a 20 uA reference current and draws 0.67 mA at 25 MS/s.
 
@@ -42,14 +43,18 @@ returns to vcm in every track phase.
    * - bias
      - wide-swing cascode bias lines from the 20 uA reference, a start-up device and 0.6 pF of
        decoupling on each line
+   * - bootstrap
+     - the input switch S_in, a 40 um NMOS whose gate a 1.35 pF cap_cmim holds one boost above vin in
+       track, with the devices that keep every terminal pair within the supply and a start-up sense
+       pair
    * - sampler
-     - 1 pF cap_cmim, transmission gates S_in, S_bp and S_fb
+     - 1 pF cap_cmim, the bootstrapped S_in, transmission gates S_bp and S_fb
    * - clkgen
      - non-overlapping phases from clk, p1a advanced for the bottom-plate switch, true and complement
        drivers matched to within 30 ps
 
 The OTA and its bias generator form the drawn core (117.7 um by 55.0 um, layout/core.py). The sampler
-and the clock generator are schematics.
+with the bootstrap and the clock generator are schematics.
 
 Ports and operating conditions
 ------------------------------
@@ -69,11 +74,13 @@ Ports and operating conditions
    * - vcm
      - input
      - 0.75 V
-     - OTA common mode and output level in track (high impedance, 1 kohm source in the benches)
+     - OTA common mode and output level in track, high impedance, to be driven through 320 ohm or
+       less (Noise; 1 kohm source in the benches)
    * - out
      - output
      - 0.35 to 0.75 V held, vcm in track
-     - to the ADC's 0.5 pF sampling capacitor, with 15 fF of wire
+     - to the ADC's 0.5 pF sampling capacitor, with 15 fF of wire, connected within the load window
+       (Timing)
    * - clk
      - input
      - 0 / vdd, 25 MHz, 50 % duty
@@ -113,19 +120,167 @@ at every corner (the model bench's gain tables on the extracted core, below). Ea
 cascode's source with the matching node of the diode side (fold2 with fold1, src2 with src1), so it also
 holds the output side's currents to the diode side's.
 
+Input switch
+------------
+
+S_in is a bootstrapped NMOS switch (spice/bootstrap.spice). In hold, a 1.35 pF cap_cmim is charged to
+vdd while the switch's gate is held at vss. In track, the capacitor is placed between vin and the gate,
+so the gate sits 91 to 93 % of vdd above the input and the switch's resistance barely follows the
+signal. The capacitor's bottom plate takes p1ab and stays grounded until p1a rises, so the gate charges
+from the top plate without pulling the bottom plate below vss. A cascode on vdd in the gate pull-down,
+and a PMOS charger and a PMOS top-plate switch with their n-wells on the top plate, keep every terminal
+pair within the supply. The switch's bulk stays on vss.
+
+.. list-table:: On-resistance of S_in alone, vin 0.3 to 0.8 V (``make switch-ron``, schematic)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Switch
+     - ss_cold
+     - ff_hot
+   * - bootstrapped NMOS, 40 um
+     - 24.0 to 30.4 ohm
+     - 18.3 to 20.0 ohm
+   * - earlier transmission gate
+     - 92 to 453 ohm
+     - 72 to 77 ohm
+
+The body effect still raises the resistance by 27 % over the range at ss_cold, which moves the tracking
+delay (Rsrc + Ron) Cs by 6.4 ps. Near Nyquist the SNDR of 64 held samples of a 12.1 MHz tone of 200 mV
+peak on the transistors is 69.8 dB or more at every corner (nyquist_sndr). The transient is noiseless,
+so that figure is distortion alone; the noise is under Noise and in the model.
+
+.. list-table:: Near-Nyquist SNDR on the transistors, noiseless (``make switch-sndr``, extracted core)
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Bootstrapped S_in (dB)
+     - Earlier transmission gate (dB)
+   * - tt
+     - 76.8
+     - 59.7
+   * - ss_cold
+     - 73.7
+     - 40.5
+   * - ss_hot
+     - 69.8
+     - 51.9
+   * - ff_hot
+     - 79.3
+     - 75.7
+
+The SG13G2 Process Specification (NMOS and PMOS sections) allows at most 1.65 V of VGS at 125 C on the
+thin-oxide devices. The kit's model cards carry no safe-operating-area check, so the near-Nyquist bench
+measures the largest |Vgs|, |Vgd| and |Vds| of every bootstrap device over its run (bootstrap_stress).
+The largest is the request line of the start-up pair (xrequest_off, Vds), which overshoots vdd by about
+0.16 V at turn-on. The switch's gate-to-bulk voltage is given beside it. Its channel is inverted
+whenever the gate is boosted, so its oxide sees Vgs and Vgd, which stay at 1.2 V or less.
+
+.. list-table:: Bootstrap terminal voltages (V)
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - Corner
+     - Largest, near-Nyquist run
+     - Largest, input at 0 V and at vdd (``make overrange``)
+     - Switch gate to bulk
+   * - tt
+     - 1.35
+     - not run
+     - 1.85
+   * - ss_cold
+     - 1.21
+     - 1.43
+     - 1.75
+   * - ss_hot
+     - 1.22
+     - not run
+     - 1.75
+   * - ff_hot
+     - 1.48
+     - 1.53
+     - 1.95
+
+The sampler stays linear over a wider range than the rated 0.35 to 0.75 V. The widest range around
+0.55 V in which the held values lie within 2 mV of a line and settle to 0.5 mV is below
+(``make input-range``, 50 mV steps, extracted core). The OTA's output swing sets its ends, and the
+earlier transmission gate gave the same ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Corner
+     - Linear input range
+   * - tt
+     - 0.20 to 1.00 V (1.00 V is the end of the staircase)
+   * - ss_cold
+     - 0.15 to 0.90 V
+   * - ss_hot
+     - 0.25 to 0.85 V
+   * - ff_hot
+     - 0.20 to 1.00 V (1.00 V is the end of the staircase)
+
+After a sample at 0 V or at the supply the next sample is within 0.022 mV of the same level's sample
+far from the overrange at ss_cold and ff_hot (``make overrange``). X then peaks at 1.37 V and out clips
+between 0.014 and 1.27 V.
+
 Timing
 ------
 
 clk is the only timing input. A rising edge opens p1a, then p1, then raises p2 (hold). A falling edge
 lowers p2, then raises p1 and p1a (track). The delays from the clk edges to the phases at each corner
-are the model's timing parameters (table under Model). At tt the sample is taken 0.42 ns after clk
-rises and the hold starts 0.98 ns after it.
+are the model's timing parameters (table under Model). At tt, S_bp stops taking charge 0.37 ns after
+clk rises, 0.07 ns before p1a crosses vdd/2 (the model bench's ramps on the transistors), and the hold
+starts 1.07 ns after clk rises.
 
-p1a falls at least 190 ps ahead of p1 at every corner and at the crossings of the specification's ranges
-(``make crossings``, extracted core, doc/records/crossings.txt). The phases never overlap: the step
-bench prints each gap at every corner. The held value is read 18 ns after p2 rises. After the supply
-comes up (100 ns ramp), the first hold 120 ns later is already within 0.18 mV of the input (startup row,
-extracted core), so the bias generator and the boosters start by themselves within 120 ns.
+At every corner and at the crossings of the specification's ranges, p1a falls at least 180 ps ahead
+of p1, the switch's gate falls through vdd/2 at least 215 ps before p2 rises, p1 rises at least 220 ps
+after p2 falls, every gap is 0.8 ns or less, and the true and complement edges of each phase lie within
+25 ps (step bench, ``make crossings``, extracted core, doc/records/crossings.txt). The held value is
+read 18 ns after p2 rises.
+
+After the supply comes up (100 ns ramp) with the clock low, the first hold 120 ns later is within
+0.19 mV of a 0.45 V input (startup row, extracted core), so the bias generator and the boosters start
+by themselves within 120 ns. The boost capacitor is charged only in hold. In the first track after
+power-up the start-up sense pair gives it a partial charge, which passes low inputs but not high ones,
+and at ss_cold with the input at 0.75 V the first held value is 18.5 mV off (``make overrange``). The
+first valid sample after power-up must therefore follow at least one hold phase.
+
+Load window
+~~~~~~~~~~~
+
+The 0.5 pF on out is the ADC's sampling capacitor, which arrives charged to what its last conversion
+left. Its charge must not reach out before S_bp opens, because it would then reach X, and out leaves the
+held value when p2 falls. The window in clk terms at 25 MS/s with a 50 % clock holds at every corner
+and crossing (``make load-timing``, extracted core, doc/records/load_timing.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Edge
+     - Limit
+     - Basis
+   * - Connect
+     - at least 1.7 ns after clk rises
+     - p1a falls at most 0.663 ns after clk rises (ss_cold), plus 1 ns for the ADC's switch edge and
+       clock skew
+   * - Release
+     - from 0.35 ns before clk falls up to clk's fall
+     - out is settled 18 ns after p2 rises, at most 19.65 ns after clk rises (ss_hot), and p2 falls
+       at least 0.227 ns after clk falls (ff_cold)
+
+A 0.5 pF cap_cmim precharged to 0 V or to the supply and connected through 100 ohm 1.7 ns after clk
+rises settles to within 0.017 mV of its 200 ns value 18 ns into hold, at ss_cold and ff_hot with held
+values of 0.35, 0.55 and 0.75 V (bench/load.sp). The held value is then 0.12 to 0.18 mV above the input
+at ss_cold and 0.53 to 0.69 mV at ff_hot. About 0.39 mV of the latter is offset, because out carries
+less capacitance in track when the ADC's capacitor is disconnected, which changes S_bp's charge into X.
+
+Karsett has no hold-valid output. The window is given in clk terms, which the ADC already has, and a
+buffered p2 would load p2, whose edges set the non-overlap, while it would need the same margin for its
+own delay.
 
 Results
 -------
@@ -387,29 +542,29 @@ loop's unity-gain frequency.
    :widths: 40 30 30
 
    * - Node
-     - ss_cold (UGF 256.5 MHz)
-     - ss_hot (UGF 189.4 MHz)
+     - ss_cold (UGF 258.2 MHz)
+     - ss_hot (UGF 190.7 MHz)
    * - mir (mirror)
-     - 973 MHz, 3.79
-     - 746 MHz, 3.94
+     - 973 MHz, 3.77
+     - 746 MHz, 3.91
    * - fold1
-     - 2180 MHz, 8.50
-     - 1717 MHz, 9.07
+     - 2179 MHz, 8.44
+     - 1716 MHz, 9.00
    * - fold2
-     - 2527 MHz, 9.85
-     - 2018 MHz, 10.66
+     - 2530 MHz, 9.80
+     - 2020 MHz, 10.59
    * - src1
-     - 2720 MHz, 10.60
-     - 2073 MHz, 10.94
+     - 2720 MHz, 10.53
+     - 2072 MHz, 10.87
    * - src2
-     - 2688 MHz, 10.48
-     - 2165 MHz, 11.43
+     - 2687 MHz, 10.40
+     - 2163 MHz, 11.34
    * - bottom booster doublet (estimate)
-     - 408 MHz, 1.59
-     - 291 MHz, 1.54
+     - 408 MHz, 1.58
+     - 291 MHz, 1.52
    * - top booster doublet (estimate)
-     - 321 MHz, 1.25
-     - 248 MHz, 1.31
+     - 321 MHz, 1.24
+     - 248 MHz, 1.30
 
 The mirror node is the lowest non-dominant pole, at about four times the UGF. The doublets sit above
 the UGF, where the booster loops settle faster than the main loop, so the step bench shows no slow
@@ -436,30 +591,41 @@ the sampled switch noise. The three add in power.
      - ss_hot
      - ff_hot
    * - hold
-     - 266
+     - 267
      - 245
-     - 290
-     - 299
+     - 291
+     - 300
    * - track
-     - 168
-     - 127
-     - 170
-     - 197
+     - 175
+     - 148
+     - 183
+     - 201
    * - kT/C
      - 66
      - 55
      - 68
      - 76
    * - total (estimate)
-     - 321
-     - 281
-     - 343
-     - 366
+     - 326
+     - 292
+     - 350
+     - 369
+   * - vcm source of 1 kohm, not in the total
+     - 105
+     - 98
+     - 101
+     - 111
 
-The estimate is 5.0 times kT/C of 1 pF at tt, and above the 150 uVrms of the stretch row at every
+The estimate is 5.1 times kT/C of 1 pF at tt, and above the 150 uVrms of the stretch row at every
 corner. The folding sources M3 and M4 give 46 % of the noise power, the mirror M9 and M10 15 % and the
 input pair 13 % (schematic run at tt, which names the devices). The folding sources carry 3.3 times the
-drain-noise density of an input device, which makes the OTA's noise factor about 5.4.
+drain-noise density of an input device, which makes the OTA's noise factor about 5.4. Against a
+200 mV-peak input the total alone limits the SNR to 51.7 to 53.7 dB.
+
+The vcm input is the OTA's non-inverting input, so the noise of the source that drives it reaches out
+like the OTA's own input noise. The benches' 1 kohm source is counted apart (the last line, in hold and
+in track alike). Its noise equals kT/C at out at 320 ohm (ss_cold) to 460 ohm (ff_hot), so the ADC's
+reference must drive vcm through 320 ohm or less, or be decoupled to the same effect.
 
 Model
 -----
@@ -467,18 +633,32 @@ Model
 model/karsett.sv is a real-number SystemVerilog model of the whole track-and-hold with the ports of
 spice/karsett.spice. It runs in Icarus Verilog (``iverilog -g2012``). In track, plate A follows vin
 through the source and the input network with a time constant (Rsrc + Ron(vin)) Cs, so a sample
-carries the signal-dependent tracking delay. At p1a's falling edge the sample is taken with kT/C noise
-from a seeded generator (sigma = sqrt(k T / (beta Cs))). In hold, out slews at the slew rate and then
-settles as a loop with the measured UGF and phase margin (an integrator and a second pole) towards the
-held value of the expression above, with A averaged from the OTA's gain table. In track, out returns to
-vcm through the track loop.
+carries the signal-dependent tracking delay. The sample is taken at the instant at which S_bp stops
+taking charge on the transistors, with kT/C noise from a seeded generator. In hold, out slews at the
+slew rate and then settles as a loop with the measured UGF and phase margin (an integrator and a second
+pole) towards the held value of the expression above, with A averaged from the OTA's gain table, plus
+the rest of the noise estimate (the OTA in hold and track and the switches) from a second seeded
+generator. Out stops at the levels where the transistors' output stops. In track, out returns to vcm
+through the track loop.
 
-Its parameters come from block simulations that bench/model.py makes at the corner: the OTA's gain
-against output level (10 Hz AC with out held by a DC path), the input network's resistance against vin
-(10 MHz AC of plate A against X in track), the sampling capacitor alone, the loop's UGF and margins
-in hold and track with beta = X / out, the phase delays and slew rates from a large step, and the
-residual offset from a hold at vin = vcm. ``make spectra`` writes them for each corner into
-model/params/.
+Its parameters come from block simulations that bench/model.py makes at the corner:
+
+- the OTA's gain against output level (10 Hz AC with out held by a DC path);
+- the input network's resistance against vin (10 MHz AC of plate A against X in track);
+- the sampling capacitor alone, and the loop's UGF and margins in hold and track with beta = X / out;
+- the phase delays and slew rates from a large step;
+- the sampling instant from input ramps of 10 mV/ns through 0.45 V in both directions against 0.45 V
+  held as DC, with the input network's lag taken out, and the residual offset from that DC sample,
+  a level that the step bench does not hold;
+- the output limits from held values with vin at vss and at vdd;
+- both noise terms from the noise bench's .noise runs at the corner, which the model bench makes
+  itself.
+
+The loop's beta (0.943 at tt) and the noise bench's 1/(noise gain) (0.962) differ because the OTA's
+inverting input loads X with 43 fF when X moves against a quiet vcm, and with 22 fF when vcm drives
+both inputs (doc/notes/model-feedback-factors.rst). The model takes kT/C with the noise gain and uses
+beta only in the gain error, where the difference moves a held value by about 1 uV. ``make spectra``
+writes the parameters for each corner into model/params/.
 
 .. tables written by doc/tables.py from model/params; do not edit by hand (model)
 
@@ -570,13 +750,15 @@ model/params/.
 .. end of tables written by doc/tables.py
 
 The model bench runs the step bench's stimulus on the transistors and on the model and compares the
-held values at 18 ns and at 200 ns of every stretched hold (model_agreement, at most 1 mV). Its
-worst difference is 0.012 mV (ss_cold). ``make model-sine`` also compares them
-on 64 samples of a 12.1 MHz tone, 200 mV peak (doc/records/model_sine.txt). There the SNDR of the two
-agrees within 0.6 dB at tt, ss_cold and ss_hot (transistors 59.8, 40.5 and 52.0 dB), and at ff_hot
-the transistors give 75.8 dB against the model's 81.0 dB.
+held values at 18 ns and at 200 ns of every stretched hold (model_agreement, at most 1 mV), and then
+64 held samples of a 12.1 MHz tone of 200 mV peak, with no fitted delay (model_agreement_sine, at most
+1 mV). The noise is off in both comparisons, since the transistors are silent in transient. The worst
+differences are 0.008 mV on the step bench (ff_hot) and 0.33 mV on the tone (ss_cold), where most of
+what is left is an amplitude error of 0.16 %: the model's input network is one pole fitted to the phase at
+10 MHz. The model leaves out the bootstrap's own distortion, so its noiseless SNDR on the tone runs 11
+to 14 dB above the transistors' (doc/records/model_sine.txt).
 
-.. list-table:: Model spectra, 4096 samples, 200 mV peak at 0.55 V, from ``make spectra``
+.. list-table:: Model spectra with the whole noise, 4096 samples, 200 mV peak at 0.55 V, from ``make spectra``
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -586,35 +768,33 @@ the transistors give 75.8 dB against the model's 81.0 dB.
      - ss_hot SNDR (dB)
      - ff_hot SNDR (dB)
    * - 0.4089
-     - 66.64
-     - 66.00
-     - 66.19
-     - 65.42
+     - 52.74
+     - 53.70
+     - 52.11
+     - 51.66
    * - 3.3020
-     - 65.36
-     - 51.93
-     - 61.60
-     - 65.41
-   * - 6.2317
-     - 63.23
-     - 46.56
-     - 57.42
-     - 65.40
-   * - 9.3445
-     - 61.06
-     - 43.17
-     - 54.36
-     - 65.34
-   * - 12.4451
-     - 59.15
-     - 40.82
+     - 52.73
+     - 53.70
      - 52.10
-     - 65.27
+     - 51.65
+   * - 6.2317
+     - 52.74
+     - 53.70
+     - 52.10
+     - 51.66
+   * - 9.3445
+     - 52.72
+     - 53.69
+     - 52.09
+     - 51.64
+   * - 12.4451
+     - 52.72
+     - 53.68
+     - 52.08
+     - 51.64
 
-Near Nyquist the SNDR is limited by the tracking delay, which follows S_in's on-resistance with the
-input. At ss_cold the input network's resistance runs from 744 ohm at 0.35 V to 1114 ohm at 0.6 V, so
-the time constant moves by about 0.4 ns over the range. The specification's later work, a bootstrapped
-sampling switch, removes this term.
+With the bootstrapped input switch the SNDR no longer falls towards Nyquist. The noise estimate sets it
+at every frequency and corner, and the SFDR stays at 75.8 dB or more (doc/records/spectra.txt).
 
 To use the model in the ADC's own simulation, compile model/karsett.sv with the ADC's testbench and
 give the parameter file of the corner:
@@ -626,7 +806,7 @@ give the parameter file of the corner:
 
 vin, vcm, out, iref, vdd and vss are reals, clk is a logic signal. The model warns if vdd or iref
 differ by more than 1 % from the values at which the parameters were taken, and stops on a missing or
-garbled parameter. NOISE = 0 turns the kT/C noise off, and STEP (ns, default 0.05) is its time step.
+garbled parameter. NOISE = 0 turns both noise terms off, and STEP (ns, default 0.05) is its time step.
 model/pwl_tb.sv and model/sine_tb.sv are the two testbenches that the model bench uses.
 
 Known limits
@@ -634,13 +814,20 @@ Known limits
 
 These are the entries of signoff/pending, with their figures.
 
-- SNDR near Nyquist on the model (stretch): 40.8 dB at ss_cold and 52.1 dB at ss_hot over 1024 samples
-  of a 12.4 MHz tone, against 54 dB. The transistors give 40.5 and 52.0 dB on 64 samples of a 12.1 MHz
-  tone (``make model-sine``).
-- Output noise (stretch): 281 to 366 uVrms against 150 uVrms, as above.
+- SNDR near Nyquist on the model (stretch): 53.7 dB at ss_cold and 52.1 dB at ss_hot over 1024 samples
+  of a 12.4 MHz tone with the whole noise estimate, against 54 dB. The noise alone sets these figures.
+  The bootstrapped switch's distortion on the transistors is 73.7 and 69.8 dB there (nyquist_sndr).
+- Output noise (stretch): 292 to 369 uVrms against 150 uVrms, as above.
+- After a power-up with the clock low, the first held value is 18.5 mV off with the input at 0.75 V at
+  ss_cold, against the 2 mV that the startup row allows at its 0.45 V input. One hold phase before the
+  first sample charges the boost capacitor.
+- The plan asked for S_in's resistance to be flat within 10 % over 0.3 to 0.8 V at ss_cold. It rises
+  by 27 %, because of the body effect, while the tracking delay that the budget stands for moves by
+  6.4 ps against 10 ps.
 - M6 at ss_hot with out at 0.75 V sits 41 mV below Vdsat (59.3 mV at worst over 30 mismatch samples).
   M4 and M6 need 0.344 V of Vdsat in the 0.33 V left, which three recorded attempts showed out of
-  reach (doc/records/headroom_attempts.txt). M6 is boosted, and the gain holds at 60.0 dB or more.
+  reach (doc/records/headroom_attempts.txt). The top booster's output cascode xm30 sits 21 mV below
+  Vdsat there. M6 is boosted, and the gain holds at 60.0 dB or more.
 - At ff_hot the diode-side cascodes M7, xm18 and xm29 sit 41 to 65 mV below Vdsat. The boosters hold
   the output side to the diode side, and the gain is 75.8 dB or more there.
 
@@ -648,9 +835,9 @@ Curves
 ------
 
 Each plot says in its footer which run made it. doc/plots.py draws them (``make plots``). The
-spectrum is the model's near-Nyquist tone at ss_cold from ``make spectra``; the others are from the
-extracted core. In the settling plot the error jumps about 100 ns into each stretched hold, where the
-step bench moves its input to the next level.
+spectrum is the model's near-Nyquist tone at tt with the whole noise, from ``make spectra``. The others
+are from the extracted core. In the settling plot the error jumps about 100 ns into each stretched
+hold, where the step bench moves its input to the next level.
 
 .. image:: plots/loop_gain.png
 

@@ -5,8 +5,9 @@ The plan was reviewed by reading, before any design work, by reviewers who had n
 reading later added R1 and R2. Gain boosting of the OTA's output cascodes changed the architecture, and
 that change was reviewed by a reviewer who had no part in it, with schematic simulations (R3 to R7). The
 runs at the crossings of the specification's ranges, the mismatch runs at the slow corners and the drawn
-core added R8 to R11, and the real-number model R12. Each finding was checked against the plan, and a
-fix or the reason for none is given. No limit of the specification was eased.
+core added R8 to R11, and the real-number model R12. The bootstrapped input switch, the model with its
+whole noise and the review of the model's landing added R13 to R26. Each finding was checked against the
+plan, and a fix or the reason for none is given. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -140,17 +141,18 @@ fix or the reason for none is given. No limit of the specification was eased.
      - ss_cold, start of hold and start of track: X is kicked to about 1.13 V, 50 mV above the 1.08 V
        supply, so S_bp's PMOS drain junction is forward-biased and its channel weakly on.
      - minor
-     - None needed. X spends 0.2 to 0.3 ns above the supply over a whole step run, and the current out
-       of X at that level (under 2 nA at the slow corners, about 60 nA at ff, 1.08 V, 85 C) takes at
-       most about 12 aC, 12 uV of held value.
+     - None needed. X spends 0.3 to 1.0 ns above the supply over a whole step run (bootstrapped S_in),
+       and the current out of X at that level (under 2 nA at the slow corners, under 26 nA at ff, 1.08 V,
+       85 C, where X rises 9 mV above the supply) takes at most about 9 aC, 9 uV of held value.
      - ``make junctions`` (doc/records/junctions.txt); x_peak_v and x_above_vdd_ns of the step bench
        at every corner.
    * - R9
      - Hold with a 0.75 V sample while vin falls to 0.35 V (the step bench's second stretched hold):
        plate A forward-biases S_in's PMOS well by 0.4 V.
      - minor
-     - None needed. The well draws 11 nA at ff, 1.08 V, 85 C from plate A, which S_fb ties to out, so
-       the OTA supplies it; the held value moves by 5.8 uV over the hold (extracted core).
+     - None needed. The well drew 11 nA at ff, 1.08 V, 85 C from plate A, which S_fb ties to out, so
+       the OTA supplied it. The bootstrapped S_in has no PMOS, and its open NMOS leaks 4.4 nA there; the
+       held value moves by 1.7 uV or less over the hold (extracted core).
      - ``make junctions``; settle_2_mv of the step bench at every corner.
    * - R10
      - ss_cold: after the slew the settling error decays with about 4 ns instead of the loop's 0.7 ns
@@ -173,8 +175,123 @@ fix or the reason for none is given. No limit of the specification was eased.
        0.4 ns with the input and the samples carry its distortion.
      - moderate
      - None in this cut. The stretch row sndr stays unmet at the slow corners and is listed in
-       signoff/pending. A wider S_in loads out in hold and costs the loop UGF at ss_hot; the
-       specification's later work, a bootstrapped sampling switch, removes the term.
+       signoff/pending. A wider S_in loads out in hold and costs the loop UGF at ss_hot. The
+       bootstrapped switch of R13 removes the term, and the row is now set by the noise (R18).
      - The model's sndr figure at every corner; ``make spectra`` (doc/records/spectra.txt) and
        ``make model-sine``, which compares the model with the transistors on 64 samples of a 12.1 MHz
        tone (doc/records/model_sine.txt).
+   * - R13
+     - ss_cold, a 12.4 MHz tone of 200 mV peak: the transmission-gate S_in runs from 92 to 453 ohm
+       over 0.3 to 0.8 V, so the input network moves from 722 to 1114 ohm and the transistors give
+       40.5 dB of SNDR (51.9 dB at ss_hot, 59.7 dB at tt).
+     - serious
+     - S_in is a bootstrapped 40 um NMOS (spice/bootstrap.spice) whose gate a 1.35 pF cap_cmim holds
+       91 to 93 % of vdd above vin in track: 24.0 to 30.4 ohm at ss_cold. The transistors give 69.8 dB
+       or more at every corner.
+     - Own row nyquist_sndr (bench/nyquist.sp, 64 held samples, noiseless) at every corner;
+       ``make switch-ron`` and ``make switch-sndr`` (doc/records/switch_ron.txt, switch_sndr.txt).
+   * - R14
+     - ff_hot, first cuts of the bootstrap: the top plate at vin plus vdd over a grounded gate put
+       1.64 to 1.69 V across xtop, xcharge and a p1-gated gate pull-up, and a bottom plate released
+       on p1b fell to -0.41 V at turn-on and put 1.49 V on xstart (doc/notes/bootstrap-first-cut.rst).
+     - serious
+     - The bottom plate takes p1ab and stays grounded until p1a rises, p1a's early fall returns the top
+       plate to vdd before the gate is pulled down, the pull-down has a cascode on vdd, and the two
+       offending devices were dropped. The largest terminal voltage is 1.48 V at ff_hot, and 1.53 V with
+       the input at a rail.
+     - Own row bootstrap_stress (every device and terminal pair of the bootstrap over the near-Nyquist
+       run) at every corner; ``make overrange`` (doc/records/overrange.txt).
+   * - R15
+     - Power-up with the clock low, input 0.45 V: the boost capacitor is charged only in hold, so in the
+       first track its gate stays near 0.5 V, S_in stays open, and the first held value is 319 mV off at
+       ss_cold (startup bench).
+     - serious
+     - A start-up sense pair grounds the bottom plate while the gate is low in track, so the capacitor
+       takes a partial charge (doc/notes/bootstrap-start-up.rst). The startup row is met (0.19 mV at
+       worst). With the input at 0.75 V at ss_cold the first value is still 18.5 mV off, so the datasheet
+       asks for one hold before the first valid sample, and the case is listed in signoff/pending.
+     - The startup row at every corner; ``make overrange``, which also runs the startup bench at
+       0.75 V.
+   * - R16
+     - Loop bench at ss_cold, 0.75 V: an operating point leaves the boost capacitor uncharged, so S_in is
+       open in the static track phase and the track margin reads 59.5 deg on a lighter load.
+     - moderate
+     - The loop and noise benches hold the capacitor at vdd through a bench-only 1 TH path, as they give
+       X its DC path in hold (doc/notes/boost-capacitor-dc.rst). That is 7 to 9 % above the boost in
+       track, so S_in reads slightly low in those benches and in the model's input-network table.
+     - track_phase_margin at every corner; ``make crossings``.
+   * - R17
+     - The plan's clock budgets at the crossings, with the transmission gate's load: p2/p2b fall skew
+       -30.5 ps at ff, 1.08 V, 85 C against 30 ps; p2 to p1a gap 0.89 ns at ss_cold against 0.8 ns; p1
+       to p2 gap 205 ps at ff, 1.32 V, -40 C against a 200 ps floor. The lighter bootstrap load moved
+       them further.
+     - moderate
+     - The clock generator was retrimmed (doc/notes/clkgen-bootstrap-load.rst): -14.8 ps, 0.774 ns and
+       261 ps. The switch's gate falls 215 ps or more before p2 rises, which is now the real
+       non-overlap, and the p1a advance is 181 ps or more.
+     - The step bench's gaps and skews (gap_gate_p2_ns among them) at every corner; ``make crossings``.
+   * - R18
+     - The model's samples carried only kT/C (55 to 76 uVrms) while the noise estimate is 292 to
+       369 uVrms, so the model's SNDR budgeted the front end about 14 dB too quiet.
+     - serious
+     - The model adds the rest of the estimate (the OTA in hold and track and the other switches) as a
+       second seeded term, both terms from the model bench's own .noise runs at the corner. The model
+       now gives 51.7 to 53.7 dB near Nyquist.
+     - The stretch row sndr at the slow corners; ``make spectra`` (doc/records/spectra.txt).
+   * - R19
+     - Model against the transistors on 64 samples of a 12.1 MHz tone: 1.11 to 1.64 mV of raw difference,
+       hidden by a fitted delay, because the model sampled at p1a's vdd/2 crossing.
+     - moderate
+     - The sampling instant comes from input ramps on the transistors, where S_bp stops taking charge,
+       67 to 86 ps before p1a crosses vdd/2 (doc/notes/model-sampling-instant.rst). The raw difference is
+       0.33 mV or less.
+     - Own row model_agreement_sine (no fitted delay) at every corner.
+   * - R20
+     - The model's residual offset was taken at vin = vcm = 0.75 V, a level that model_agreement compares,
+       so the row partly checked its own calibration.
+     - minor
+     - The offset is taken at 0.45 V, which the step bench never holds.
+     - model_agreement at every corner.
+   * - R21
+     - Input at a rail, ss_hot: the transistors' out stops at 0.054 and 1.006 V, the model's at vss and
+       vdd.
+     - minor
+     - The model bench takes the limits from held values with vin at vss and at vdd at the corner, and
+       the model clamps out there (doc/notes/model-output-limits.rst).
+     - out_low_v and out_high_v of the model bench at every corner; tests/test_karsett_model.py.
+   * - R22
+     - tt: the model's beta is 0.943 and the noise bench's 1/(noise gain) 0.962.
+     - minor
+     - None needed. The OTA's inverting input loads X with 43 fF in the loop and 22 fF when vcm drives
+       both inputs (doc/notes/model-feedback-factors.rst). The model takes kT/C with the noise gain and
+       uses beta only in the gain error, where the difference is about 1 uV.
+     - beta and noise_beta of the model bench at every corner.
+   * - R23
+     - The ADC connects its 0.5 pF, charged to 0 V or to the supply, with no stated window: before S_bp
+       opens its charge reaches X and corrupts the sample.
+     - moderate
+     - The datasheet gives the window in clk terms: connect at least 1.7 ns after clk rises, release
+       from 0.35 ns before clk falls up to its fall. No hold-valid output was added, since the ADC has
+       clk and a buffered p2 would load the non-overlap.
+     - ``make load-timing`` (doc/records/load_timing.txt): connected at 1.7 ns, out settles within
+       0.017 mV at ss_cold and ff_hot.
+   * - R24
+     - The benches' 1 kohm vcm source is noiseless, and its noise adds about 100 uVrms at out.
+     - moderate
+     - The noise record counts it apart (98 to 111 uVrms at 1 kohm), and the datasheet asks for a vcm
+       source of 320 ohm or less, where it equals kT/C.
+     - ``make noise`` (doc/records/noise.txt, vcm_source_uvrms and vcm_ktc_ohm).
+   * - R25
+     - doc/records/README.rst said that xm30 (-21 mV at ss_hot, 0.75 V) stood in signoff/pending, which
+       it did not, and the crossings record's header said extracted core while its rows say "on the
+       schematic".
+     - minor
+     - signoff/pending lists xm30 beside M6, and the header says which blocks are extracted.
+     - signoff/pending; doc/records/crossings.txt.
+   * - R26
+     - The plan's budget of an S_in resistance flat within 10 % over 0.3 to 0.8 V at ss_cold: the body
+       effect gives 18 % even with an ideal boost, and the bootstrap 27 %.
+     - minor
+     - The switch is sized to what the budget stands for, a tracking delay that moves by under 10 ps
+       (6.4 ps). The budget stays listed in signoff/pending.
+     - ``make switch-ron``; nyquist_sndr at every corner.

@@ -40,26 +40,26 @@ poles.txt
        - ss_cold
        - ss_hot
      * - Loop UGF
-       - 256 to 265 MHz
-       - 188 to 190 MHz
+       - 257 to 267 MHz
+       - 189 to 192 MHz
      * - mir
-       - 973 to 992 MHz, 3.71 to 3.88
-       - 746 to 752 MHz, 3.94 to 4.00
+       - 973 to 993 MHz, 3.69 to 3.86
+       - 746 to 753 MHz, 3.91 to 3.98
      * - fold1
-       - 2.15 to 2.18 GHz, 8.16 to 8.50
-       - 1.71 to 1.72 GHz, 9.00 to 9.09
+       - 2.15 to 2.18 GHz, 8.09 to 8.44
+       - 1.71 to 1.72 GHz, 8.92 to 9.04
      * - fold2
-       - 2.50 to 2.67 GHz, 9.44 to 10.4
-       - 2.02 to 2.07 GHz, 10.7 to 11.0
+       - 2.50 to 2.67 GHz, 9.38 to 10.4
+       - 2.02 to 2.07 GHz, 10.6 to 10.9
      * - src1, src2
-       - 2.64 to 2.75 GHz, 10.3 to 10.6
-       - 2.07 to 2.19 GHz, 10.9 to 11.6
+       - 2.64 to 2.75 GHz, 10.2 to 10.6
+       - 2.07 to 2.19 GHz, 10.8 to 11.5
      * - Bottom booster doublet (estimate)
-       - 396 to 420 MHz, 1.55 to 1.59
-       - 272 to 301 MHz, 1.45 to 1.58
+       - 396 to 420 MHz, 1.54 to 1.58
+       - 272 to 301 MHz, 1.44 to 1.57
      * - Top booster doublet (estimate)
-       - 308 to 328 MHz, 1.16 to 1.28
-       - 215 to 254 MHz, 1.13 to 1.35
+       - 308 to 328 MHz, 1.16 to 1.27
+       - 215 to 254 MHz, 1.12 to 1.34
 
 headroom_mismatch.txt
   ``make headroom-mismatch``: the same bench over 30 fixed-seed mismatch samples at ss_cold and ss_hot
@@ -68,8 +68,8 @@ headroom_mismatch.txt
 
 smallstep.txt
   ``make smallstep``: a 1 mV step on vcm, 60 ns into a long hold at tt, against the hold-phase margin
-  of the loop bench at the same held value. Extracted core. It overshoots by 1.0 to 1.9 % with 68.6 to
-  69.8 deg of margin, about what a two-pole loop with 70 deg gives (1.5 %), and shows no ringing.
+  of the loop bench at the same held value. Extracted core. It overshoots by 1.1 to 2.0 % with 68.5 to
+  69.7 deg of margin, about what a two-pole loop with 70 deg gives (1.5 %), and shows no ringing.
   On the schematic of the first cut, with 69.8 to 70.9 deg, it overshot by 0.15 to 0.53 %.
 
 headroom_attempts.txt
@@ -82,33 +82,40 @@ junctions.txt
   extracted core, and bench/junction.sp, which holds the sampler's schematic at its hold-phase levels
   with X forced to 1.10, 1.15 and 1.20 V and a 0.75 V sample held while vin sits at 0.35 V.
 
-  X peaks at 1.13 V at all three corners, 50 mV above the supply, and spends 0.20 to 0.29 ns above
-  it over the whole run. At that level S_bp's PMOS is also weakly on, since its gate sits at vdd, so
-  the current out of X is mostly channel current. It is under 2 nA at the slow corners and about
-  60 nA at ff_lowv_hot, so the charge lost is at most about 12 aC, 12 uV on Cs, even if every
+  X peaks at 1.13 V at ss_cold, 1.12 V at ss_hot and 1.09 V at ff_lowv_hot, at most 50 mV above the
+  supply, and spends 0.33 ns (ff_lowv_hot) to 1.04 ns (ss_cold) above it over the whole run. At that
+  level S_bp's PMOS is also weakly on, since its gate sits at vdd, so the current out of X is mostly
+  channel current. It is under 2 nA at the slow corners and under 26 nA at ff_lowv_hot, where X
+  rises only 9 mV above the supply, so the charge lost is at most about 9 aC, 9 uV on Cs, even if every
   excursion counted. Only the excursion at the start of hold can move the held value, since S_bp
   resets X in track.
 
   In the second stretched hold of the step bench a 0.75 V sample is held while vin falls to 0.35 V
-  (at 441 ns), so plate A forward-biases S_in's well by 0.4 V. The well then draws 9 nA at ss_hot and
-  11 nA at ff_lowv_hot from plate A, which S_fb ties to out in hold, so the OTA supplies it. The
-  held value of that hold moves by 5.8 uV between 18 and 200 ns at ff_lowv_hot (settle_2_mv), and by
-  at most 7.5 uV at the three corners.
+  (at 441 ns) across the open bootstrapped S_in. Its NMOS then leaks 4.4 nA at ff_lowv_hot between
+  plate A and vin (input_leak_na), and plate A is tied to out by S_fb in hold, so the OTA supplies it.
+  The held value of that hold moves by at most 1.7 uV between 18 and 200 ns at the three corners
+  (settle_2_mv). The earlier transmission gate's PMOS well, tied to vin, drew 11 nA there.
 
 crossings.txt
   ``make crossings``: the loop, boost, step and startup benches once at each crossing of the
   specification's ranges (records/crossings.toml): ss_cold, ff at 1.08 V and 85 C, ff at 1.32 V and
   -40 C, ss with bcs passives at both temperatures, and ff with wcs passives at both temperatures.
-  Extracted core. Failed runs stay in the record; none failed. Every row that these benches feed holds
-  at every crossing: the lowest hold margin is 62.6 deg (ss with bcs passives, -40 C, 0.6 V), the lowest
-  booster margin 49.6 deg (ff, -40 C), and the p1a advance is 190 ps or more with gaps of 205 ps or
-  more (ff, -40 C).
+  The core is extracted and the sampler with the bootstrap and the clock generator are schematics,
+  which is why signoff labels the rows "on the schematic". Failed runs stay in the record; none
+  failed. Every row that these benches feed holds at every crossing: the lowest hold margin is
+  62.6 deg and the lowest track margin 63.9 deg (ss with bcs passives, -40 C), the lowest booster
+  margin 49.6 deg (ff, -40 C). The p1a advance is 181 ps or more, the switch's gate falls 215 ps or
+  more ahead of p2, and the other gaps are 220 ps or more (ff, -40 C) and 0.80 ns or less (ss with bcs
+  passives, 85 C). True and complement edges lie within 24 ps. The step bench's clock budgets that the
+  transmission gate's load missed here (p2 fall skew -30.5 ps at ff, 1.08 V, 85 C; p2 to p1a 0.89 ns at
+  ss_cold; p1 to p2 205 ps at ff, -40 C) are met since the clock generator was retrimmed
+  (doc/notes/clkgen-bootstrap-load.rst): -14.8 ps, 0.774 ns and 261 ps.
 
 noise.txt
   ``make noise``: the noise bench (bench/noise.sp) at the four corners on the extracted core, and once
   on the schematic at tt, which names the leading devices because the extracted core renumbers them.
-  The estimate is above the 150 uVrms stretch limit at every corner, from 281 uVrms at ss_cold to
-  366 uVrms at ff_hot, and 321 uVrms at tt is 1.17 times the hand estimate. The folding sources M3
+  The estimate is above the 150 uVrms stretch limit at every corner, from 292 uVrms at ss_cold to
+  369 uVrms at ff_hot, and 326 uVrms at tt is 1.18 times the hand estimate. The folding sources M3
   and M4 carry 46 % of it: an operating-point print of the same deck on the schematic at tt gives
   each of them 3.3 times the drain noise of an input device (gm of 2.80 against 1.46 mS, and 1.7
   times the noise per gm in the kit's model), where the hand estimate took 1.9 from the ratio of gm.
@@ -258,4 +265,4 @@ overrange.txt
   followed vin and was forward-biased from plate A.
 
   The first held value after power-up is -0.06 mV off at ss_cold and 0.19 mV off at ff_hot. Before
-  the bootstrap had its start-up sense pair it was about 300 mV off (doc/notes/power-up-boost-capacitor.rst).
+  the bootstrap had its start-up sense pair it was about 300 mV off (doc/notes/bootstrap-start-up.rst).

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import post  # noqa: E402
-from post import MeasureError  # noqa: E402
+from post import MeasureError, logical_lines  # noqa: E402
 from post import bin_powers, sfdr, sndr, tone_and_rest  # noqa: E402,F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -61,17 +61,6 @@ def spice_number(word, parameters=None):
     if not match:
         raise MeasureError(f"not a spice number: {word}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    # continuation lines joined, comments dropped
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def deck_parameters(text):

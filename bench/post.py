@@ -499,12 +499,19 @@ def run_loop(folder):
     return figures
 
 
-def run_step(folder, vdd):
-    table = read_table(os.path.join(folder, "step.txt"))
+def stretched_levels(folder, record, vdd):
+    # each stretched hold's input at its start, read 18 ns and 200 ns into the hold
+    table = read_table(os.path.join(folder, record))
     time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
     starts = stretched_starts(time, phase, vdd)
     early, late = stretched_holds(time, out, phase, vdd)
     inputs = np.array([value_at(time, column(table, "vin"), start) for start in starts])
+    return table, starts, inputs, early, late
+
+
+def run_step(folder, vdd):
+    table, starts, inputs, early, late = stretched_levels(folder, "step.txt", vdd)
+    time = column(table, "time")
     figures = {}
     for index, (value, final) in enumerate(zip(early, late), 1):
         figures[f"held_{index}_v"] = final
@@ -584,11 +591,8 @@ def input_range(inputs, early, late, centre=0.55, line_limit=2e-3, settle_limit=
 
 
 def run_inputrange(folder, vdd):
-    table = read_table(os.path.join(folder, "inputrange.txt"))
-    time, out, phase = column(table, "time"), column(table, "out"), column(table, "p2")
-    starts = stretched_starts(time, phase, vdd)
-    early, late = stretched_holds(time, out, phase, vdd)
-    inputs = np.array([value_at(time, column(table, "vin"), start) for start in starts])
+    table, starts, inputs, early, late = stretched_levels(folder, "inputrange.txt", vdd)
+    time = column(table, "time")
     low, high, line, settle = input_range(inputs, early, late)
 
     # each level against the range's line, and the summing node's peak in its hold

@@ -204,12 +204,15 @@ overrange:
 	@mkdir -p doc/records build/records
 	-signoff sim $(JOBS) signoff/karsett.toml overrange --corner $(OVERRANGE_CORNERS) --samples 0 \
 		--out build/records/overrange 2>&1 | tee build/records/overrange.log
+	-signoff sim $(JOBS) signoff/karsett.toml overrange --corner ss_cold --samples 0 --at vdd=1.32 \
+		--out build/records/overrange_highv 2>&1 | tee -a build/records/overrange.log
 	-signoff sim $(JOBS) signoff/karsett.toml startup --corner $(OVERRANGE_CORNERS) --samples 0 --at vdc=0.45,0.75 \
 		--out build/records/overrange_startup 2>&1 | tee -a build/records/overrange.log
-	{ $(RECORD) "Samples at 0 V and at the supply and the normal samples around them, the bootstrap's terminal voltages there, and the first hold after power-up at inputs of 0.45 V (the startup row's) and 0.75 V, extracted core, written by make overrange" \
-		build/records/overrange build/records/overrange_startup && \
-	for corner in $$(echo $(OVERRANGE_CORNERS) | tr , ' '); do echo "== samples outside the range, $$corner"; \
-		grep -h -e '^sample' -e '^largest stress' build/records/overrange/spec/overrange/$$corner/post.log || exit 1; done && \
+	{ $(RECORD) "Samples at 0 V and at the supply and the normal samples around them, the bootstrap's terminal voltages there (also at ss, 1.32 V, -40 C), and the first hold after power-up at inputs of 0.45 V (the startup row's) and 0.75 V, extracted core, written by make overrange" \
+		build/records/overrange build/records/overrange_highv build/records/overrange_startup && \
+	for run in $$(ls -d build/records/overrange/spec/overrange/* build/records/overrange_highv/spec/overrange/*); do \
+		echo "== samples outside the range, $$(basename $$run)"; \
+		grep -h -e '^sample' -e '^largest stress' $$run/post.log || exit 1; done && \
 	echo "== rows" && grep -h '^row ' build/records/overrange.log; } > doc/records/overrange.txt
 
 # datasheet curves, extracted core; the spectrum comes from the model once its samples exist

@@ -261,6 +261,16 @@ def terminal_stress(devices, table):
     return stress
 
 
+def junction_stress(devices, table):
+    # largest |vdb| and |vsb| of each device over the record: the drain and source junctions to the
+    # substrate or well, which no oxide limit covers
+    stress = {}
+    for device, (drain, _, source, bulk) in devices.items():
+        vd, vs, vb = (column(table, node) for node in (drain, source, bulk))
+        stress[device] = {"vdb": float(np.max(np.abs(vd - vb))), "vsb": float(np.max(np.abs(vs - vb)))}
+    return stress
+
+
 def loop_gain(va, vb, ib):
     # Middlebrook's double injection: va driver side and vb load side with the
     # voltage injected, ib the probe source's current with the current injected
@@ -700,6 +710,11 @@ def run_nyquist(folder, vdd):
         for pair, value in pairs.items():
             figures[f"{device}_{pair}_v"] = value
     figures["stress_v"] = max(max(pairs.values()) for pairs in stress.values())
+    junctions = junction_stress(devices, table)
+    for device, pairs in junctions.items():
+        for pair, value in pairs.items():
+            figures[f"{device}_{pair}_v"] = value
+    figures["junction_v"] = max(max(pairs.values()) for pairs in junctions.values())
     _, gate, _, bulk = devices[MAIN_SWITCH]
     figures["gate_bulk_v"] = float(np.max(np.abs(column(table, gate) - column(table, bulk))))
     return figures

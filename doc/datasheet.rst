@@ -70,7 +70,8 @@ Ports and operating conditions
    * - vin
      - input
      - 0.35 to 0.75 V
-     - signal, from a source of 100 ohm or less
+     - signal, from a source of 100 ohm or less that takes a kick of up to 2.2 mA for about 200 ps
+       (0.46 pC) at each sampling edge
    * - vcm
      - input
      - 0.75 V
@@ -201,6 +202,18 @@ whenever the gate is boosted, so its oxide sees Vgs and Vgd, which stay at 1.2 V
      - 1.48
      - 1.53
      - 1.95
+
+Two figures are open (Known limits). With the input at the supply at ss, 1.32 V and -40 C,
+xoff_cascode's Vds reaches 1.67 V for about 1 ns at the start of every track (``make overrange``).
+xoff_cascode's drain junction on the boosted gate sees up to 1.95 V to vss within the rated range
+(junction_v of the near-Nyquist bench) and about 2.5 V with the input at the supply, while the kit
+documents a drain breakdown of 2.0 V or more at VGS = VBS = 0 and nothing above it. Until both are
+closed, vin should not be driven to the supply when the supply is above 1.2 V.
+
+At the sampling edge, for about 200 ps between p1a falling and p1b rising, xbottom grounds the
+capacitor's bottom plate while xinput still ties it to vin. The input source then carries up to
+2.2 mA (0.37 to 0.46 pC a sample at ff), and vin dips by up to 217 mV behind 100 ohm. S_bp has opened
+10 to 20 ps earlier, so the held value does not see it (review runs at ff, extracted core).
 
 The sampler stays linear over a wider range than the rated 0.35 to 0.75 V. The widest range around
 0.55 V in which the held values lie within 2 mV of a line and settle to 0.5 mV is below
@@ -821,6 +834,12 @@ These are the entries of signoff/pending, with their figures.
 - After a power-up with the clock low, the first held value is 18.5 mV off with the input at 0.75 V at
   ss_cold, against the 2 mV that the startup row allows at its 0.45 V input. One hold phase before the
   first sample charges the boost capacitor.
+- With the input at the supply at ss, 1.32 V and -40 C, xoff_cascode's Vds reaches 1.67 V for about
+  1 ns in every track, against the kit's 1.65 V.
+- xoff_cascode's drain junction on the boosted gate sees up to 1.95 V within the rated range and about
+  2.5 V with the input at the supply, where the kit documents 2.0 V at VGS = VBS = 0.
+- At the sampling edge the bootstrap draws up to 2.2 mA from vin for about 200 ps, and S_bp opens only
+  10 to 20 ps ahead of the dip that this leaves on vin.
 - The plan asked for S_in's resistance to be flat within 10 % over 0.3 to 0.8 V at ss_cold. It rises
   by 27 %, because of the body effect, while the tracking delay that the budget stands for moves by
   6.4 ps against 10 ps.

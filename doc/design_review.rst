@@ -6,8 +6,11 @@ reading later added R1 and R2. Gain boosting of the OTA's output cascodes change
 that change was reviewed by a reviewer who had no part in it, with schematic simulations (R3 to R7). The
 runs at the crossings of the specification's ranges, the mismatch runs at the slow corners and the drawn
 core added R8 to R11, and the real-number model R12. The bootstrapped input switch, the model with its
-whole noise and the review of the model's landing added R13 to R26. Each finding was checked against the
-plan, and a fix or the reason for none is given. No limit of the specification was eased.
+whole noise and the review of the model's landing added R13 to R26. The bootstrapped switch, as built,
+was then reviewed by a reviewer who had no part in it, with simulations of the extracted core (R27 to
+R29). That review did not cover mismatch, power-down, a clock stopped low, latch-up or a layout of the
+switch. Each finding was checked against the plan, and a fix or the reason for none is given. No limit
+of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +298,32 @@ plan, and a fix or the reason for none is given. No limit of the specification w
      - The switch is sized to what the budget stands for, a tracking delay that moves by under 10 ps
        (6.4 ps). The budget stays listed in signoff/pending.
      - ``make switch-ron``; nyquist_sndr at every corner.
+   * - R27
+     - Input at the supply at ss, 1.32 V, -40 C: in every track xoff_cascode's Vds reaches 1.67 V for
+       about 1 ns (1.62 V at ss, 1.32 V, 27 C and 1.61 V at tt, 1.32 V, -40 C), because off_mid charges
+       through the cascode in subthreshold while the gate is already at 2.51 V. No signoff corner has
+       ss or tt at 1.32 V, and the overrange record runs ss_cold and ff_hot only.
+     - moderate
+     - None in this cut, and listed in signoff/pending. Within the rated input range the largest
+       terminal voltage is 1.49 V. The datasheet states the case. A p1-gated precharge of off_mid from
+       vdd (about 1.59 V left) or a thick-oxide cascode are the candidates.
+     - ``make overrange``, which runs the overrange bench at ss_cold with the supply at 1.32 V too.
+   * - R28
+     - The stress figure reads Vgs, Vgd and Vds only. xoff_cascode's drain, an n+ junction on the boosted
+       gate, sees 1.95 V to vss at ff_hot in range, 1.98 V at 1.32 V and -40 C and 2.5 V with the input at
+       the supply, against the kit's BVDSS of 2.0 V at VGS = VBS = 0, the only drain figure it gives.
+     - moderate
+     - The near-Nyquist bench prints every bootstrap device's largest |Vdb| and |Vsb| (junction_v) for
+       the datasheet. No device change in this cut; listed in signoff/pending. A thick-oxide cascode
+       would move the junction to a device rated for it.
+     - junction_v of the nyquist bench at every corner; review runs at 1.32 V and -40 C.
+   * - R29
+     - Sampling edge at ff_cold, input 0.75 V: from p1ab rising until p1b pulls the gate down (about
+       200 ps) xbottom grounds the bottom plate while xinput still ties it to vin, so 2.2 mA flows through
+       the 100 ohm source, vin dips by 217 mV and 0.37 pC is drawn per sample (0.46 pC at ff_hot).
+       S_bp opens 10 to 20 ps ahead of the dip, a margin that rests on thresholds of one edge.
+     - moderate
+     - None in this cut, and listed in signoff/pending. The held error stays flat within 0.06 mV over
+       0.35 to 0.75 V at ff_cold, and the datasheet states the kick as a requirement on the driver.
+       Grounding the bottom plate from p1b rising, and releasing it on p1ab falling, would remove it.
+     - nyquist_sndr and linearity at every corner; review runs of the overrange bench at ff_cold.

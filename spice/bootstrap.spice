@@ -12,8 +12,9 @@ xboost top bottom cap_cmim w=30u l=30u  $ 1.35 pF
 
 * charge in hold
 * the bottom plate is held by p1ab: it stays grounded until p1a rises, so the gate charges from the
-* top plate without pulling the bottom plate below vss, and p1a's early fall brings the top plate
-* back to vdd before the gate is pulled down
+* top plate without pulling the bottom plate below vss. p1a's early fall pulls the bottom plate to
+* about 0.2 V and the top plate to within 0.07 V of vdd before p1b pulls the gate down, and until then
+* xbottom and xinput draw up to 2.2 mA from vin
 xcharge top gate vdd top sg13_lv_pmos w=3u l=0.13u  $ top plate back within 1 mV of vdd 6 ns into the hold at ss_cold
 xbottom bottom p1ab vss vss sg13_lv_nmos w=6u l=0.13u  $ bottom plate dips 80 mV at ff while the gate charges
 

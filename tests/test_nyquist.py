@@ -117,6 +117,26 @@ def test_stress_fails_on_a_missing_node():
         post.terminal_stress(small_devices(), table)
 
 
+def test_junctions_of_known_waveforms_in_both_orders():
+    devices = small_devices()
+    junctions = post.junction_stress(devices, stress_table(1.5, 0.4))
+    # xswitch: a 0.5 and vin 0.3 over its bulk on vss; xtop: drain gate 1.5 over its well on top -0.4
+    assert junctions["xswitch"] == pytest.approx({"vdb": 0.5, "vsb": 0.3})
+    assert junctions["xtop"] == pytest.approx({"vdb": 1.9, "vsb": 0.0})
+    junctions = post.junction_stress(devices, stress_table(0.4, 1.5))
+    assert junctions["xtop"] == pytest.approx({"vdb": 1.9, "vsb": 0.0})
+    table = stress_table(1.5, 0.4)
+    table["vss"] = np.full(5, -0.2)
+    assert post.junction_stress(devices, table)["xswitch"] == pytest.approx({"vdb": 0.7, "vsb": 0.5})
+
+
+def test_junctions_fail_on_a_missing_bulk():
+    table = stress_table(1.5, 0.4)
+    del table["vss"]
+    with pytest.raises(MeasureError):
+        post.junction_stress(small_devices(), table)
+
+
 # the nyquist bench's record
 
 def nyquist_record(path, harmonic, gate_peak=1.8, drop=None, holds=67):

@@ -73,8 +73,10 @@ Sequence
 At turn-on the gate charges from the top plate, and the return current needs a path to the bottom
 plate. p1ab keeps the bottom plate grounded until p1a rises, about 50 ps (ff) to 110 ps (ss_cold)
 after the gate passes vdd/2, and xinput then lifts it to vin. At the sampling edge p1a falls first,
-which grounds the bottom plate and takes the top plate and the gate back to about vdd while xtop is
-still on; p1b then pulls the gate down. Both orders keep the top plate from standing at vin plus vdd
+and xbottom pulls the bottom plate to about 0.2 V, which takes the top plate and the gate to within
+0.07 V of vdd while xtop is still on; p1b then pulls the gate down. For those 200 ps xinput still ties
+the bottom plate to vin, so xbottom and xinput draw up to 2.2 mA from the input source
+(doc/design_review.rst, R29). Both orders keep the top plate from standing at vin plus vdd
 above a grounded gate, which would put 1.67 V across xtop and xcharge at ff_hot
 (doc/notes/bootstrap-first-cut.rst).
 

@@ -251,18 +251,24 @@ input_range.txt
 
 overrange.txt
   ``make overrange``: bench/overrange.sp samples 0 V and the supply twice each among normal samples
-  of 0.35, 0.55 and 0.75 V, at ss_cold and ff_hot on the extracted core, and the power-up bench at the
-  same corners. recovery_mv is the worst difference of the sample after an overrange from the same
-  level's sample far from any (18 ns into hold), second_mv the one after that, and before_mv the
-  sample held while the input moves to the overrange level.
+  of 0.35, 0.55 and 0.75 V, at ss_cold and ff_hot and at ss, 1.32 V, -40 C, on the extracted core,
+  and the power-up bench at ss_cold and ff_hot with inputs of 0.45 V (the startup row's) and 0.75 V.
+  recovery_mv is the worst difference of the sample after an overrange from the same level's sample
+  far from any (18 ns into hold), second_mv the one after that, and before_mv the sample held while
+  the input moves to the overrange level.
 
-  The next sample recovers to within 0.022 mV at both corners, and the sample held while the input
+  The next sample recovers to within 0.022 mV at every corner, and the sample held while the input
   moves to a rail moves by at most 0.043 mV (ff_hot). The summing node peaks at 1.37 V after a 0 V
   sample, 0.29 V above the supply at ss_cold, and falls to 0.23 V after a supply sample, while out
-  clips between 0.014 and 1.27 V. The bootstrap's largest terminal voltage with its input at a rail is
-  1.53 V (xrequest_off, Vds, ff_hot), inside the 1.65 V of the kit. With the earlier transmission gate the
-  held sample moved by 0.33 mV at ff_hot while the input went to 0 V, since that gate's PMOS well
-  followed vin and was forward-biased from plate A.
+  clips between 0.014 and 1.28 V. The bootstrap's largest terminal voltage with its input at a rail is
+  1.43 V at ss_cold and 1.53 V at ff_hot, but 1.67 V at ss, 1.32 V, -40 C (xoff_cascode, Vds, for
+  about 1 ns at the start of each track), which is over the kit's 1.65 V and listed in
+  signoff/pending. With the earlier transmission gate the held sample moved by 0.33 mV at ff_hot while
+  the input went to 0 V, since that gate's PMOS well followed vin and was forward-biased from plate A.
 
-  The first held value after power-up is -0.06 mV off at ss_cold and 0.19 mV off at ff_hot. Before
-  the bootstrap had its start-up sense pair it was about 300 mV off (doc/notes/bootstrap-start-up.rst).
+  The first held value after power-up is -0.06 mV off at ss_cold and 0.19 mV off at ff_hot with a
+  0.45 V input, and -0.19 mV off at ff_hot with 0.75 V, but 18.5 mV off at ss_cold with 0.75 V: the
+  start-up sense pair gives the boost capacitor only a partial charge in track, so the startup row,
+  which this record runs at 0.75 V too, is missed there and the case is listed in signoff/pending.
+  Before the bootstrap had its start-up sense pair it was about 300 mV off
+  (doc/notes/bootstrap-start-up.rst).

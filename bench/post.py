@@ -739,7 +739,8 @@ def run_noise(folder, temperature):
     frequency = float(column(gains, "frequency").real[0])
     gain = abs(complex(column(gains, "gain")[0]))
     capacitance = 1 / (2 * math.pi * frequency * abs(complex(column(gains, "transimpedance")[0])))
-    if not 1 <= gain < 1.5 or not 0.5e-12 < capacitance < 2e-12:
+    # wide enough for a sampling capacitor a tenth of the design's, narrow enough to catch a wrong probe
+    if not 1 <= gain < 3 or not 0.05e-12 < capacitance < 10e-12:
         raise MeasureError(f"noise gain {gain:.4f} or Cs {capacitance * 1e12:.4f} pF out of range")
 
     # x follows out in track, and the charge probe weighs x by the noise gain

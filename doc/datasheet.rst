@@ -178,14 +178,14 @@ The largest is the request line of the start-up pair (xrequest_off, Vds), which 
 0.16 V at turn-on. The switch's gate-to-bulk voltage is given beside it. Its channel is inverted
 whenever the gate is boosted, so its oxide sees Vgs and Vgd, which stay at 1.2 V or less.
 
-.. list-table:: Bootstrap terminal voltages (V)
+.. list-table:: Bootstrap terminal voltages (V), extracted core
    :header-rows: 1
-   :widths: 16 30 30 24
+   :widths: 20 26 28 26
 
    * - Corner
-     - Largest, near-Nyquist run
-     - Largest, input at 0 V and at vdd (``make overrange``)
-     - Switch gate to bulk
+     - Largest Vgs, Vgd or Vds, near-Nyquist run (bootstrap_stress)
+     - Largest Vgs, Vgd or Vds, input at 0 V and at vdd (``make overrange``)
+     - Boosted gate to vss, near-Nyquist run (the switch's gate to bulk, xoff_cascode's drain junction)
    * - tt
      - 1.35
      - not run
@@ -202,6 +202,10 @@ whenever the gate is boosted, so its oxide sees Vgs and Vgd, which stay at 1.2 V
      - 1.48
      - 1.53
      - 1.95
+   * - ss, 1.32 V, -40 C
+     - not run
+     - 1.67
+     - not run
 
 Two figures are open (Known limits). With the input at the supply at ss, 1.32 V and -40 C,
 xoff_cascode's Vds reaches 1.67 V for about 1 ns at the start of every track (``make overrange``).
@@ -300,8 +304,8 @@ Results
 
 Every row below is the worst value at each corner from ``signoff run signoff/karsett.toml`` and
 ``signoff run signoff/core.toml`` in ``.ci/run``. The core (OTA, boosters and bias generator) is
-simulated from its extracted layout with Magic's wiring capacitance, and the sampler and the clock
-generator from their schematics with junction areas and estimated wire loads; signoff labels the
+simulated from its extracted layout with Magic's wiring capacitance, and the sampler with the
+bootstrap and the clock generator from their schematics with junction areas and estimated wire loads; signoff labels the
 karsett rows "on the schematic" for that reason. The model rows come from the real-number model with
 parameters from block simulations on the same netlists, and output noise is an estimate from .noise
 plus kT/C. A stretch row gates nothing. Rows of signoff/core.toml run on the core alone after DRC and
@@ -323,136 +327,157 @@ LVS.
    * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 150 MHz
      - extracted core, sampler and clkgen schematics
-     - 236.9
-     - 255.9
-     - 188.2
-     - 220.9
+     - 238.5
+     - 257.3
+     - 189.3
+     - 222.1
    * - Phase margin, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 68.63
+     - 68.51
      - 66.11
-     - 70.50
-     - 67.98
+     - 70.44
+     - 67.83
    * - Phase margin of the unity-gain loop in the track phase, input at 0.35, 0.55 and 0.75 V
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 73.34
-     - 68.70
-     - 74.50
-     - 78.05
+     - 71.62
+     - 65.97
+     - 71.71
+     - 76.81
    * - Held value 18 ns into hold against a 200 ns hold, 0.35 V to 0.75 V step and back, then 0.55 V, whole circuit
      - at most 0.5 mV
      - extracted core, sampler and clkgen schematics
-     - 0.002507
-     - 0.005199
-     - 0.007517
-     - 0.01068
+     - 0.001910
+     - 0.005154
+     - 0.002283
+     - 0.005838
    * - Held samples against a straight-line fit, 100 cycles at 25 MS/s, 200 mV-peak sine at 0.55 V
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - 0.03475
-     - 0.3766
-     - 0.08999
-     - 0.006632
+     - 0.005334
+     - 0.007464
+     - 0.01204
+     - 0.004617
    * - Held samples against a straight-line fit, typical corner alone
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - 0.03475
+     - 0.005334
      - 
      - 
      - 
    * - Untrimmed input-referred offset, mean and 3 sigma of fixed-seed mismatch at typical
      - at least -8, at most 8 mV
      - extracted core, sampler and clkgen schematics
-     - -0.1300
+     - -0.1305
      - 
      - 
      - 
    * - Supply current at 25 MS/s
      - at most 1.1 mA
      - extracted core, sampler and clkgen schematics
-     - 0.6665
+     - 0.6709
      - 
      - 
      - 
    * - Real-number model against the transistors, held value on the step bench
      - at most 1 mV
      - model, parameters from the extracted core
-     - 0.008876
-     - 0.01214
-     - 0.01063
-     - 0.009670
+     - 0.002972
+     - 0.004067
+     - 0.004136
+     - 0.008375
    * - SNDR on the model, 1024 samples, near-Nyquist tone (stretch)
      - at least 54 dB
      - model, parameters from the extracted core
      - 
-     - 40.83
+     - 53.72
      - 52.12
      - 
    * - Integrated output noise, an estimate from .noise plus kT/C (stretch)
      - at most 150 uVrms
      - estimate from .noise plus kT/C, extracted core
-     - 321.3
-     - 281.2
-     - 342.8
-     - 365.7
+     - 325.7
+     - 291.5
+     - 350.2
+     - 368.8
    * - Settling, 18 ns against 200 ns of hold, every one of 10 fixed-seed mismatch samples
      - at most 0.5 mV
      - extracted core, sampler and clkgen schematics
      - 
-     - 0.01103
-     - 0.007761
+     - 0.01573
+     - 0.005684
      - 
    * - Held values 18 ns into hold against a line through the step bench's five input levels, every one of 10 mismatch samples
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
      - 
-     - 0.01633
-     - 0.006928
+     - 0.002603
+     - 0.009852
      - 
    * - Loop unity-gain frequency in hold at the held value where the switches are most resistive
      - at least 150 MHz
      - extracted core, sampler and clkgen schematics
-     - 237.3
-     - 258.2
-     - 190.0
-     - 223.0
+     - 238.9
+     - 260.0
+     - 191.3
+     - 224.5
    * - Phase margin in hold at the held value where the switches are most resistive
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 69.13
-     - 65.16
-     - 70.32
-     - 68.23
+     - 69.02
+     - 65.19
+     - 70.27
+     - 68.10
    * - Phase margin of the booster loop around the output NMOS cascode, hold phase
      - at least 45 deg
      - extracted core, sampler and clkgen schematics
      - 53.26
-     - 51.41
+     - 51.40
      - 55.53
-     - 53.53
+     - 53.52
    * - Phase margin of the booster loop around the output PMOS cascode, hold phase
      - at least 45 deg
      - extracted core, sampler and clkgen schematics
      - 57.51
-     - 59.47
+     - 59.49
      - 61.41
-     - 55.51
+     - 55.50
    * - First held value, 120 ns after a 100 ns supply ramp, against the input
      - at least -2, at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - -0.003415
-     - 0.05503
-     - -0.03114
-     - 0.1774
+     - -0.1392
+     - -0.06016
+     - -0.1883
+     - 0.1868
+   * - Model against the transistors, largest difference over 64 held samples of a 12.1 MHz tone, no fitted delay
+     - at most 1 mV
+     - model, parameters from the extracted core
+     - 0.1109
+     - 0.3338
+     - 0.2358
+     - 0.1159
+   * - SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless transient, so distortion only
+     - at least 60 dB
+     - extracted core, sampler and clkgen schematics
+     - 76.84
+     - 73.73
+     - 69.82
+     - 79.26
+   * - Largest |Vgs|, |Vgd| and |Vds| of any device of the bootstrapped switch over the near-Nyquist run (SG13G2 Process Specification, NMOS and PMOS sections)
+     - at most 1.65 V
+     - extracted core, sampler and clkgen schematics
+     - 1.348
+     - 1.210
+     - 1.223
+     - 1.484
    * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V, extracted core
      - at least 150 MHz
      - extracted core alone
-     - 236.9
-     - 255.9
-     - 188.2
-     - 220.9
+     - 238.5
+     - 257.3
+     - 189.3
+     - 222.1
    * - Largest distance from N+ active outside an n-well to a substrate tie (LU.b), own measurement
      - at most 20 um
      - drawn core
@@ -695,65 +720,85 @@ writes the parameters for each corner into model/params/.
      - 0.9481
      - 0.9384
    * - Loop UGF in hold, 0.55 V (MHz)
-     - 236.9
-     - 256.5
-     - 189.4
-     - 222.7
+     - 238.5
+     - 258.2
+     - 190.7
+     - 224.1
    * - Phase margin in hold (deg)
-     - 69.27
+     - 69.16
      - 66.11
-     - 70.50
-     - 68.31
+     - 70.44
+     - 68.19
    * - Loop UGF in track (MHz)
-     - 127.1
-     - 132.3
-     - 96.90
-     - 127.0
+     - 126.6
+     - 127.5
+     - 96.02
+     - 126.6
    * - Phase margin in track (deg)
-     - 74.14
-     - 75.66
-     - 76.52
-     - 78.11
+     - 71.64
+     - 66.01
+     - 71.74
+     - 76.82
    * - Slew rate in hold (falling) (V/us)
-     - 406.3
-     - 371.2
-     - 373.6
-     - 402.5
+     - 469.1
+     - 442.0
+     - 435.7
+     - 446.4
    * - Slew rate in track (rising) (V/us)
-     - 665.0
-     - 248.9
-     - 339.6
-     - 938.2
-   * - Residual offset with charge injection (mV)
-     - -0.05057
-     - 0.01339
-     - -0.1116
-     - 0.1268
-   * - clk rise to p1a fall (sampling instant) (ns)
-     - 0.4198
-     - 0.6451
-     - 0.6393
-     - 0.2816
+     - 679.2
+     - 236.7
+     - 348.7
+     - 929.3
+   * - Residual offset with charge injection, at 0.45 V (mV)
+     - -0.04677
+     - 0.008648
+     - -0.1124
+     - 0.1518
+   * - Held value, input at vss (V)
+     - 0.04463
+     - 0.03772
+     - 0.05382
+     - 0.05215
+   * - Held value, input at vdd (V)
+     - 1.135
+     - 1.024
+     - 1.006
+     - 1.247
+   * - kT/C noise at out (uVrms)
+     - 65.62
+     - 55.07
+     - 68.25
+     - 75.67
+   * - OTA and other switches' noise at out (uVrms)
+     - 319.1
+     - 286.3
+     - 343.5
+     - 361.0
+   * - clk rise to the sampling instant (S_bp off) (ns)
+     - 0.3665
+     - 0.5961
+     - 0.5749
+     - 0.2126
    * - clk rise to p2 rise (hold start) (ns)
-     - 0.9808
-     - 1.407
-     - 1.509
-     - 0.7685
+     - 1.070
+     - 1.512
+     - 1.648
+     - 0.8469
    * - clk fall to p2 fall (ns)
-     - 0.3678
-     - 0.5186
-     - 0.5532
-     - 0.2875
+     - 0.3261
+     - 0.4641
+     - 0.4923
+     - 0.2524
    * - clk fall to p1a rise (ns)
-     - 0.9521
-     - 1.430
-     - 1.479
-     - 0.7302
+     - 0.8359
+     - 1.239
+     - 1.289
+     - 0.6333
    * - Input network resistance, vin 0.35 to 0.75 V (ohm)
-     - 800.5 to 847.8
-     - 743.9 to 1114
-     - 1003 to 1118
-     - 868.1 to 872.9
+     - 718.7 to 720.4
+     - 637.6 to 640.7
+     - 855.4 to 858.4
+     - 794.8 to 796.0
    * - OTA gain, out 0.35 to 0.75 V (dB)
      - 77.49 to 78.11
      - 75.61 to 77.84

@@ -265,6 +265,20 @@ def test_kt_over_c_follows_temperature_and_capacitance(tmp_path):
     assert hot["ktc_uvrms"] == pytest.approx(math.sqrt(post.BOLTZMANN * 358.15 * 1.05 / 1.1e-12) * 1e6, rel=1e-3)
 
 
+def test_small_sampling_capacitor_keeps_its_kt_over_c(tmp_path):
+    noise_folder(str(tmp_path), capacitance=0.1e-12)
+    small = post.run_noise(str(tmp_path), 27.0)
+    assert small["cs_pf"] == pytest.approx(0.1, rel=1e-6)
+    assert small["ktc_uvrms"] == pytest.approx(65.96 * math.sqrt(10), rel=1e-3)
+
+
+def test_capacitance_off_by_orders_fails(tmp_path):
+    for capacitance in (1e-15, 1e-9):
+        noise_folder(str(tmp_path), capacitance=capacitance)
+        with pytest.raises(post.MeasureError):
+            post.run_noise(str(tmp_path), 27.0)
+
+
 def test_missing_track_record_fails(tmp_path):
     noise_folder(str(tmp_path))
     os.remove(tmp_path / "noise_track.raw")

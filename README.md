@@ -1,9 +1,9 @@
 # Karsett
 
 Karsett is a 25 MS/s single-ended track-and-hold on IHP SG13G2, the input stage of a 10-bit SAR ADC.
-From one 1.2 V supply it samples a 0.35 to 0.75 V input on a 1 pF MIM capacitor with bottom-plate
-sampling, flips the capacitor around a single-stage folded-cascode OTA and drives the ADC's 0.5 pF
-sampling capacitor. The output must settle to within 0.5 mV by the end of each 18 ns hold phase.
+From one 1.2 V supply it samples a 0.35 to 0.75 V input through a bootstrapped switch onto a 1 pF MIM
+capacitor with bottom-plate sampling, flips the capacitor around a single-stage folded-cascode OTA and
+drives the ADC's 0.5 pF sampling capacitor. The output must settle to within 0.5 mV by the end of each 18 ns hold phase.
 
 ```
  vin --100R-- S_in(p1) --A--||Cs 1 pF||--X--------------+-- inn
@@ -29,7 +29,8 @@ device.
 | ota.spice | ota inp inn out vbn vbnc vbp vbpc vdd vss | folded cascode: NMOS pair on a plain tail, PMOS folding sources and cascodes, wide-swing cascode NMOS mirror, output cascodes gain-boosted by two small folded-cascode amplifiers |
 | bias.spice | bias iref vbn vbnc vbp vbpc vdd vss | wide-swing cascode bias from a 20 uA reference, start-up device, 0.6 pF decoupling on each line |
 | core.spice | core inp inn out iref vdd vss | ota and bias, the cell to be drawn |
-| sampler.spice | sampler vin x out p1 p1b p1a p1ab p2 p2b vdd vss | 1 pF cap_cmim, transmission gates S_in, S_bp and S_fb, wire loads |
+| bootstrap.spice | bootstrap vin a p1 p1b p1ab vdd vss | S_in: a 40 um NMOS whose gate a 1.35 pF cap_cmim holds one boost above vin in track, the devices that keep every terminal pair within the supply, a start-up sense pair |
+| sampler.spice | sampler vin x out p1 p1b p1a p1ab p2 p2b vdd vss | 1 pF cap_cmim, the bootstrapped S_in, transmission gates S_bp and S_fb, wire loads |
 | clkgen.spice | clkgen clk p1 p1b p1a p1ab p2 p2b vdd vss | non-overlapping phases, p1a advanced for the bottom-plate switch, matched true and complement drivers |
 | karsett.spice | karsett vin vcm out clk iref vdd vss | top level |
 
@@ -37,9 +38,9 @@ device.
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
-| vin | input | 0.35 to 0.75 V | signal (benches: 100 ohm source) |
-| vcm | input | 0.75 V | OTA common mode (benches: 1 kohm source) |
-| out | output | 0.35 to 0.75 V held, vcm in track | to the ADC's 0.5 pF sampling capacitor |
+| vin | input | 0.35 to 0.75 V | signal (benches: 100 ohm source); takes up to 2.2 mA for 200 ps at each sampling edge |
+| vcm | input | 0.75 V | OTA common mode, driven through 320 ohm or less (benches: 1 kohm source) |
+| out | output | 0.35 to 0.75 V held, vcm in track | to the ADC's 0.5 pF sampling capacitor, connected from 1.7 ns after clk rises and released by clk's fall |
 | clk | input | 0 / vdd, 25 MHz, 50 % | high requests hold (benches: 100 ps edges through 100 ohm) |
 | iref | input | 20 uA into the pin | bias reference |
 | vdd, vss | supply | 1.08 to 1.32 V, 0 V | -40 to 85 C |
@@ -55,45 +56,65 @@ The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 188.2 MHz | ss_hot, 0.35 V |
+| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 189.3 MHz | ss_hot, 0.35 V |
 | Phase margin, hold | at least 60 deg | 66.1 deg | ss_cold, 0.55 V |
-| Phase margin, track | at least 60 deg | 68.7 deg | ss_cold, 0.35 V |
-| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.011 mV | ff_hot |
-| Linearity, held samples against a fit, every corner | at most 2 mV | 0.38 mV | ss_cold |
-| Linearity at tt | at most 2 mV | 0.035 mV | tt |
-| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.13 to 0.053 mV | tt |
-| Supply current at 25 MS/s, with iref | at most 1.1 mA | 0.667 mA | tt |
-| Settling over 10 mismatch samples at ss_cold and ss_hot (own) | at most 0.5 mV | 0.011 mV | ss_cold |
-| Step bench's held values against a line through its five input levels, 10 mismatch samples at ss_cold and ss_hot (own) | at most 2 mV | 0.016 mV | ss_cold |
-| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 190.0 MHz | ss_hot |
+| Phase margin, track | at least 60 deg | 66.0 deg | ss_cold, 0.35 V |
+| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.0058 mV | ff_hot |
+| Linearity, held samples against a fit, every corner | at most 2 mV | 0.012 mV | ss_hot |
+| Linearity at tt | at most 2 mV | 0.0053 mV | tt |
+| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.13 to 0.061 mV | tt |
+| Supply current at 25 MS/s, with iref | at most 1.1 mA | 0.671 mA | tt |
+| Settling over 10 mismatch samples at ss_cold and ss_hot (own) | at most 0.5 mV | 0.016 mV | ss_cold |
+| Step bench's held values against a line through its five input levels, 10 mismatch samples at ss_cold and ss_hot (own) | at most 2 mV | 0.0099 mV | ss_hot |
+| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 191.4 MHz | ss_hot |
 | Phase margin at 0.6 V (own) | at least 60 deg | 65.2 deg | ss_cold |
 | Booster loop margin, output NMOS cascode (own) | at least 45 deg | 51.4 deg | ss_cold, 0.75 V |
 | Booster loop margin, output PMOS cascode (own) | at least 45 deg | 55.5 deg | ff_hot, 0.35 V |
-| First held value, 120 ns after a 100 ns supply ramp (own) | within 2 mV | 0.18 mV | ff_hot |
-| Model against transistors, held values of the step bench | at most 1 mV | 0.012 mV | ss_cold |
-| SNDR on the model, 1024 samples, 12.4 MHz (stretch) | at least 54 dB | 40.8 dB, unmet | ss_cold |
-| Output noise, estimate from .noise plus kT/C (stretch) | at most 150 uVrms | 366 uVrms, unmet | ff_hot |
+| First held value, 120 ns after a 100 ns supply ramp (own) | within 2 mV | -0.19 mV | ss_hot |
+| SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless, so distortion only (own) | at least 60 dB | 69.8 dB | ss_hot |
+| Largest Vgs, Vgd or Vds of a bootstrap device over that run (own) | at most 1.65 V | 1.48 V | ff_hot |
+| Model against transistors, held values of the step bench | at most 1 mV | 0.0084 mV | ff_hot |
+| Model against transistors, 64 held samples of the 12.1 MHz tone, no fitted delay (own) | at most 1 mV | 0.33 mV | ss_cold |
+| SNDR on the model with the whole noise, 1024 samples, 12.4 MHz (stretch) | at least 54 dB | 52.1 dB, unmet | ss_hot |
+| Output noise, estimate from .noise plus kT/C (stretch) | at most 150 uVrms | 369 uVrms, unmet | ff_hot |
 
 The datasheet, with every row at every corner, the headroom, poles, noise and model tables and the
 curves, is doc/datasheet.rst. Rows that are not met and budgets of the plan that are missed are
 listed in signoff/pending, which `make test` prints. The OTA's output cascodes are gain-boosted,
 because a plain folded cascode reaches only about 45 dB in this kit at 1.08 V (doc/notes/ota-dc-gain.rst).
 The design review and its coverage are in doc/design_review.rst, and the records made outside the
-check (crossings of the specification's ranges, headroom, junctions) in doc/records/.
+check (crossings of the specification's ranges, headroom, junctions, the input switch, the ADC's load
+window, the input range and overrange) in doc/records/.
+
+The input switch S_in is bootstrapped (spice/bootstrap.spice), which takes the transistors' SNDR near
+Nyquist from 40.5 to 73.7 dB at ss_cold (`make switch-sndr`, doc/records/switch_sndr.txt). The
+output noise now sets the near-Nyquist SNDR at every corner: the model, which counts the whole noise
+estimate, gives 51.7 to 53.7 dB (`make spectra`). The ADC may connect its sampling capacitor from
+1.7 ns after clk rises and must release it by clk's fall; the vcm source must be 320 ohm or less; and
+the first valid sample after power-up follows one hold phase (doc/datasheet.rst). Nine open items,
+among them three of the bootstrap's found by its review (a 1.67 V stress with the input at a 1.32 V
+supply at -40 C, the 1.95 V drain junction on the boosted gate and a 2.2 mA kick into vin at each
+sampling edge), stand in signoff/pending.
 
 ## Model
 
 model/karsett.sv is a real-number SystemVerilog model of the whole track-and-hold, run by Icarus
-Verilog (`iverilog -g2012`). It covers the signal-dependent tracking delay, kT/C noise, slewing,
-GBW-limited settling, the finite gain referred to vcm and the residual offset. Its parameters come
-from block simulations that bench/model.py makes at each corner on the same netlists (the extracted
-core), and the same bench compares it with the transistors on the step bench's stimulus
-(model_agreement). model/params/ holds the parameter file of each corner, written by `make spectra`
-with bench/model.py. The planted fault sampling_cap_length (a sampling capacitor drawn a tenth as long)
-moves the model's capacitance, feedback factor and kT/C noise (1.00 to 0.10 pF, 0.943 to 0.629 and
-66 to 254 uVrms at tt) and fails the loop_ugf row (138 MHz at ss_hot). Those figures are from the
-model bench at tt and the loop bench at ss_hot, run by hand with signoff sim on a copy with the patch
-applied (extracted core); signoff run's fault check shows the row failing.
+Verilog (`iverilog -g2012`). It covers the signal-dependent tracking delay, slewing, GBW-limited
+settling, the finite gain referred to vcm, the residual offset, the output's limits and the whole
+noise estimate: kT/C at the sampling instant and the rest of the noise bench's estimate (the OTA in
+hold and track and the switches) as a second seeded term. Its parameters come from block simulations
+that bench/model.py makes at each corner on the same netlists (the extracted core), the sampling
+instant among them, taken where S_bp stops taking charge on input ramps. The same bench compares the
+model with the transistors on the step bench's stimulus (model_agreement) and on 64 held samples of a
+12.1 MHz tone with no fitted delay (model_agreement_sine), with the noise off. model/params/ holds the
+parameter file of each corner, written by `make spectra` with bench/model.py. The planted fault
+sampling_cap_length (a sampling capacitor drawn a tenth as long) moves the model's capacitance,
+feedback factor and noise at tt (1.00 to 0.10 pF, 0.943 to 0.629, kT/C from 66 to 237 uVrms and the
+whole noise from 326 to 544 uVrms, so its near-Nyquist SNDR falls from 52.7 to 48.3 dB) and fails the
+loop_ugf row (138 MHz at ss_hot).
+Those figures are from the model bench at tt and the loop bench at ss_hot, run by hand with signoff
+sim on a copy with the patch applied (extracted core); signoff run's fault check shows the row
+failing.
 
 There is no synthesised logic in Karsett. The clock generator is transistor-level by the
 specification, so no logic bench, reset test or OpenROAD flow applies.
@@ -113,7 +134,7 @@ measurement of two of the kit's rules (layout/rules.py).
 |---|---|
 | Size | 117.7 um by 55.0 um, 6474.6 um2 |
 | Extracted wiring capacitance | 478.1 fF |
-| Loop UGF, extracted core, worst corner | 188.2 MHz (ss_hot, 0.35 V) |
+| Loop UGF, extracted core, worst corner | 189.3 MHz (ss_hot, 0.35 V) |
 | Largest distance from N+ active to a substrate tie (LU.b, own) | 14.35 um, against 20 um |
 | Wide-metal spacing, smallest margin (own) | 0 um, no violation |
 
@@ -135,10 +156,12 @@ ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only 
     make test    # layout, measurement tests, then signoff run on each configuration, then signoff/pending
 
 `make crossings`, `make junctions`, `make headroom`, `make headroom-nodes`, `make headroom-mismatch`,
-`make poles`, `make noise`, `make spectra`, `make model-sine` and `make smallstep` write the records in
-doc/records/, and `make plots` the datasheet's curves in doc/plots/. `.ci/run` installs the Python
+`make poles`, `make noise`, `make spectra`, `make model-sine`, `make smallstep`, `make switch-ron`,
+`make switch-sndr`, `make load-timing`, `make input-range` and `make overrange` write the records in
+doc/records/, and `make plots` the datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib,
+which .ci/run does not install, since the check draws no plots). `.ci/run` installs the Python
 packages, checks for the tools and runs `make test`. On the 8-core design machine a whole `.ci/run` in a
-fresh clone with an empty HOME took 586 s (72 CPU-minutes, most of them in the linearity, step, offset
-and model benches on the extracted core), and both configurations gave SIGNOFF PASS, with the two
-stretch rows printed as missed. A 2-core machine was not measured; at the same CPU time it would need
-about 36 minutes.
+fresh clone with an empty HOME took 1026 s (about 115 CPU-minutes by the run folders' times, most of
+them in the model, linearity, step and near-Nyquist benches on the extracted core), and both
+configurations gave SIGNOFF PASS, with the two stretch rows printed as missed. A 2-core machine was not
+measured; at the same CPU time it would need about an hour.

@@ -161,7 +161,7 @@ ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only 
 doc/records/, and `make plots` the datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib,
 which .ci/run does not install, since the check draws no plots). `.ci/run` installs the Python
 packages, checks for the tools and runs `make test`. On the 8-core design machine a whole `.ci/run` in a
-fresh clone with an empty HOME took 1026 s (about 115 CPU-minutes by the run folders' times, most of
+fresh clone with an empty HOME took 900 s (about 100 CPU-minutes by the run folders' times, most of
 them in the model, linearity, step and near-Nyquist benches on the extracted core), and both
 configurations gave SIGNOFF PASS, with the two stretch rows printed as missed. A 2-core machine was not
 measured; at the same CPU time it would need about an hour.

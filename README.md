@@ -164,4 +164,4 @@ packages, checks for the tools and runs `make test`. On the 8-core design machin
 fresh clone with an empty HOME took 900 s (about 100 CPU-minutes by the run folders' times, most of
 them in the model, linearity, step and near-Nyquist benches on the extracted core), and both
 configurations gave SIGNOFF PASS, with the two stretch rows printed as missed. A 2-core machine was not
-measured; at the same CPU time it would need about an hour.
+measured; at the same CPU time it would need about 50 minutes.

@@ -240,7 +240,7 @@ earlier transmission gate gave the same ranges.
      - 0.20 to 1.00 V (1.00 V is the end of the staircase)
 
 After a sample at 0 V or at the supply the next sample is within 0.022 mV of the same level's sample
-far from the overrange at ss_cold and ff_hot (``make overrange``). X then peaks at 1.37 V and out clips
+far from the overrange at ss_cold and ff_hot (``make overrange``, extracted core). X then peaks at 1.37 V and out clips
 between 0.014 and 1.27 V.
 
 Timing
@@ -249,7 +249,7 @@ Timing
 clk is the only timing input. A rising edge opens p1a, then p1, then raises p2 (hold). A falling edge
 lowers p2, then raises p1 and p1a (track). The delays from the clk edges to the phases at each corner
 are the model's timing parameters (table under Model). At tt, S_bp stops taking charge 0.37 ns after
-clk rises, 0.07 ns before p1a crosses vdd/2 (the model bench's ramps on the transistors), and the hold
+clk rises, 0.07 ns before p1a crosses vdd/2 (the model bench's ramps on the transistors, extracted core), and the hold
 starts 1.07 ns after clk rises.
 
 At every corner and at the crossings of the specification's ranges, p1a falls at least 180 ps ahead
@@ -262,7 +262,8 @@ After the supply comes up (100 ns ramp) with the clock low, the first hold 120 n
 0.19 mV of a 0.45 V input (startup row, extracted core), so the bias generator and the boosters start
 by themselves within 120 ns. The boost capacitor is charged only in hold. In the first track after
 power-up the start-up sense pair gives it a partial charge, which passes low inputs but not high ones,
-and at ss_cold with the input at 0.75 V the first held value is 18.5 mV off (``make overrange``). The
+and at ss_cold with the input at 0.75 V the first held value is 18.5 mV off (``make overrange``,
+extracted core). The
 first valid sample after power-up must therefore follow at least one hold phase.
 
 Load window

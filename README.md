@@ -87,7 +87,7 @@ check (crossings of the specification's ranges, headroom, junctions, the input s
 window, the input range and overrange) in doc/records/.
 
 The input switch S_in is bootstrapped (spice/bootstrap.spice), which takes the transistors' SNDR near
-Nyquist from 40.5 to 73.7 dB at ss_cold (`make switch-sndr`, doc/records/switch_sndr.txt). The
+Nyquist from 40.5 to 73.7 dB at ss_cold (`make switch-sndr`, extracted core, doc/records/switch_sndr.txt). The
 output noise now sets the near-Nyquist SNDR at every corner: the model, which counts the whole noise
 estimate, gives 51.7 to 53.7 dB (`make spectra`). The ADC may connect its sampling capacitor from
 1.7 ns after clk rises and must release it by clk's fall; the vcm source must be 320 ohm or less; and

@@ -36,8 +36,8 @@ xhold_pb hold p1 hold_stack vdd sg13_lv_pmos w=1.2u l=0.2u  $ series pair
 
 * p1a request
 * p1a falls straight from the clock, ahead of the late clock, and rises only after p1 is up
-xadvance_na advance_n clock_n advance_stack vss sg13_lv_nmos w=1.1u l=0.13u  $ series pair; p2-to-p1a gap 0.78 ns at ss_cold
-xadvance_nb advance_stack p1 vss vss sg13_lv_nmos w=1.1u l=0.13u  $ as above
+xadvance_na advance_n clock_n advance_stack vss sg13_lv_nmos w=1.65u l=0.13u  $ series pair; p2-to-p1a gap 0.78 ns at ss_cold under S_bp's 40 um
+xadvance_nb advance_stack p1 vss vss sg13_lv_nmos w=1.65u l=0.13u  $ as above
 xadvance_pa advance_n clock_n vdd vdd sg13_lv_pmos w=0.7u l=0.13u  $ sets the sampling edge; one stage from the clock
 xadvance_pb advance_n p1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u  $ parallel pair
 
@@ -93,9 +93,9 @@ xp1a_lock1_n p1a_comp0 p1a_true0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ weak cro
 xp1a_lock1_p p1a_comp0 p1a_true0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
 xp1a_lock2_n p1a_true0 p1a_comp0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as above
 xp1a_lock2_p p1a_true0 p1a_comp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
-xp1a_out_n p1a p1a_true0 vss vss sg13_lv_nmos w=0.7u l=0.13u  $ 100 ps edges into 15 fF at tt
-xp1a_out_p p1a p1a_true0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ ratio trimmed for equal crossings at both edges
-xp1ab_out_n p1ab p1a_comp0 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ p1ab also drives the bootstrap's 6 um bottom-plate switch
-xp1ab_out_p p1ab p1a_comp0 vdd vdd sg13_lv_pmos w=2.1u l=0.13u  $ as the nmos
+xp1a_out_n p1a p1a_true0 vss vss sg13_lv_nmos w=1.05u l=0.13u  $ S_bp's 40 um nmos
+xp1a_out_p p1a p1a_true0 vdd vdd sg13_lv_pmos w=1.8u l=0.13u  $ ratio trimmed for equal crossings at both edges
+xp1ab_out_n p1ab p1a_comp0 vss vss sg13_lv_nmos w=2.25u l=0.13u  $ S_bp's pmos and the bootstrap's 6 um bottom-plate switch
+xp1ab_out_p p1ab p1a_comp0 vdd vdd sg13_lv_pmos w=3.15u l=0.13u  $ as the nmos
 
 .ends clkgen

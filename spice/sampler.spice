@@ -11,8 +11,8 @@ xin vin a p1 p1b p1ab vdd vss bootstrap
 
 * bypass switch
 * keep the pmos well on vdd: x is kicked to about 1.06 V at the p2 edge and must never see a forward junction
-xbp_n x p1a out vss sg13_lv_nmos w=10u l=0.13u ng=2  $ equal to the pmos so their charge into x cancels
-xbp_p x p1ab out vdd sg13_lv_pmos w=10u l=0.13u ng=2  $ 843 ohm at 0.75 V ss_cold
+xbp_n x p1a out vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 4 x the first cut for the track loop's margin under the larger ota gm
+xbp_p x p1ab out vdd sg13_lv_pmos w=36u l=0.13u ng=8  $ trimmed against the nmos so their charge into x cancels
 
 * feedback switch
 xfb_n a p2 out vss sg13_lv_nmos w=20u l=0.3u ng=2  $ pole 6.8 x a 300 MHz loop at 0.6 V ss_cold

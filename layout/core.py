@@ -190,24 +190,27 @@ def unit_gates(cell, units, sides):
 
 def draw_main_stack():
     sizes = {
-        "xm0": (85.5, 0.5, 19),
-        "xm1": (18.0, 0.3, 8), "xm2": (18.0, 0.3, 8),
-        "xm3": (110.0, 0.3, 22), "xm4": (110.0, 0.3, 22),
-        "xm5": (66.0, 0.2, 12), "xm6": (66.0, 0.13, 12),
-        "xm7": (66.0, 0.5, 12), "xm8": (66.0, 0.3, 12),
-        "xm9": (42.0, 0.5, 12), "xm10": (42.0, 0.5, 12),
+        "xm0": (198.0, 0.5, 44),
+        "xm1": (96.0, 0.2, 32), "xm2": (96.0, 0.2, 32),
+        "xm3": (190.0, 0.3, 38), "xm4": (190.0, 0.3, 38),
+        "xm5": (78.0, 0.2, 12), "xm6": (78.0, 0.13, 12),
+        "xm7": (78.0, 0.5, 12), "xm8": (78.0, 0.3, 12),
+        "xm9": (24.6, 0.25, 12), "xm10": (24.6, 0.25, 12),
     }
     finger = lambda name: sizes[name][0] / sizes[name][2]
     cell = layout.create_cell("ota_main_stack")
     terminals = {}
 
+    # as wide as the two large capacitors drawn over it; the rows keep to the right, near the boosters
+    width = 84.0
+
     # row heights, bottom up
-    y_tap0, y_row1, y_row2, y_tap1, y_row3, y_tap2 = 0.5, 2.3, 8.2, 14.6, 16.0, 19.2
-    y_well, y_ntap1, y_row4, y_row5, y_ntap2, height = 20.1, 20.6, 22.5, 29.4, 35.3, 37.0
+    y_tap0, y_row1, y_row2, y_tap1, y_row3, y_tap2 = 0.5, 2.3, 8.2, 15.6, 17.0, 20.95
+    y_well, y_ntap1, y_row4, y_row5, y_ntap2, height = 21.85, 22.35, 24.25, 32.15, 38.05, 39.75
 
     # row origins and riser columns
-    x_tail_row, x_row2, x_row3, x_row4, x_row5 = 2.0, 10.0, 14.0, 12.0, 8.0
-    x_tail, x_fold1, x_fold2, x_mir, x_out, x_src1, x_src2 = 15.0, 19.0, 22.0, 29.0, 31.0, 36.0, 38.5
+    x_tail_row, x_row2, x_row3, x_row4, x_row5 = 17.5, 52.0, 40.0, 58.0, 28.5
+    x_tail, x_fold1, x_fold2, x_mir, x_src1, x_src2, x_out = 50.0, 61.0, 63.5, 66.0, 68.5, 71.0, 74.0
 
     # row 1: tail beside the mirror
     tail_fingers = sizes["xm0"][2] + 2
@@ -216,7 +219,7 @@ def draw_main_stack():
     x_mirror = tail.strips[-1][2] + 0.07 + 0.72
     mirror, mirror_sources, mirror_drains = shared_row(
         cell, "nmos", finger("xm9"), sizes["xm9"][1], pattern(sizes["xm9"][2] // 2), x_mirror, y_row1)
-    width = round(mirror.strips[-1][2] + 0.07 + 1.8, 2)
+    assert mirror.strips[-1][2] + 1.8 <= width
 
     # rails and body ties
     terminals["vss"] = [rect(cell, "Metal3", 0, 0, width, 2.0)]
@@ -234,18 +237,18 @@ def draw_main_stack():
         stack(cell, 1.0 + 2.0 * index, y_tap0 + 0.4, rows=2)
         stack(cell, 1.0 + 2.0 * index, y_ntap2 + 0.5, rows=2)
 
-    # tail: 19 fingers end on a drain, so the right dummy is shorted to tail instead of vss
-    tail_sources = [s for k, s in enumerate(tail.strips) if (k % 2 == 1 or k == 0) and k < tail_fingers]
+    # tail, both ends on vss
+    tail_sources = [s for k, s in enumerate(tail.strips) if k % 2 == 1 or k in (0, tail_fingers)]
     tail_drains = [s for k, s in enumerate(tail.strips) if k % 2 == 0 and 0 < k < tail_fingers]
     extend(cell, tail_sources, y_tap0 + 0.4)
     tie_dummy(cell, tail.gates[:1], tail.strips[:2], -1)
     tie_dummy(cell, tail.gates[-1:], tail.strips[-2:], -1)
-    contacts = [centre(s) for s in tail_drains[:-1]]
+    contacts = [centre(s) for s in tail_drains]
     y_vbn = strap(cell, tail.gates[1:-1], 1, contacts)
     gate_line(cell, contacts, y_vbn)
     pad(cell, contacts[0], y_vbn, 0, "vbn", terminals, gate=True)
     y_tail1 = y_row1 + finger("xm0") / 2
-    bus(cell, tail_drains + [tail.strips[-1]], y_tail1)
+    bus(cell, tail_drains, y_tail1)
 
     # mirror, drains alternate src1 (A) and src2 (B)
     extend(cell, mirror_sources, y_tap0 + 0.4)
@@ -254,7 +257,7 @@ def draw_main_stack():
     contacts = [centre(s) for s in mirror.strips[2:-1:2]]
     y_mir1 = strap(cell, mirror.gates[1:-1], 1, contacts)
     gate_line(cell, contacts, y_mir1)
-    y_src1_1, y_src2_1 = y_row1 + 0.9, y_row1 + 2.4
+    y_src1_1, y_src2_1 = y_row1 + 0.5, y_row1 + finger("xm9") - 0.5
     bus(cell, mirror_drains["A"], y_src1_1)
     bus(cell, mirror_drains["B"], y_src2_1)
 
@@ -266,25 +269,29 @@ def draw_main_stack():
     contacts, levels = unit_gates(cell, placed, {"A": 1, "B": -1})
     pad(cell, contacts["A"][0], levels["A"], 0, "vbnc", terminals, gate=True)
     pad(cell, contacts["B"][-1], levels["B"], width, "ncas", terminals, gate=True)
-    y_out2, y_mir2, y_src1_2, y_src2_2 = y_row2 + 0.4, y_row2 + 1.9, y_row2 + 3.4, y_row2 + 4.9
+    y_out2, y_mir2, y_src1_2, y_src2_2 = y_row2 + 1.3, y_row2 + 2.45, y_row2 + 3.6, y_row2 + 5.1
     bus(cell, drains["B"], y_out2)
     bus(cell, drains["A"], y_mir2)
     bus(cell, sources["A"], y_src1_2)
     bus(cell, sources["B"], y_src2_2)
+    pad(cell, drains["B"][0][0], y_out2, width, "out", terminals)
     pad(cell, sources["A"][0][0], y_src1_2, width, "src1", terminals)
     pad(cell, sources["B"][0][0], y_src2_2, width, "src2", terminals)
 
     # row 3: input pair ABBA BAAB, xm1 gate on top, xm2 below, dummies shorted to tail
     pair, pair_sources, folds = shared_row(
-        cell, "nmos", finger("xm1"), sizes["xm1"][1], "ABBABAAB", x_row3, y_row3)
+        cell, "nmos", finger("xm1"), sizes["xm1"][1], "ABBABAAB" * 4, x_row3, y_row3)
     tie_dummy(cell, pair.gates[:1], pair.strips[:2], -1)
     tie_dummy(cell, pair.gates[-1:], pair.strips[-2:], 1)
     units = [(name, pair.gates[2 * k + 1:2 * k + 3], centre(pair.strips[2 * k + 2]))
-             for k, name in enumerate("ABBABAAB")]
+             for k, name in enumerate("ABBABAAB" * 4)]
     contacts, levels = unit_gates(cell, units, {"A": 1, "B": -1})
     pad(cell, contacts["A"][0], levels["A"], 0, "inp", terminals, gate=True)
-    pad(cell, contacts["B"][0], levels["B"], 0, "inn", terminals, gate=True)
-    y_tail3, y_fold1_3, y_fold2_3 = y_row3 + 0.35, y_row3 + 1.125, y_row3 + 1.9
+    # inn leaves straight down from its gate line, which keeps the feedback node short
+    x_inn = snap(contacts["B"][0])
+    stack(cell, x_inn, levels["B"])
+    terminals["inn"] = [rect(cell, "Metal3", x_inn - 0.2, levels["B"] - 0.3, x_inn + 0.2, levels["B"] + 0.3)]
+    y_tail3, y_fold1_3, y_fold2_3 = y_row3 + 0.35, y_row3 + 1.35, y_row3 + 2.35
     bus(cell, pair_sources[1:-1], y_tail3)
     bus(cell, folds["A"], y_fold1_3)
     bus(cell, folds["B"], y_fold2_3)
@@ -300,7 +307,7 @@ def draw_main_stack():
     contacts, levels = unit_gates(cell, placed, {"A": -1, "B": 1})
     pad(cell, contacts["A"][0], levels["A"], 0, "vbpc", terminals, gate=True)
     pad(cell, contacts["B"][-1], levels["B"], width, "pcas", terminals, gate=True)
-    y_fold1_4, y_fold2_4, y_mir4, y_out4 = y_row4 + 0.7, y_row4 + 2.1, y_row4 + 3.5, y_row4 + 4.9
+    y_fold1_4, y_fold2_4, y_mir4, y_out4 = y_row4 + 0.8, y_row4 + 2.3, y_row4 + 3.8, y_row4 + 5.3
     bus(cell, sources["A"], y_fold1_4)
     bus(cell, sources["B"], y_fold2_4)
     bus(cell, drains["A"], y_mir4)
@@ -327,9 +334,7 @@ def draw_main_stack():
     riser(cell, x_fold1, [y_fold1_3, y_fold1_4, y_fold1_5])
     riser(cell, x_fold2, [y_fold2_3, y_fold2_4, y_fold2_5])
     riser(cell, x_mir, [y_mir2, y_mir4], metal1=[y_mir1])
-    y_out3 = y_row3 + 1.1
-    riser(cell, x_out, [y_out2, y_out3, y_out4])
-    pad(cell, x_out, y_out3, width, "out", terminals)
+    riser(cell, x_out, [y_out2, y_out4])
     riser(cell, x_src1, [y_src1_1, y_src1_2])
     riser(cell, x_src2, [y_src2_1, y_src2_2])
 
@@ -617,9 +622,9 @@ def draw_bottom_booster():
 def draw_top_booster():
     sizes = {
         # total w, l, fingers
-        "xm22": (9, 0.5, 2),
+        "xm22": (18, 0.5, 4),
         "xm23": (8, 0.13, 2),
-        "xm25": (15, 0.3, 3),
+        "xm25": (20, 0.3, 4),
         "xm27": (12, 0.2, 2),
         "xm29": (12, 0.5, 2),
         "xm31": (6, 0.2, 2),
@@ -793,6 +798,11 @@ def capacitor(cell, x, y, tab_x):
     place(cell, tab, tab_x, tab_y)
     rect(cell, "TopMetal1", tab_x - 1.47, y + 19.0, tab_x + 1.47, tab_y)
     return tab_y
+
+
+def mim(cell, side, x, y):
+    # square kit mim with its lower left corner at (x, y)
+    place(cell, layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"}), x, y)
 
 
 def plate(cell, x, y):
@@ -990,7 +1000,7 @@ def draw_core():
     at = lambda cell, net: ((pins[cell.name][net].left + pins[cell.name][net].right) / 2000,
                             (pins[cell.name][net].bottom + pins[cell.name][net].top) / 2000)
     lane = x_boost - gap / 2
-    right = x_boost + size(bottom)[0]
+    right = x_boost + max(size(bottom)[0], size(top)[0] + 1.25)
 
     # vss along the bottom and up the right side, vdd along the top
     rect(core, "Metal3", 0, 0, right + 1.5, RAIL)
@@ -1000,6 +1010,7 @@ def draw_core():
     via(core, "Metal3", "Metal4", x_boost + size(top)[0] - 2.5, y_top - RAIL / 2, columns=8, rows=3)
     height = size(bias)[1]
     rect(core, "Metal3", 0, height - RAIL, right, height)
+    rect(core, "Metal3", x_boost + size(top)[0] - 1.0, size(bottom)[1] - RAIL, right, size(bottom)[1])
     rect(core, "Metal3", x_boost + size(top)[0] + 0.25, size(bottom)[1] - 1.0, right, height - 1.0)
     rect(core, "Metal3", x_main + size(main)[0] - 3.0, size(main)[1] - 1.0, x_main + size(main)[0] - 1.0, height - 1.0)
 
@@ -1019,6 +1030,16 @@ def draw_core():
     drop(core, x0, y0, "Metal5")
     drop(core, x1, y1, "Metal5")
 
+    # the bottom booster's compensation over its sinks, bottom plate on vss, top plate on ncas
+    side = 4.5
+    x_cap, y_cap = x_boost + 3.0, 1.0
+    mim(core, side, x_cap, y_cap)
+    plate(core, x_cap + side / 2, RAIL / 2)
+    x_tab = x_cap + side / 2
+    wire(core, "Metal4", [(at(bottom, "ncas")[0], y), (x_tab, y)])
+    via(core, "Metal4", "TopMetal1", x_tab, y)
+    rect(core, "TopMetal1", x_tab - 0.82, y_cap + 2.0, x_tab + 0.82, y)
+
     # top booster, with pcas and fold2 rising in the gap on two metals
     (x0, y0), (x1, y1) = at(main, "pcas"), at(top, "pcas")
     wire(core, "Metal4", [(x0, y0), (lane, y0), (lane, y1), (x1, y1)], 0.2)
@@ -1027,9 +1048,9 @@ def draw_core():
 
     # the top booster's compensation above the main stack, bottom plate on pcas, top plate on vdd;
     # pcas reaches it on metal5 left of the main stack's fold terminals
-    side = 4.5
-    x_cap, y_cap = x_main + size(main)[0] - 7.4, 41.0
-    place(core, layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"}), x_cap, y_cap)
+    side = 7.75
+    x_cap, y_cap = x_main + size(main)[0] - side - 2.9, 41.8
+    mim(core, side, x_cap, y_cap)
     x_run = x_cap + side + 1.0
     wire(core, "Metal5", [(x1, y1), (x_run, y1), (x_run, y_cap + side / 2), (x_cap + side, y_cap + side / 2)], 0.2)
     rect(core, "TopMetal1", x_cap + 1.0, y_cap + 2.0, x_cap + side - 1.0, size(bias)[1] - 0.1)
@@ -1051,18 +1072,34 @@ def draw_core():
     wire(core, "Metal4", [(x0, y0), (x_out, y0), (x_out, 0.15)])
     drop(core, x0, y0, "Metal4")
     ports = [("out", x_out)]
-    for net, step in (("inn", 1.0), ("inp", 2.0)):
+    for net, step in (("inn", 0.0), ("inp", 2.0)):
         x0, y0 = at(main, net)
         wire(core, "Metal4", [(x0, y0), (x0 + step, y0), (x0 + step, 0.15)])
         drop(core, x0, y0, "Metal4")
         ports.append((net, x0 + step))
+    x_inp = ports[-1][1]
+
+    # load and vcm capacitors over the main stack, bottom plates on vss through metal4 under the bias
+    # lines along the rail; each top plate leaves on a topmetal1 tab to its port column
+    y_cap = 2.5
+    x_vcm = x_main + 4.2
+    x_load = x_vcm + 36.5 + 1.9
+    for side, x_cap, x_port, y_tab in ((36.5, x_vcm, x_inp, 10.0), (37.4, x_load, x_out, 5.0)):
+        mim(core, side, x_cap, y_cap)
+        for x in (snap(x_cap + side * part) for part in (1 / 6, 1 / 2, 5 / 6)):
+            via(core, "Metal3", "Metal4", x, RAIL / 2, columns=2, rows=2)
+            rect(core, "Metal4", x - 0.35, RAIL / 2 - 0.3, x + 0.35, y_cap)
+            via(core, "Metal4", "Metal5", x, y_cap, columns=2, rows=2)
+        inside = x_cap + 2.0 if x_port < x_cap else x_cap + side - 2.0
+        rect(core, "TopMetal1", x_port, y_tab - 0.82, inside, y_tab + 0.82)
+        via(core, "Metal4", "TopMetal1", x_port, y_tab)
 
     # bias columns on metal5 with metal4 branches
     # the columns keep 0.6 um from the capacitor plates, which count as wide metal
     edge = size(bias)[0]
     columns = {"vbn": edge - 0.85, "vbnc": edge - 0.3, "vbp": edge + 0.25, "vbpc": edge + 0.8}
     # vbn and vbnc end on the vss rail, vbp and vbpc between the nmos and pmos rows of the main stack
-    reach = {"vbn": 0.45, "vbnc": 1.05, "vbp": 19.85, "vbpc": 20.75}
+    reach = {"vbn": 0.45, "vbnc": 1.05, "vbp": 21.6, "vbpc": 22.5}
     for net, x in columns.items():
         ends = [at(bias, net)[1], at(main, net)[1], reach[net]]
         if net in ("vbn", "vbnc"):
@@ -1087,23 +1124,26 @@ def draw_core():
         wire(core, "Metal5", [(x, reach[net]), (x1, reach[net]), (x1, y1)])
         drop(core, x1, y1, "Metal5")
 
-    # vbp and vbpc up and down the booster pad column
+    # vbp and vbpc under the capacitors on metal4, then up and down the booster pad column on metal5
     x, y = columns["vbp"], reach["vbp"]
     x1 = x_boost + 0.85
-    wire(core, "Metal5", [(x, y), (x1, y)])
+    wire(core, "Metal4", [(x, y), (x_out, y)])
+    via(core, "Metal4", "Metal5", x, y)
+    via(core, "Metal4", "Metal5", x_out, y)
+    wire(core, "Metal5", [(x_out, y), (x1, y)])
     wire(core, "Metal5", [(x1, at(bottom, "vbp")[1]), (x1, at(top, "vbp")[1])], 0.2)
     drop(core, x1, at(bottom, "vbp")[1], "Metal5")
     drop(core, x1, at(top, "vbp")[1], "Metal5")
     x, y = columns["vbpc"], reach["vbpc"]
-    x1, x2 = x_boost + 0.38, x_main + size(main)[0] - 4.1
-    wire(core, "Metal5", [(x, y), (x1, y), (x1, at(top, "vbpc")[1])], 0.2)
-    drop(core, x1, at(top, "vbpc")[1], "Metal5")
-    # down to the bottom booster on metal4, under the vbp lane, and across the out column on metal5
-    x3, y3 = at(bottom, "vbpc")
-    wire(core, "Metal4", [(x2, y), (x2, y3)], 0.2)
+    x1, x2 = x_boost + 0.38, x_out - 0.7
+    wire(core, "Metal4", [(x, y), (x2, y)])
+    via(core, "Metal4", "Metal5", x, y)
     via(core, "Metal4", "Metal5", x2, y)
-    via(core, "Metal4", "Metal5", x2, y3)
-    wire(core, "Metal5", [(x2, y3), (x3, y3)], 0.2)
+    wire(core, "Metal5", [(x2, y), (x1, y), (x1, at(top, "vbpc")[1])], 0.2)
+    drop(core, x1, at(top, "vbpc")[1], "Metal5")
+    # down to the bottom booster beside the load capacitor, over the vbp line and across the out column
+    x3, y3 = at(bottom, "vbpc")
+    wire(core, "Metal5", [(x2, y), (x2, y3), (x3, y3)], 0.2)
     drop(core, x3, y3, "Metal5")
 
     # ports

@@ -11,10 +11,10 @@ xbuffer2_p clock clock_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ twice the nmos
 * late clock for the p1 request
 * the and of the clock and its delayed copy rises late and falls early, so only the sampling edge
 * of p1 is held back for the p1a advance and the p2-to-p1 gap stays set by the feedback
-xdelay1_n delay1 clock vss vss sg13_lv_nmos w=0.3u l=0.55u  $ long and narrow; 0.55 um keeps 175 ps of advance at ff_cold
-xdelay1_p delay1 clock vdd vdd sg13_lv_pmos w=0.6u l=0.55u  $ twice the nmos
-xdelay2_n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.55u  $ as the first stage
-xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.55u  $ as the first stage
+xdelay1_n delay1 clock vss vss sg13_lv_nmos w=0.3u l=0.65u  $ long and narrow; 0.65 um keeps 170 ps of advance at ff_cold under S_bp's 40 um
+xdelay1_p delay1 clock vdd vdd sg13_lv_pmos w=0.6u l=0.65u  $ twice the nmos
+xdelay2_n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.65u  $ as the first stage
+xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.65u  $ as the first stage
 xlate_na late_n clock late_stack vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum-size logic
 xlate_nb late_stack delay2 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum-size logic
 xlate_pa late_n clock vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ parallel pair, nand rise not critical
@@ -36,8 +36,8 @@ xhold_pb hold p1 hold_stack vdd sg13_lv_pmos w=1.2u l=0.2u  $ series pair
 
 * p1a request
 * p1a falls straight from the clock, ahead of the late clock, and rises only after p1 is up
-xadvance_na advance_n clock_n advance_stack vss sg13_lv_nmos w=1.65u l=0.13u  $ series pair; p2-to-p1a gap 0.78 ns at ss_cold under S_bp's 40 um
-xadvance_nb advance_stack p1 vss vss sg13_lv_nmos w=1.65u l=0.13u  $ as above
+xadvance_na advance_n clock_n advance_stack vss sg13_lv_nmos w=1.9u l=0.13u  $ series pair; p2-to-p1a gap under 0.8 ns at ss under S_bp's 40 um
+xadvance_nb advance_stack p1 vss vss sg13_lv_nmos w=1.9u l=0.13u  $ as above
 xadvance_pa advance_n clock_n vdd vdd sg13_lv_pmos w=0.7u l=0.13u  $ sets the sampling edge; one stage from the clock
 xadvance_pb advance_n p1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u  $ parallel pair
 
@@ -77,10 +77,10 @@ xp2_lock1_n p2_comp1 p2_true1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ weak cross-
 xp2_lock1_p p2_comp1 p2_true1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
 xp2_lock2_n p2_true1 p2_comp1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as above
 xp2_lock2_p p2_true1 p2_comp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as above
-xp2_out_n p2 p2_true1 vss vss sg13_lv_nmos w=2.8u l=0.13u  $ falls ahead of p2b: S_fb's nmos loads p2 most at low held values
-xp2_out_p p2 p2_true1 vdd vdd sg13_lv_pmos w=5.2u l=0.13u  $ ratio trimmed for equal crossings at both edges
+xp2_out_n p2 p2_true1 vss vss sg13_lv_nmos w=4.2u l=0.13u  $ 1.5 x for S_fb's 30 um; falls ahead of p2b, since S_fb's nmos loads p2 most at low held values
+xp2_out_p p2 p2_true1 vdd vdd sg13_lv_pmos w=9.0u l=0.13u  $ ratio trimmed for equal crossings at both edges
 xp2b_out_n p2b p2_comp1 vss vss sg13_lv_nmos w=1.7u l=0.13u  $ trimmed against p2's rise
-xp2b_out_p p2b p2_comp1 vdd vdd sg13_lv_pmos w=5.2u l=0.13u  $ equal to p2
+xp2b_out_p p2b p2_comp1 vdd vdd sg13_lv_pmos w=7.8u l=0.13u  $ trimmed for the p2 fall skew
 
 * p1a split
 xp1a_pass_n p1a_true0 vdd advance_n vss sg13_lv_nmos w=1.4u l=0.13u  $ as the p1 split

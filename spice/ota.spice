@@ -27,9 +27,10 @@ xm7 mir vbnc src1 vss sg13_lv_nmos w=78u l=0.5u ng=12
 * gm/id near 20 at 135 uA, vdss 0.12 v; l 0.3 um halves the bottom booster's load
 xm8 out ncas src2 vss sg13_lv_nmos w=78u l=0.3u ng=12
 
-* gm/id near 16 at 135 uA; width capped by the mirror-node pole
-xm9 src1 mir vss vss sg13_lv_nmos w=49.2u l=0.5u ng=12
-xm10 src2 mir vss vss sg13_lv_nmos w=49.2u l=0.5u ng=12
+* gm/id near 16 at 135 uA; l 0.25 um for a third of the gate area on the mirror node, whose pole
+* costs the hold loop most at ss with bcs capacitors, -40 C; the boosted output keeps the gain
+xm9 src1 mir vss vss sg13_lv_nmos w=24.6u l=0.25u ng=12
+xm10 src2 mir vss vss sg13_lv_nmos w=24.6u l=0.25u ng=12
 
 * bottom booster
 * three fingers of m3, 35 uA

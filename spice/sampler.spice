@@ -15,12 +15,12 @@ xbp_n x p1a out vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 4 x the first cut for the
 xbp_p x p1ab out vdd sg13_lv_pmos w=36u l=0.13u ng=8  $ trimmed against the nmos so their charge into x cancels
 
 * feedback switch
-xfb_n a p2 out vss sg13_lv_nmos w=20u l=0.3u ng=2  $ pole 6.8 x a 300 MHz loop at 0.6 V ss_cold
-xfb_p a p2b out out sg13_lv_pmos w=30u l=0.13u ng=6  $ 5 um fingers, 1.5 x the nmos; well on out
+xfb_n a p2 out vss sg13_lv_nmos w=30u l=0.3u ng=3  $ 1.5 x the first cut for the hold loop's margin under the larger ota gm
+xfb_p a p2b out out sg13_lv_pmos w=45u l=0.13u ng=9  $ 5 um fingers, 1.5 x the nmos; well on out
 
 * wire and well loads
 xload_x x vss cparasitic c=5f  $ top plate vias and wire to the ota
 xload_a a vss cparasitic c=15f  $ metal5 bottom plate about 8f, wire to three switches
-xwell_fb out vss cparasitic c=10f  $ n-well of xfb_p
+xwell_fb out vss cparasitic c=15f  $ n-well of xfb_p
 
 .ends sampler

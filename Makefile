@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise switch-ron switch-sndr load-timing input-range overrange plots clean
+.PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise device-noise noise-attempts switch-ron switch-sndr load-timing input-range overrange plots clean
 
 sim:
 	signoff sim signoff/karsett.toml step --corner tt
@@ -146,6 +146,20 @@ noise:
 		printf "tt total on the extracted core %s uVrms: %.2f times the hand estimate of %d uVrms (doc/design_review.rst, DR4 and R6), %.1f times kT/C of 1 pF (%d uVrms)\n", \
 		$$3, $$3 / hand, hand, $$3 / ktc, ktc } END { exit !found }' build/records/noise/extracted/spec/noise/tt/post.log; } \
 		> doc/records/noise.txt
+
+# each main ota device alone at its current; the sizes come from the ota subcircuit, so schematic
+device-noise:
+	@mkdir -p doc/records
+	signoff sim $(JOBS) signoff/karsett.toml devices --schematic --corner $(NOISE_CORNERS) --samples 0 \
+		--out build/records/devices
+	$(RECORD) "Drain noise of each main ota device alone at its current, against 4 k T gm (gamma), with the folding source and the mirror at longer lengths and the same w/l, schematic sizes, written by make device-noise" \
+		build/records/devices > doc/records/device_noise.txt
+
+# the noise levers one at a time on the earlier design, then the three attempts, each on a copy
+noise-attempts:
+	@mkdir -p doc/records
+	$(PYTHON) records/noise_attempts.py levers > doc/records/noise_levers.txt
+	$(PYTHON) records/noise_attempts.py attempts > doc/records/noise_attempts.txt
 
 # the bootstrapped input switch against the earlier transmission gate; the gate runs in a copy of the
 # project under build/ with records/transmission_gate.patch applied, as signoff plants a fault. The gate

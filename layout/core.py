@@ -816,7 +816,7 @@ def draw_bias():
         "xms1": ("nmos", 9, 0.5, 2), "xms1c": ("nmos", 12, 0.5, 2),
         "xmpr": ("pmos", 10, 0.3, 2), "xmprc": ("pmos", 12, 0.2, 2),
         "xms2": ("nmos", 9, 0.5, 2), "xms2c": ("nmos", 12, 0.5, 2),
-        "xmpdb": ("pmos", 5.25, 1, 1), "xmpdt": ("pmos", 12, 0.2, 2),
+        "xmpdb": ("pmos", 5.0, 1, 1), "xmpdt": ("pmos", 12, 0.2, 2),
         "xmps": ("pmos", 10, 0.3, 2), "xmpsc": ("pmos", 12, 0.2, 2),
         "xmndt": ("nmos", 12, 0.5, 2), "xmndb": ("nmos", 2.2, 1, 1),
         "xmst": ("nmos", 1, 0.5, 1),

@@ -42,6 +42,9 @@ PREVIOUS = {
         "xfb_p": "xfb_p a p2b out out sg13_lv_pmos w=30u l=0.13u ng=6",
         "xwell_fb": "xwell_fb out vss cparasitic c=10f",
     },
+    BIAS: {
+        "xmpdb": "xmpdb pd vbpc vdd vdd sg13_lv_pmos w=5.25u l=1u ng=1",
+    },
     CLKGEN: {
         "xdelay1_n": "xdelay1_n delay1 clock vss vss sg13_lv_nmos w=0.3u l=0.55u",
         "xdelay1_p": "xdelay1_p delay1 clock vdd vdd sg13_lv_pmos w=0.6u l=0.55u",
@@ -70,8 +73,7 @@ def previous_but(keep=(), ota=None, sampler=None, bias=None):
              for name, lines in PREVIOUS.items()}
     edits[OTA].update(ota or {})
     edits[SAMPLER].update(sampler or {})
-    if bias:
-        edits[BIAS] = bias
+    edits[BIAS].update(bias or {})
     return edits
 
 
@@ -123,7 +125,7 @@ DESIGNS = {
                               sampler=bypass(30))),
     "attempt3": ("today's design: tail of 44 fingers, pair 96 um at 0.2 um, folding sources of 38 fingers, "
                  "cascodes 78 um, mirror 24.6 um at 0.25 um, 2.1 pF on out, S_bp 40 um and S_fb 1.5 times as wide, "
-                 "with the clock generator's drivers retrimmed for them",
+                 "with the clock generator's drivers retrimmed for them, and xmpdb 5.0 um",
                  {}),
 }
 
@@ -148,6 +150,7 @@ LEVERS = {
     "d_booster": ("(d) top booster pair at 27 uA a side and its folding sources at 41 uA, 90 fF on its output",
                   previous_but({"xm22", "xm25", "xm26", "xccomp"})),
     "e_vcm": ("(e) 2 pF from vcm to vss at the ota", previous_but({"xcvcm"})),
+    "e_today": ("(e) on today's design: without its 2 pF on vcm", {OTA: {"xcvcm": None}}),
     "f_track": ("(f) S_bp at half its width, for a narrower track-phase bandwidth at x",
                 previous_but(sampler=bypass(5))),
     "floor": ("today's design pushed to the supply row and to the loop ugf row, with no margin left for the "
@@ -157,6 +160,9 @@ LEVERS = {
                      "xm4": ota_line("xm4", "fold2 vbp vdd vdd", "sg13_lv_pmos", 200, 0.3, 40),
                      "xcload": "xcload out vss cap_cmim w=43.2u l=43.2u"}}),
 }
+
+# levers that edit today's design rather than the earlier one
+FROM_TODAY = ("e_today", "floor")
 
 FULL = [("loop", ALL, HELD), ("boost", ALL, HELD), ("supply", "tt", None), ("noise", ALL, None),
         ("step", ALL, None), ("startup", ALL, None), ("nyquist", ALL, None), ("linearity", "ss_cold", None),
@@ -223,7 +229,7 @@ def main():
         log = run(folder, benches)
         print(f"== {name}: {about}")
         # a lever lists what it changes in the earlier design, an attempt what it changes in today's
-        base = PREVIOUS if arguments.set == "levers" and name != "previous" else {}
+        base = PREVIOUS if arguments.set == "levers" and name not in ("previous",) + FROM_TODAY else {}
         for path, lines in edits.items():
             for key, line in lines.items():
                 if line is not None and base.get(path, {}).get(key) != line:

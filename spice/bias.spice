@@ -25,7 +25,7 @@ xms2 ns2 vbn vss vss sg13_lv_nmos w=9u l=0.5u ng=2
 xms2c vbpc vbnc ns2 vss sg13_lv_nmos w=12u l=0.5u ng=2
 * triode drop of 0.16 to 0.22 v over the corners, which becomes the vds of m3 and m4; narrowed
 * until m3 and m4 keep vdsat under booster offset at the slow corners
-xmpdb pd vbpc vdd vdd sg13_lv_pmos w=5.25u l=1u ng=1
+xmpdb pd vbpc vdd vdd sg13_lv_pmos w=5.0u l=1u ng=1
 * m5 density, so vbpc sits one vsg of m5 below the folding nodes
 xmpdt vbpc vbpc pd vdd sg13_lv_pmos w=12u l=0.2u ng=2
 

@@ -12,7 +12,7 @@ xin vin a p1 p1b p1ab vdd vss bootstrap
 * bypass switch
 * keep the pmos well on vdd: x is kicked to about 1.06 V at the p2 edge and must never see a forward junction
 xbp_n x p1a out vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 4 x the first cut for the track loop's margin under the larger ota gm
-xbp_p x p1ab out vdd sg13_lv_pmos w=36u l=0.13u ng=8  $ trimmed against the nmos so their charge into x cancels
+xbp_p x p1ab out vdd sg13_lv_pmos w=35u l=0.13u ng=8  $ trimmed against the nmos so their charge into x cancels
 
 * feedback switch
 xfb_n a p2 out vss sg13_lv_nmos w=30u l=0.3u ng=3  $ 1.5 x the first cut for the hold loop's margin under the larger ota gm

@@ -13,3 +13,10 @@ vdd and src1 falls towards vss, and the current sources lose that much Vds.
 Fix: M5 to M8 are 78 um and M9 and M10 keep the same current density (1.17 times the width, later
 drawn at 0.25 um with the same w/l). M3 and M4 are back at 21 mV and M9 and M10 at 22 mV at ss_cold
 (headroom bench, schematic), and the hold margin gained 0.4 deg.
+
+Over 30 mismatch samples at the slow corners (``make headroom-mismatch``, schematic) M4 then still fell
+0.54 mV below Vdsat in two samples at ss_cold with out at 0.75 V, since the top booster's input pair
+now runs at twice its current and carries more offset. xmpdb went from 5.25 to 5.0 um, which moves
+about 5 mV from M6 onto M3 and M4: M4 keeps 4.7 mV or more, M6 falls to -67 mV at ss_hot with out at
+0.75 V, where it is boosted, and the gain stays at 64.2 dB or more (30 samples, schematic, on a copy
+before the change was made).

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: layout sim test pytest signoff pending spectra model-sine headroom headroom-nodes headroom-mismatch smallstep poles crossings junctions noise device-noise noise-attempts switch-ron switch-sndr load-timing input-range overrange plots clean
 
-sim:
+sim: layout
 	signoff sim signoff/karsett.toml step --corner tt
 	signoff sim signoff/karsett.toml linearity --corner tt
 
@@ -122,7 +122,7 @@ junctions:
 
 # the extracted core renumbers its devices, so the contributors are named from the schematic
 NOISE_CORNERS := tt,ss_cold,ss_hot,ff_hot
-NOISE_HAND_UVRMS := 275
+NOISE_HAND_UVRMS := 136
 NOISE_KTC_UVRMS := 64
 
 noise:
@@ -143,7 +143,7 @@ noise:
 	grep -h '^contributor' build/records/noise/schematic/spec/noise/tt/post.log && \
 	echo "== plausibility" && \
 	awk -v hand=$(NOISE_HAND_UVRMS) -v ktc=$(NOISE_KTC_UVRMS) '$$1 == "total_uvrms" { found = 1; \
-		printf "tt total on the extracted core %s uVrms: %.2f times the hand estimate of %d uVrms (doc/design_review.rst, DR4 and R6), %.1f times kT/C of 1 pF (%d uVrms)\n", \
+		printf "tt total on the extracted core %s uVrms: %.2f times the hand estimate of %d uVrms (doc/noise.rst), %.1f times kT/C of 1 pF (%d uVrms)\n", \
 		$$3, $$3 / hand, hand, $$3 / ktc, ktc } END { exit !found }' build/records/noise/extracted/spec/noise/tt/post.log; } \
 		> doc/records/noise.txt
 

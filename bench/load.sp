@@ -5,8 +5,8 @@ karsett adc load timing
 .param vcm=0.75
 .param vheld=0.55
 
-* the adc's window in clk terms: connect 1.7 ns after clk rises, release as clk falls
-.param connect=1.7n
+* the adc's window in clk terms: connect 1.8 ns after clk rises, release as clk falls
+.param connect=1.8n
 .param release=0
 
 vsup vdd 0 {vdd}

@@ -6,7 +6,9 @@ SAR ADC. It samples a 0.35 to 0.75 V input through a bootstrapped switch onto a 
 with bottom-plate sampling, flips the capacitor around a gain-boosted folded-cascode OTA and drives the
 ADC's 0.5 pF sampling capacitor.
 The held output settles to within 0.5 mV 18 ns into each hold phase. It runs from one 1.2 V supply and
-a 20 uA reference current and draws 0.67 mA at 25 MS/s.
+a 20 uA reference current and draws 1.02 mA at 25 MS/s. Its output noise is 143 to 183 uVrms over the
+corners (an estimate from .noise plus kT/C, extracted core), and with that noise its model gives 57.7
+to 59.8 dB of SNDR near Nyquist.
 
 There is no synthesised logic in Karsett. The specification asks for a transistor-level clock
 generator, so no Verilog of the logic, reset test or OpenROAD flow applies. The only Verilog is the
@@ -39,7 +41,8 @@ returns to vcm in every track phase.
      - Contents
    * - ota
      - NMOS input pair on a plain tail, PMOS folding sources and cascodes, wide-swing cascode NMOS
-       mirror, and the two output cascodes gain-boosted by small folded-cascode amplifiers
+       mirror, and the two output cascodes gain-boosted by small folded-cascode amplifiers; 2.1 pF
+       on out beside the ADC's 0.5 pF, and 2 pF decoupling vcm at the OTA's input
    * - bias
      - wide-swing cascode bias lines from the 20 uA reference, a start-up device and 0.6 pF of
        decoupling on each line
@@ -48,12 +51,13 @@ returns to vcm in every track phase.
        track, with the devices that keep every terminal pair within the supply and a start-up sense
        pair
    * - sampler
-     - 1 pF cap_cmim, the bootstrapped S_in, transmission gates S_bp and S_fb
+     - 1 pF cap_cmim, the bootstrapped S_in, transmission gates S_bp (40 um NMOS, 36 um PMOS) and S_fb
+       (30 um NMOS, 45 um PMOS)
    * - clkgen
      - non-overlapping phases from clk, p1a advanced for the bottom-plate switch, true and complement
        drivers matched to within 30 ps
 
-The OTA and its bias generator form the drawn core (117.7 um by 55.0 um, layout/core.py). The sampler
+The OTA and its bias generator form the drawn core (156.6 um by 55.0 um, layout/core.py). The sampler
 with the bootstrap and the clock generator are schematics.
 
 Ports and operating conditions
@@ -75,8 +79,8 @@ Ports and operating conditions
    * - vcm
      - input
      - 0.75 V
-     - OTA common mode and output level in track, high impedance, to be driven through 320 ohm or
-       less (Noise; 1 kohm source in the benches)
+     - OTA common mode and output level in track, high impedance, decoupled by 2 pF at the OTA, to be
+       driven through 1.1 kohm or less (Noise; 1 kohm source in the benches)
    * - out
      - output
      - 0.35 to 0.75 V held, vcm in track
@@ -116,7 +120,7 @@ where M1 is the input device, M4 the folding source, M6 and M8 the output cascod
 device under M8, and Atop and Abot the gains of the boosters that drive the gates of M6 (pcas) and M8
 (ncas). At the drain-source voltages that a 1.08 V supply leaves, a single device reaches a gm ro of
 only 13 to 22, and the first, unboosted OTA had 34 to 44.5 dB on the schematic
-(doc/notes/ota-dc-gain.rst). The boosters raise it to 65 to 78 dB over the 0.35 to 0.75 V output range
+(doc/notes/ota-dc-gain.rst). The boosters raise it to 70 to 85 dB over the 0.35 to 0.75 V output range
 at every corner (the model bench's gain tables on the extracted core, below). Each booster compares its
 cascode's source with the matching node of the diode side (fold2 with fold1, src2 with src1), so it also
 holds the output side's currents to the diode side's.
@@ -148,7 +152,7 @@ pair within the supply. The switch's bulk stays on vss.
 
 The body effect still raises the resistance by 27 % over the range at ss_cold, which moves the tracking
 delay (Rsrc + Ron) Cs by 6.4 ps. Near Nyquist the SNDR of 64 held samples of a 12.1 MHz tone of 200 mV
-peak on the transistors is 69.8 dB or more at every corner (nyquist_sndr). The transient is noiseless,
+peak on the transistors is 77.4 dB or more at every corner (nyquist_sndr). The transient is noiseless,
 so that figure is distortion alone; the noise is under Noise and in the model.
 
 .. list-table:: Near-Nyquist SNDR on the transistors, noiseless (``make switch-sndr``, extracted core)
@@ -159,17 +163,17 @@ so that figure is distortion alone; the noise is under Noise and in the model.
      - Bootstrapped S_in (dB)
      - Earlier transmission gate (dB)
    * - tt
-     - 76.8
-     - 59.7
+     - 84.3
+     - 60.0
    * - ss_cold
-     - 73.7
-     - 40.5
+     - 77.4
+     - 40.4
    * - ss_hot
-     - 69.8
-     - 51.9
+     - 78.5
+     - 52.0
    * - ff_hot
-     - 79.3
-     - 75.7
+     - 85.0
+     - 78.9
 
 The SG13G2 Process Specification (NMOS and PMOS sections) allows at most 1.65 V of VGS at 125 C on the
 thin-oxide devices. The kit's model cards carry no safe-operating-area check, so the near-Nyquist bench
@@ -195,7 +199,7 @@ whenever the gate is boosted, so its oxide sees Vgs and Vgd, which stay at 1.2 V
      - 1.43
      - 1.75
    * - ss_hot
-     - 1.22
+     - 1.23
      - not run
      - 1.75
    * - ff_hot
@@ -222,7 +226,7 @@ capacitor's bottom plate while xinput still ties it to vin. The input source the
 The sampler stays linear over a wider range than the rated 0.35 to 0.75 V. The widest range around
 0.55 V in which the held values lie within 2 mV of a line and settle to 0.5 mV is below
 (``make input-range``, 50 mV steps, extracted core). The OTA's output swing sets its ends, and the
-earlier transmission gate gave the same ranges.
+earlier transmission gate gave about the same ranges on the earlier OTA.
 
 .. list-table::
    :header-rows: 1
@@ -235,34 +239,35 @@ earlier transmission gate gave the same ranges.
    * - ss_cold
      - 0.15 to 0.90 V
    * - ss_hot
-     - 0.25 to 0.85 V
+     - 0.20 to 0.85 V
    * - ff_hot
-     - 0.20 to 1.00 V (1.00 V is the end of the staircase)
+     - 0.25 to 1.00 V (1.00 V is the end of the staircase)
 
-After a sample at 0 V or at the supply the next sample is within 0.022 mV of the same level's sample
-far from the overrange at ss_cold and ff_hot (``make overrange``, extracted core). X then peaks at 1.37 V and out clips
-between 0.014 and 1.27 V.
+After a sample at 0 V or at the supply the next sample is within 0.12 mV of the same level's sample
+far from the overrange at ss_cold and ff_hot (``make overrange``, extracted core). X then peaks at
+1.34 V and out clips down to 0.007 V.
 
 Timing
 ------
 
 clk is the only timing input. A rising edge opens p1a, then p1, then raises p2 (hold). A falling edge
 lowers p2, then raises p1 and p1a (track). The delays from the clk edges to the phases at each corner
-are the model's timing parameters (table under Model). At tt, S_bp stops taking charge 0.37 ns after
-clk rises, 0.07 ns before p1a crosses vdd/2 (the model bench's ramps on the transistors, extracted core), and the hold
-starts 1.07 ns after clk rises.
+are the model's timing parameters (table under Model). At tt, S_bp stops taking charge 0.44 ns after
+clk rises, 0.08 ns before p1a crosses vdd/2 (the model bench's ramps on the transistors, extracted
+core), and the hold starts 1.17 ns after clk rises.
 
-At every corner and at the crossings of the specification's ranges, p1a falls at least 180 ps ahead
-of p1, the switch's gate falls through vdd/2 at least 215 ps before p2 rises, p1 rises at least 220 ps
+At every corner and at the crossings of the specification's ranges, p1a falls at least 173 ps ahead
+of p1, the switch's gate falls through vdd/2 at least 233 ps before p2 rises, p1 rises at least 220 ps
 after p2 falls, every gap is 0.8 ns or less, and the true and complement edges of each phase lie within
-25 ps (step bench, ``make crossings``, extracted core, doc/records/crossings.txt). The held value is
+24 ps (step bench, ``make crossings``, extracted core, doc/records/crossings.txt). The held value is
 read 18 ns after p2 rises.
 
 After the supply comes up (100 ns ramp) with the clock low, the first hold 120 ns later is within
-0.19 mV of a 0.45 V input (startup row, extracted core), so the bias generator and the boosters start
+0.74 mV of a 0.45 V input (startup row, extracted core; most of it is S_bp's charge residue, an offset
+of every held value), so the bias generator and the boosters start
 by themselves within 120 ns. The boost capacitor is charged only in hold. In the first track after
 power-up the start-up sense pair gives it a partial charge, which passes low inputs but not high ones,
-and at ss_cold with the input at 0.75 V the first held value is 18.5 mV off (``make overrange``,
+and at ss_cold with the input at 0.75 V the first held value is 3.2 mV off (``make overrange``,
 extracted core). The
 first valid sample after power-up must therefore follow at least one hold phase.
 
@@ -282,19 +287,19 @@ and crossing (``make load-timing``, extracted core, doc/records/load_timing.txt)
      - Limit
      - Basis
    * - Connect
-     - at least 1.7 ns after clk rises
-     - p1a falls at most 0.663 ns after clk rises (ss_cold), plus 1 ns for the ADC's switch edge and
-       clock skew
+     - at least 1.8 ns after clk rises
+     - p1a falls at most 0.80 ns after clk rises (ss with bcs passives, -40 C), plus 1 ns for the
+       ADC's switch edge and clock skew
    * - Release
-     - from 0.35 ns before clk falls up to clk's fall
-     - out is settled 18 ns after p2 rises, at most 19.65 ns after clk rises (ss_hot), and p2 falls
-       at least 0.227 ns after clk falls (ff_cold)
+     - from 0.19 ns before clk falls up to clk's fall
+     - out is settled 18 ns after p2 rises, at most 19.81 ns after clk rises (ss_hot), and p2 falls
+       at least 0.246 ns after clk falls (ff_cold)
 
-A 0.5 pF cap_cmim precharged to 0 V or to the supply and connected through 100 ohm 1.7 ns after clk
-rises settles to within 0.017 mV of its 200 ns value 18 ns into hold, at ss_cold and ff_hot with held
-values of 0.35, 0.55 and 0.75 V (bench/load.sp). The held value is then 0.12 to 0.18 mV above the input
-at ss_cold and 0.53 to 0.69 mV at ff_hot. About 0.39 mV of the latter is offset, because out carries
-less capacitance in track when the ADC's capacitor is disconnected, which changes S_bp's charge into X.
+A 0.5 pF cap_cmim precharged to 0 V or to the supply and connected through 100 ohm 1.8 ns after clk
+rises settles to within 0.115 mV of its 200 ns value 18 ns into hold, at ss_cold and ff_hot with held
+values of 0.35, 0.55 and 0.75 V (bench/load.sp). The held value is then 0.52 to 0.61 mV above the
+input at ss_cold and 1.34 to 1.49 mV at ff_hot, most of it S_bp's charge residue, which the startup
+row sees as well.
 
 Karsett has no hold-valid output. The window is given in clk terms, which the ADC already has, and a
 buffered p2 would load p2, whose edges set the non-overlap, while it would need the same margin for its
@@ -328,157 +333,157 @@ LVS.
    * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 150 MHz
      - extracted core, sampler and clkgen schematics
-     - 238.5
-     - 257.3
-     - 189.3
-     - 222.1
+     - 198.7
+     - 207.1
+     - 155.4
+     - 196.5
    * - Phase margin, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 68.51
-     - 66.11
-     - 70.44
-     - 67.83
+     - 68.88
+     - 67.09
+     - 70.49
+     - 67.69
    * - Phase margin of the unity-gain loop in the track phase, input at 0.35, 0.55 and 0.75 V
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 71.62
-     - 65.97
-     - 71.71
-     - 76.81
+     - 67.75
+     - 64.17
+     - 68.62
+     - 71.08
    * - Held value 18 ns into hold against a 200 ns hold, 0.35 V to 0.75 V step and back, then 0.55 V, whole circuit
      - at most 0.5 mV
      - extracted core, sampler and clkgen schematics
-     - 0.001910
-     - 0.005154
-     - 0.002283
-     - 0.005838
+     - 0.04274
+     - 0.02565
+     - 0.02255
+     - 0.06429
    * - Held samples against a straight-line fit, 100 cycles at 25 MS/s, 200 mV-peak sine at 0.55 V
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - 0.005334
-     - 0.007464
-     - 0.01204
-     - 0.004617
+     - 0.01542
+     - 0.01347
+     - 0.01192
+     - 0.01560
    * - Held samples against a straight-line fit, typical corner alone
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - 0.005334
+     - 0.01542
      - 
      - 
      - 
    * - Untrimmed input-referred offset, mean and 3 sigma of fixed-seed mismatch at typical
      - at least -8, at most 8 mV
      - extracted core, sampler and clkgen schematics
-     - -0.1305
+     - -0.4538
      - 
      - 
      - 
    * - Supply current at 25 MS/s
      - at most 1.1 mA
      - extracted core, sampler and clkgen schematics
-     - 0.6709
+     - 1.022
      - 
      - 
      - 
    * - Real-number model against the transistors, held value on the step bench
      - at most 1 mV
      - model, parameters from the extracted core
-     - 0.002972
-     - 0.004067
-     - 0.004136
-     - 0.008375
+     - 0.04349
+     - 0.03872
+     - 0.04687
+     - 0.05776
    * - SNDR on the model, 1024 samples, near-Nyquist tone (stretch)
      - at least 54 dB
      - model, parameters from the extracted core
      - 
-     - 53.72
-     - 52.12
+     - 59.83
+     - 58.30
      - 
    * - Integrated output noise, an estimate from .noise plus kT/C (stretch)
      - at most 150 uVrms
      - estimate from .noise plus kT/C, extracted core
-     - 325.7
-     - 291.5
-     - 350.2
-     - 368.8
+     - 161.1
+     - 143.4
+     - 171.0
+     - 183.3
    * - Settling, 18 ns against 200 ns of hold, every one of 10 fixed-seed mismatch samples
      - at most 0.5 mV
      - extracted core, sampler and clkgen schematics
      - 
-     - 0.01573
-     - 0.005684
+     - 0.07004
+     - 0.04383
      - 
    * - Held values 18 ns into hold against a line through the step bench's five input levels, every one of 10 mismatch samples
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
      - 
-     - 0.002603
-     - 0.009852
+     - 0.03008
+     - 0.03565
      - 
    * - Loop unity-gain frequency in hold at the held value where the switches are most resistive
      - at least 150 MHz
      - extracted core, sampler and clkgen schematics
-     - 238.9
-     - 260.0
-     - 191.3
-     - 224.5
+     - 198.6
+     - 208.0
+     - 158.9
+     - 196.7
    * - Phase margin in hold at the held value where the switches are most resistive
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 69.02
-     - 65.19
-     - 70.27
-     - 68.10
+     - 69.17
+     - 66.20
+     - 70.38
+     - 67.84
    * - Phase margin of the booster loop around the output NMOS cascode, hold phase
      - at least 45 deg
      - extracted core, sampler and clkgen schematics
-     - 53.26
-     - 51.40
-     - 55.53
-     - 53.52
+     - 65.15
+     - 64.39
+     - 67.37
+     - 65.06
    * - Phase margin of the booster loop around the output PMOS cascode, hold phase
      - at least 45 deg
      - extracted core, sampler and clkgen schematics
-     - 57.51
-     - 59.49
-     - 61.41
-     - 55.50
+     - 54.21
+     - 55.72
+     - 58.40
+     - 51.17
    * - First held value, 120 ns after a 100 ns supply ramp, against the input
      - at least -2, at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - -0.1392
-     - -0.06016
-     - -0.1883
-     - 0.1868
+     - -0.3762
+     - -0.6525
+     - -0.7381
+     - 0.5244
    * - Model against the transistors, largest difference over 64 held samples of a 12.1 MHz tone, no fitted delay
      - at most 1 mV
      - model, parameters from the extracted core
-     - 0.1109
-     - 0.3338
-     - 0.2358
-     - 0.1159
+     - 0.02337
+     - 0.1180
+     - 0.1086
+     - 0.07288
    * - SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless transient, so distortion only
      - at least 60 dB
      - extracted core, sampler and clkgen schematics
-     - 76.84
-     - 73.73
-     - 69.82
-     - 79.26
+     - 83.57
+     - 77.44
+     - 78.64
+     - 87.88
    * - Largest |Vgs|, |Vgd| and |Vds| of any device of the bootstrapped switch over the near-Nyquist run (SG13G2 Process Specification, NMOS and PMOS sections)
      - at most 1.65 V
      - extracted core, sampler and clkgen schematics
-     - 1.348
-     - 1.210
-     - 1.223
-     - 1.484
+     - 1.351
+     - 1.214
+     - 1.226
+     - 1.483
    * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V, extracted core
      - at least 150 MHz
      - extracted core alone
-     - 238.5
-     - 257.3
-     - 189.3
-     - 222.1
+     - 198.7
+     - 207.1
+     - 155.4
+     - 196.5
    * - Largest distance from N+ active outside an n-well to a substrate tie (LU.b), own measurement
      - at most 20 um
      - drawn core
@@ -528,45 +533,50 @@ Vdsat.
      - ss_hot, 0.35 V
      - ss_hot, 0.75 V
    * - M3, M4 (folding sources)
-     - 19.5
-     - 19.5
-     - 27.2
-     - 26.8
+     - 23.9
+     - 23.9
+     - 32.3
+     - 32.3
    * - M6 (output PMOS cascode, boosted)
-     - 460
-     - 56.0
-     - 363
-     - -41.2
+     - 456
+     - 52.1
+     - 358
+     - -46.7
    * - M8 (output NMOS cascode, boosted)
-     - 112
-     - 517
-     - 11.9
-     - 418
+     - 105
+     - 510
+     - 2.9
+     - 409
    * - M9, M10 (mirror)
-     - 18.3
-     - 18.5
-     - 26.3
-     - 26.3
+     - 16.4
+     - 16.6
+     - 31.5
+     - 31.6
    * - M7 (diode-side NMOS cascode)
-     - 203
-     - 203
-     - 34.6
-     - 34.6
+     - 281
+     - 281
+     - 111
+     - 111
    * - xm30 (top booster's output cascode)
-     - 100
-     - 75.4
-     - 7.2
-     - -20.9
+     - 94.1
+     - 69.2
+     - 0.1
+     - -28.7
    * - M0 (tail)
-     - 121
-     - 121
-     - 129
-     - 129
+     - 135
+     - 135
+     - 159
+     - 159
    * - Input common mode below vcm before the tail leaves saturation
-     - 147
-     - 147
      - 161
      - 161
+     - 195
+     - 195
+
+Over 30 mismatch samples at each slow corner (``make headroom-mismatch``, schematic) M3, M4, M9 and
+M10 keep 0.67 mV or more (M10) and M4 4.7 mV or more, and the gain stays at 64.2 dB or more. M6 falls
+to -67 mV at ss_hot with out at 0.75 V and M8 to -7.2 mV at ss_hot with out at 0.35 V. Both are
+boosted (Known limits).
 
 Poles
 -----
@@ -581,33 +591,34 @@ loop's unity-gain frequency.
    :widths: 40 30 30
 
    * - Node
-     - ss_cold (UGF 258.2 MHz)
-     - ss_hot (UGF 190.7 MHz)
+     - ss_cold (UGF 207.5 MHz)
+     - ss_hot (UGF 158.9 MHz)
    * - mir (mirror)
-     - 973 MHz, 3.77
-     - 746 MHz, 3.91
+     - 1735 MHz, 8.36
+     - 1387 MHz, 8.73
    * - fold1
-     - 2179 MHz, 8.44
-     - 1716 MHz, 9.00
+     - 1575 MHz, 7.59
+     - 1255 MHz, 7.90
    * - fold2
-     - 2530 MHz, 9.80
-     - 2020 MHz, 10.59
+     - 2059 MHz, 9.92
+     - 1614 MHz, 10.16
    * - src1
-     - 2720 MHz, 10.53
-     - 2072 MHz, 10.87
+     - 3359 MHz, 16.18
+     - 2609 MHz, 16.42
    * - src2
-     - 2687 MHz, 10.40
-     - 2163 MHz, 11.34
+     - 3573 MHz, 17.22
+     - 2888 MHz, 18.17
    * - bottom booster doublet (estimate)
-     - 408 MHz, 1.58
-     - 291 MHz, 1.52
+     - 285 MHz, 1.37
+     - 201 MHz, 1.26
    * - top booster doublet (estimate)
-     - 321 MHz, 1.24
-     - 248 MHz, 1.30
+     - 266 MHz, 1.28
+     - 211 MHz, 1.33
 
-The mirror node is the lowest non-dominant pole, at about four times the UGF. The doublets sit above
-the UGF, where the booster loops settle faster than the main loop, so the step bench shows no slow
-settling component from them (the 4 ns tail it has comes from vbn, doc/notes/settling-tail-vbn.rst).
+The folding node fold1 is the lowest non-dominant pole, at about 7.6 times the UGF, and the mirror node
+follows at 8.4 times, since its devices are 0.25 um long (doc/notes/noise-margins-at-crossings.rst).
+The doublets sit just above the UGF, where the booster loops settle about as fast as the main loop, and
+the step bench settles to within 0.07 mV 18 ns into hold at every corner.
 doc/records/poles.txt has the held values 0.35 and 0.75 V too.
 
 Noise
@@ -630,41 +641,45 @@ the sampled switch noise. The three add in power.
      - ss_hot
      - ff_hot
    * - hold
-     - 267
-     - 245
-     - 291
-     - 300
-   * - track
-     - 175
-     - 148
-     - 183
-     - 201
-   * - kT/C
-     - 66
-     - 55
-     - 68
-     - 76
-   * - total (estimate)
-     - 326
-     - 292
-     - 350
-     - 369
-   * - vcm source of 1 kohm, not in the total
-     - 105
-     - 98
-     - 101
      - 111
+     - 104
+     - 121
+     - 126
+   * - track
+     - 95
+     - 81
+     - 98
+     - 107
+   * - kT/C
+     - 68
+     - 57
+     - 71
+     - 79
+   * - total (estimate)
+     - 161
+     - 143
+     - 171
+     - 183
+   * - vcm source of 1 kohm, not in the total
+     - 62
+     - 53
+     - 63
+     - 71
 
-The estimate is 5.1 times kT/C of 1 pF at tt, and above the 150 uVrms of the stretch row at every
-corner. The folding sources M3 and M4 give 46 % of the noise power, the mirror M9 and M10 15 % and the
-input pair 13 % (schematic run at tt, which names the devices). The folding sources carry 3.3 times the
-drain-noise density of an input device, which makes the OTA's noise factor about 5.4. Against a
-200 mV-peak input the total alone limits the SNR to 51.7 to 53.7 dB.
+The estimate is above the 150 uVrms of the stretch row at every corner but ss_cold. The folding
+sources M3 and M4 give 34 % of the noise power, the input pair 18 %, the mirror 8 % and the top
+booster's folding sources 7 % (schematic run at tt, which names the devices). The kit gives its PMOS
+1.8 times an NMOS's thermal noise per gm at any length, so the folding sources carry 1.86 times the
+drain noise of an input device. The input pair runs at 255 uA a side at 0.2 um, and out carries 2.1 pF
+of the OTA's own beside the ADC's 0.5 pF, which halves the noise of the earlier design (292 to
+369 uVrms) at 0.35 mA more supply current. doc/noise.rst gives the analysis, what each lever buys,
+three recorded attempts and the floor of the topology at the supply row, about 165 uVrms at ff_hot.
+Against a 200 mV-peak input the total alone limits the SNR to 57.8 to 59.9 dB.
 
 The vcm input is the OTA's non-inverting input, so the noise of the source that drives it reaches out
-like the OTA's own input noise. The benches' 1 kohm source is counted apart (the last line, in hold and
-in track alike). Its noise equals kT/C at out at 320 ohm (ss_cold) to 460 ohm (ff_hot), so the ADC's
-reference must drive vcm through 320 ohm or less, or be decoupled to the same effect.
+like the OTA's own input noise. The 2 pF on vcm at the OTA filters it, and the benches' 1 kohm source
+is counted apart (the last line, in hold and in track alike). Its noise equals kT/C at out at 1.17 kohm
+(ss_cold) to 1.28 kohm (ss_hot), so the ADC's reference must drive vcm through 1.1 kohm or less.
 
 Model
 -----
@@ -693,10 +708,10 @@ Its parameters come from block simulations that bench/model.py makes at the corn
 - both noise terms from the noise bench's .noise runs at the corner, which the model bench makes
   itself.
 
-The loop's beta (0.943 at tt) and the noise bench's 1/(noise gain) (0.962) differ because the OTA's
-inverting input loads X with 43 fF when X moves against a quiet vcm, and with 22 fF when vcm drives
-both inputs (doc/notes/model-feedback-factors.rst). The model takes kT/C with the noise gain and uses
-beta only in the gain error, where the difference moves a held value by about 1 uV. ``make spectra``
+The loop's beta (0.887 at tt) and the noise bench's 1/(noise gain) (0.885) agree within 0.3 %. They
+are taken in two ways because the OTA's inverting input can load X differently when X moves against a
+quiet vcm and when vcm drives both inputs (doc/notes/model-feedback-factors.rst). The model takes kT/C
+with the noise gain and uses beta only in the gain error. ``make spectra``
 writes the parameters for each corner into model/params/.
 
 .. tables written by doc/tables.py from model/params; do not edit by hand (model)
@@ -716,95 +731,95 @@ writes the parameters for each corner into model/params/.
      - 1.100
      - 0.9005
    * - Feedback factor in hold
-     - 0.9433
-     - 0.9469
-     - 0.9481
-     - 0.9384
+     - 0.8868
+     - 0.8910
+     - 0.8939
+     - 0.8778
    * - Loop UGF in hold, 0.55 V (MHz)
-     - 238.5
-     - 258.2
-     - 190.7
-     - 224.1
+     - 198.7
+     - 207.5
+     - 158.9
+     - 196.8
    * - Phase margin in hold (deg)
-     - 69.16
-     - 66.11
-     - 70.44
-     - 68.19
+     - 69.30
+     - 67.09
+     - 70.49
+     - 67.89
    * - Loop UGF in track (MHz)
-     - 126.6
-     - 127.5
-     - 96.02
-     - 126.6
+     - 178.8
+     - 177.8
+     - 136.3
+     - 183.4
    * - Phase margin in track (deg)
-     - 71.64
-     - 66.01
-     - 71.74
-     - 76.82
+     - 67.77
+     - 64.21
+     - 68.65
+     - 71.09
    * - Slew rate in hold (falling) (V/us)
-     - 469.1
-     - 442.0
-     - 435.7
-     - 446.4
+     - 208.5
+     - 184.1
+     - 193.4
+     - 221.3
    * - Slew rate in track (rising) (V/us)
-     - 679.2
-     - 236.7
-     - 348.7
-     - 929.3
+     - 401.2
+     - 195.4
+     - 236.9
+     - 496.2
    * - Residual offset with charge injection, at 0.45 V (mV)
-     - -0.04677
-     - 0.008648
-     - -0.1124
-     - 0.1518
+     - -0.03359
+     - 0.04907
+     - -0.4104
+     - 0.5793
    * - Held value, input at vss (V)
-     - 0.04463
-     - 0.03772
-     - 0.05382
-     - 0.05215
+     - 0.02633
+     - 0.02302
+     - 0.03213
+     - 0.03202
    * - Held value, input at vdd (V)
-     - 1.135
-     - 1.024
-     - 1.006
-     - 1.247
+     - 1.145
+     - 1.033
+     - 1.017
+     - 1.257
    * - kT/C noise at out (uVrms)
-     - 65.62
-     - 55.07
-     - 68.25
-     - 75.67
+     - 68.44
+     - 57.23
+     - 70.95
+     - 79.25
    * - OTA and other switches' noise at out (uVrms)
-     - 319.1
-     - 286.3
-     - 343.5
-     - 361.0
+     - 145.8
+     - 131.5
+     - 155.6
+     - 165.3
    * - clk rise to the sampling instant (S_bp off) (ns)
-     - 0.3665
-     - 0.5961
-     - 0.5749
-     - 0.2126
+     - 0.4417
+     - 0.6981
+     - 0.6908
+     - 0.2740
    * - clk rise to p2 rise (hold start) (ns)
-     - 1.070
-     - 1.512
-     - 1.648
-     - 0.8469
+     - 1.173
+     - 1.641
+     - 1.806
+     - 0.9408
    * - clk fall to p2 fall (ns)
-     - 0.3261
-     - 0.4641
-     - 0.4923
-     - 0.2524
+     - 0.3533
+     - 0.5039
+     - 0.5332
+     - 0.2728
    * - clk fall to p1a rise (ns)
-     - 0.8359
-     - 1.239
-     - 1.289
-     - 0.6333
+     - 0.8641
+     - 1.271
+     - 1.326
+     - 0.6525
    * - Input network resistance, vin 0.35 to 0.75 V (ohm)
-     - 718.7 to 720.4
-     - 637.6 to 640.7
-     - 855.4 to 858.4
-     - 794.8 to 796.0
+     - 239.3 to 240.8
+     - 220.0 to 223.0
+     - 280.8 to 283.6
+     - 257.4 to 258.4
    * - OTA gain, out 0.35 to 0.75 V (dB)
-     - 77.49 to 78.11
-     - 75.61 to 77.84
-     - 65.24 to 73.13
-     - 75.81 to 77.83
+     - 84.19 to 84.79
+     - 82.62 to 84.85
+     - 70.49 to 79.50
+     - 82.27 to 84.37
 
 .. end of tables written by doc/tables.py
 
@@ -812,10 +827,10 @@ The model bench runs the step bench's stimulus on the transistors and on the mod
 held values at 18 ns and at 200 ns of every stretched hold (model_agreement, at most 1 mV), and then
 64 held samples of a 12.1 MHz tone of 200 mV peak, with no fitted delay (model_agreement_sine, at most
 1 mV). The noise is off in both comparisons, since the transistors are silent in transient. The worst
-differences are 0.008 mV on the step bench (ff_hot) and 0.33 mV on the tone (ss_cold), where most of
-what is left is an amplitude error of 0.16 %: the model's input network is one pole fitted to the phase at
-10 MHz. The model leaves out the bootstrap's own distortion, so its noiseless SNDR on the tone runs 11
-to 14 dB above the transistors' (doc/records/model_sine.txt).
+differences are 0.058 mV on the step bench (ff_hot) and 0.12 mV on the tone (ss_cold). The model's
+input network is one pole fitted to the phase at 10 MHz. The model leaves out the bootstrap's own
+distortion, so its noiseless SNDR on the tone runs 6 to 9 dB above the transistors'
+(doc/records/model_sine.txt).
 
 .. list-table:: Model spectra with the whole noise, 4096 samples, 200 mV peak at 0.55 V, from ``make spectra``
    :header-rows: 1
@@ -827,33 +842,35 @@ to 14 dB above the transistors' (doc/records/model_sine.txt).
      - ss_hot SNDR (dB)
      - ff_hot SNDR (dB)
    * - 0.4089
-     - 52.74
-     - 53.70
-     - 52.11
-     - 51.66
+     - 58.82
+     - 59.83
+     - 58.30
+     - 57.70
    * - 3.3020
-     - 52.73
-     - 53.70
-     - 52.10
-     - 51.65
+     - 58.82
+     - 59.82
+     - 58.30
+     - 57.70
    * - 6.2317
-     - 52.74
-     - 53.70
-     - 52.10
-     - 51.66
+     - 58.82
+     - 59.83
+     - 58.30
+     - 57.70
    * - 9.3445
-     - 52.72
-     - 53.69
-     - 52.09
-     - 51.64
+     - 58.81
+     - 59.81
+     - 58.29
+     - 57.70
    * - 12.4451
-     - 52.72
-     - 53.68
-     - 52.08
-     - 51.64
+     - 58.82
+     - 59.82
+     - 58.29
+     - 57.70
 
 With the bootstrapped input switch the SNDR no longer falls towards Nyquist. The noise estimate sets it
-at every frequency and corner, and the SFDR stays at 75.8 dB or more (doc/records/spectra.txt).
+at every frequency and corner, and the SFDR stays at 81.8 dB or more (doc/records/spectra.txt). The
+stretch row's 54 dB at the slow corners is met. The plan's aim of 62 dB at every corner is not, since
+it needs about 110 uVrms of noise (doc/noise.rst).
 
 To use the model in the ADC's own simulation, compile model/karsett.sv with the ADC's testbench and
 give the parameter file of the corner:
@@ -873,11 +890,13 @@ Known limits
 
 These are the entries of signoff/pending, with their figures.
 
-- SNDR near Nyquist on the model (stretch): 53.7 dB at ss_cold and 52.1 dB at ss_hot over 1024 samples
-  of a 12.4 MHz tone with the whole noise estimate, against 54 dB. The noise alone sets these figures.
-  The bootstrapped switch's distortion on the transistors is 73.7 and 69.8 dB there (nyquist_sndr).
-- Output noise (stretch): 292 to 369 uVrms against 150 uVrms, as above.
-- After a power-up with the clock low, the first held value is 18.5 mV off with the input at 0.75 V at
+- Output noise (stretch): 143 to 183 uVrms against 150 uVrms, as above. Three recorded attempts and the
+  analysis in doc/noise.rst put the floor of this topology at the 1.1 mA supply row at about 145 uVrms
+  at tt and 165 uVrms at ff_hot, with no margin left on the loop UGF row.
+- SNDR near Nyquist on the model: the stretch row's 54 dB at the slow corners is met (59.8 and
+  58.3 dB), but the plan's aim of 62 dB at every corner is not (57.7 to 59.8 dB). The noise alone sets
+  these figures; the bootstrapped switch's distortion on the transistors is 77.4 dB or more.
+- After a power-up with the clock low, the first held value is 3.2 mV off with the input at 0.75 V at
   ss_cold, against the 2 mV that the startup row allows at its 0.45 V input. One hold phase before the
   first sample charges the boost capacitor.
 - With the input at the supply at ss, 1.32 V and -40 C, xoff_cascode's Vds reaches 1.67 V for about
@@ -889,12 +908,15 @@ These are the entries of signoff/pending, with their figures.
 - The plan asked for S_in's resistance to be flat within 10 % over 0.3 to 0.8 V at ss_cold. It rises
   by 27 %, because of the body effect, while the tracking delay that the budget stands for moves by
   6.4 ps against 10 ps.
-- M6 at ss_hot with out at 0.75 V sits 41 mV below Vdsat (59.3 mV at worst over 30 mismatch samples).
-  M4 and M6 need 0.344 V of Vdsat in the 0.33 V left, which three recorded attempts showed out of
-  reach (doc/records/headroom_attempts.txt). The top booster's output cascode xm30 sits 21 mV below
-  Vdsat there. M6 is boosted, and the gain holds at 60.0 dB or more.
-- At ff_hot the diode-side cascodes M7, xm18 and xm29 sit 41 to 65 mV below Vdsat. The boosters hold
-  the output side to the diode side, and the gain is 75.8 dB or more there.
+- M6 at ss_hot with out at 0.75 V sits 47 mV below Vdsat (67 mV at worst over 30 mismatch samples).
+  M4 and M6 need more Vdsat than the 0.33 V left, which three recorded attempts showed out of reach
+  (doc/records/headroom_attempts.txt). The top booster's output cascode xm30 sits 29 mV below Vdsat
+  there, and M8 falls 7.2 mV below it over the mismatch samples at ss_hot with out at 0.35 V. M6 and M8
+  are boosted, and the gain holds at 64.2 dB or more.
+- At ff_hot the diode-side cascodes M7, xm18 and xm29 sit 8 to 57 mV below Vdsat. The boosters hold
+  the output side to the diode side, and the gain is 82.3 dB or more there.
+- The sampler with its bootstrap and the clock generator are schematics with estimated wire loads;
+  they are not drawn yet.
 
 Curves
 ------

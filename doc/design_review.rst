@@ -52,9 +52,15 @@ of the specification was eased.
      - Typical noise: the folding sources and the mirror add to the input pair's noise (noise factor
        about 3.7), about 230 uVrms against the 150 uVrms stretch limit.
      - moderate
-     - The budget carries the noise factor. The stretch row is expected to stay unmet.
-     - The noise bench (``make noise``, doc/records/noise.txt): 281 to 366 uVrms, the stretch row
-       output_noise unmet and listed in signoff/pending.
+     - The budget carries the noise factor. The kit's PMOS carries 1.8 times an NMOS's thermal noise
+       per gm at any length, so the folding sources were not lengthened. The input pair was given
+       2.3 times the current at 0.2 um and the output 2.1 pF more load, the top booster was
+       rebalanced and vcm is decoupled at the OTA (doc/noise.rst). The stretch row stays unmet: the
+       topology's floor at the supply row is about 165 uVrms at ff_hot.
+     - The noise bench (``make noise``, doc/records/noise.txt): 144 to 184 uVrms on the extracted
+       core, against 292 to 369 uVrms before, with the row output_noise unmet and listed in
+       signoff/pending. Device noise (``make device-noise``), the levers and three attempts with
+       every row (``make noise-attempts``, doc/records/noise_levers.txt and noise_attempts.txt).
    * - DR5
      - ss_hot with wcs capacitors: the unity-gain track load is about 1.9 pF, not 1.5 pF, so X barely
        settles within the track phase.
@@ -130,9 +136,11 @@ of the specification was eased.
      - tt: the top booster's input reaches out at 0.19 V/V and the bottom one's at 0.10 V/V, because
        M4 and M10 sit near triode. Hand estimate of the noise: about 275 uVrms in all.
      - minor
-     - The noise budget carries the booster terms. The stretch row stays unmet.
+     - The noise budget carries the booster terms. The stretch row stays unmet. With the larger
+       input pair the top booster gave a quarter of the hold noise power, so its pair now runs at
+       27 uA a side against 41 uA in its folding sources (doc/noise.rst, lever d).
      - The noise bench's track part reads the charge frozen on X, referred to out, with both
-       boosters' devices counted (the top booster's pair gives 2.8 % each at tt).
+       boosters' devices counted (the top booster's folding sources give 3.4 % each at tt).
    * - R7
      - ff_hot: the diode-side cascodes M7, xm18 and xm29 sit 34 to 51 mV in triode, which gives the
        boosters systematic offsets of about 5 mV.
@@ -189,8 +197,8 @@ of the specification was eased.
        40.5 dB of SNDR (51.9 dB at ss_hot, 59.7 dB at tt).
      - serious
      - S_in is a bootstrapped 40 um NMOS (spice/bootstrap.spice) whose gate a 1.35 pF cap_cmim holds
-       91 to 93 % of vdd above vin in track: 24.0 to 30.4 ohm at ss_cold. The transistors give 69.8 dB
-       or more at every corner.
+       91 to 93 % of vdd above vin in track: 24.0 to 30.4 ohm at ss_cold. The transistors give 77.4 dB
+       or more at every corner (69.8 dB before the noise work).
      - Own row nyquist_sndr (bench/nyquist.sp, 64 held samples, noiseless) at every corner;
        ``make switch-ron`` and ``make switch-sndr`` (doc/records/switch_ron.txt, switch_sndr.txt).
    * - R14
@@ -210,8 +218,8 @@ of the specification was eased.
        ss_cold (startup bench).
      - serious
      - A start-up sense pair grounds the bottom plate while the gate is low in track, so the capacitor
-       takes a partial charge (doc/notes/bootstrap-start-up.rst). The startup row is met (0.19 mV at
-       worst). With the input at 0.75 V at ss_cold the first value is still 18.5 mV off, so the datasheet
+       takes a partial charge (doc/notes/bootstrap-start-up.rst). The startup row is met (0.74 mV at
+       worst). With the input at 0.75 V at ss_cold the first value is still 3.2 mV off, so the datasheet
        asks for one hold before the first valid sample, and the case is listed in signoff/pending.
      - The startup row at every corner; ``make overrange``, which also runs the startup bench at
        0.75 V.
@@ -239,7 +247,7 @@ of the specification was eased.
      - serious
      - The model adds the rest of the estimate (the OTA in hold and track and the other switches) as a
        second seeded term, both terms from the model bench's own .noise runs at the corner. The model
-       now gives 51.7 to 53.7 dB near Nyquist.
+       gave 51.7 to 53.7 dB near Nyquist, and 57.7 to 59.8 dB since the noise work (doc/noise.rst).
      - The stretch row sndr at the slow corners; ``make spectra`` (doc/records/spectra.txt).
    * - R19
      - Model against the transistors on 64 samples of a 12.1 MHz tone: 1.11 to 1.64 mV of raw difference,
@@ -267,7 +275,8 @@ of the specification was eased.
      - minor
      - None needed. The OTA's inverting input loads X with 43 fF in the loop and 22 fF when vcm drives
        both inputs (doc/notes/model-feedback-factors.rst). The model takes kT/C with the noise gain and
-       uses beta only in the gain error, where the difference is about 1 uV.
+       uses beta only in the gain error, where the difference is about 1 uV. With the lower-noise OTA
+       the two agree within 0.3 % (0.887 and 0.885 at tt).
      - beta and noise_beta of the model bench at every corner.
    * - R23
      - The ADC connects its 0.5 pF, charged to 0 V or to the supply, with no stated window: before S_bp

@@ -11,7 +11,7 @@ xm0 tail vbn vss vss sg13_lv_nmos w=198u l=0.5u ng=44
 xm1 fold1 inp tail vss sg13_lv_nmos w=96u l=0.2u ng=32
 xm2 fold2 inn tail vss sg13_lv_nmos w=96u l=0.2u ng=32
 
-* 19 times the bias copy, 390 uA, so 135 uA for each cascode branch. the kit gives these pmos 1.4
+* 19 times the bias copy, 390 uA, so 135 uA for each cascode branch. the kit gives these pmos 1.8
 * times the thermal noise per gm of the input pair at any length, so they are kept at the vdsat that
 * the top stack allows and their current no higher than the folding-node pole needs
 xm3 fold1 vbp vdd vdd sg13_lv_pmos w=190u l=0.3u ng=38

@@ -26,7 +26,7 @@ device.
 
 | File | Subcircuit | Contents |
 |---|---|---|
-| ota.spice | ota inp inn out vbn vbnc vbp vbpc vdd vss | folded cascode: NMOS pair on a plain tail, PMOS folding sources and cascodes, wide-swing cascode NMOS mirror, output cascodes gain-boosted by two small folded-cascode amplifiers |
+| ota.spice | ota inp inn out vbn vbnc vbp vbpc vdd vss | folded cascode: NMOS pair on a plain tail, PMOS folding sources and cascodes, wide-swing cascode NMOS mirror, output cascodes gain-boosted by two small folded-cascode amplifiers, 2.1 pF on out and 2 pF on vcm |
 | bias.spice | bias iref vbn vbnc vbp vbpc vdd vss | wide-swing cascode bias from a 20 uA reference, start-up device, 0.6 pF decoupling on each line |
 | core.spice | core inp inn out iref vdd vss | ota and bias, the cell to be drawn |
 | bootstrap.spice | bootstrap vin a p1 p1b p1ab vdd vss | S_in: a 40 um NMOS whose gate a 1.35 pF cap_cmim holds one boost above vin in track, the devices that keep every terminal pair within the supply, a start-up sense pair |
@@ -39,8 +39,8 @@ device.
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | vin | input | 0.35 to 0.75 V | signal (benches: 100 ohm source); takes up to 2.2 mA for 200 ps at each sampling edge |
-| vcm | input | 0.75 V | OTA common mode, driven through 320 ohm or less (benches: 1 kohm source) |
-| out | output | 0.35 to 0.75 V held, vcm in track | to the ADC's 0.5 pF sampling capacitor, connected from 1.7 ns after clk rises and released by clk's fall |
+| vcm | input | 0.75 V | OTA common mode, decoupled by 2 pF at the OTA, driven through 1.1 kohm or less (benches: 1 kohm source) |
+| out | output | 0.35 to 0.75 V held, vcm in track | to the ADC's 0.5 pF sampling capacitor, connected from 1.8 ns after clk rises and released by clk's fall |
 | clk | input | 0 / vdd, 25 MHz, 50 % | high requests hold (benches: 100 ps edges through 100 ohm) |
 | iref | input | 20 uA into the pin | bias reference |
 | vdd, vss | supply | 1.08 to 1.32 V, 0 V | -40 to 85 C |
@@ -56,27 +56,27 @@ The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 189.3 MHz | ss_hot, 0.35 V |
-| Phase margin, hold | at least 60 deg | 66.1 deg | ss_cold, 0.55 V |
-| Phase margin, track | at least 60 deg | 66.0 deg | ss_cold, 0.35 V |
-| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.0058 mV | ff_hot |
-| Linearity, held samples against a fit, every corner | at most 2 mV | 0.012 mV | ss_hot |
-| Linearity at tt | at most 2 mV | 0.0053 mV | tt |
-| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.13 to 0.061 mV | tt |
-| Supply current at 25 MS/s, with iref | at most 1.1 mA | 0.671 mA | tt |
-| Settling over 10 mismatch samples at ss_cold and ss_hot (own) | at most 0.5 mV | 0.016 mV | ss_cold |
-| Step bench's held values against a line through its five input levels, 10 mismatch samples at ss_cold and ss_hot (own) | at most 2 mV | 0.0099 mV | ss_hot |
-| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 191.4 MHz | ss_hot |
-| Phase margin at 0.6 V (own) | at least 60 deg | 65.2 deg | ss_cold |
-| Booster loop margin, output NMOS cascode (own) | at least 45 deg | 51.4 deg | ss_cold, 0.75 V |
-| Booster loop margin, output PMOS cascode (own) | at least 45 deg | 55.5 deg | ff_hot, 0.35 V |
-| First held value, 120 ns after a 100 ns supply ramp (own) | within 2 mV | -0.19 mV | ss_hot |
-| SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless, so distortion only (own) | at least 60 dB | 69.8 dB | ss_hot |
+| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 155.4 MHz | ss_hot, 0.75 V |
+| Phase margin, hold | at least 60 deg | 67.1 deg | ss_cold, 0.55 V |
+| Phase margin, track | at least 60 deg | 64.2 deg | ss_cold, 0.35 V |
+| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.064 mV | ff_hot |
+| Linearity, held samples against a fit, every corner | at most 2 mV | 0.016 mV | ff_hot |
+| Linearity at tt | at most 2 mV | 0.015 mV | tt |
+| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.45 to 0.35 mV | tt |
+| Supply current at 25 MS/s, with iref | at most 1.1 mA | 1.022 mA | tt |
+| Settling over 10 mismatch samples at ss_cold and ss_hot (own) | at most 0.5 mV | 0.070 mV | ss_cold |
+| Step bench's held values against a line through its five input levels, 10 mismatch samples at ss_cold and ss_hot (own) | at most 2 mV | 0.036 mV | ss_hot |
+| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 158.9 MHz | ss_hot |
+| Phase margin at 0.6 V (own) | at least 60 deg | 66.2 deg | ss_cold |
+| Booster loop margin, output NMOS cascode (own) | at least 45 deg | 64.4 deg | ss_cold, 0.75 V |
+| Booster loop margin, output PMOS cascode (own) | at least 45 deg | 51.2 deg | ff_hot, 0.35 V |
+| First held value, 120 ns after a 100 ns supply ramp (own) | within 2 mV | -0.74 mV | ss_hot |
+| SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless, so distortion only (own) | at least 60 dB | 77.4 dB | ss_cold |
 | Largest Vgs, Vgd or Vds of a bootstrap device over that run (own) | at most 1.65 V | 1.48 V | ff_hot |
-| Model against transistors, held values of the step bench | at most 1 mV | 0.0084 mV | ff_hot |
-| Model against transistors, 64 held samples of the 12.1 MHz tone, no fitted delay (own) | at most 1 mV | 0.33 mV | ss_cold |
-| SNDR on the model with the whole noise, 1024 samples, 12.4 MHz (stretch) | at least 54 dB | 52.1 dB, unmet | ss_hot |
-| Output noise, estimate from .noise plus kT/C (stretch) | at most 150 uVrms | 369 uVrms, unmet | ff_hot |
+| Model against transistors, held values of the step bench | at most 1 mV | 0.058 mV | ff_hot |
+| Model against transistors, 64 held samples of the 12.1 MHz tone, no fitted delay (own) | at most 1 mV | 0.12 mV | ss_cold |
+| SNDR on the model with the whole noise, 1024 samples, 12.4 MHz (stretch) | at least 54 dB | 58.3 dB, met | ss_hot |
+| Output noise, estimate from .noise plus kT/C (stretch) | at most 150 uVrms | 183 uVrms, unmet | ff_hot |
 
 The datasheet, with every row at every corner, the headroom, poles, noise and model tables and the
 curves, is doc/datasheet.rst. Rows that are not met and budgets of the plan that are missed are
@@ -86,15 +86,22 @@ The design review and its coverage are in doc/design_review.rst, and the records
 check (crossings of the specification's ranges, headroom, junctions, the input switch, the ADC's load
 window, the input range and overrange) in doc/records/.
 
-The input switch S_in is bootstrapped (spice/bootstrap.spice), which takes the transistors' SNDR near
-Nyquist from 40.5 to 73.7 dB at ss_cold (`make switch-sndr`, extracted core, doc/records/switch_sndr.txt). The
-output noise now sets the near-Nyquist SNDR at every corner: the model, which counts the whole noise
-estimate, gives 51.7 to 53.7 dB (`make spectra`). The ADC may connect its sampling capacitor from
-1.7 ns after clk rises and must release it by clk's fall; the vcm source must be 320 ohm or less; and
-the first valid sample after power-up follows one hold phase (doc/datasheet.rst). Nine open items,
-among them three of the bootstrap's found by its review (a 1.67 V stress with the input at a 1.32 V
-supply at -40 C, the 1.95 V drain junction on the boosted gate and a 2.2 mA kick into vin at each
-sampling edge), stand in signoff/pending.
+The input switch S_in is bootstrapped (spice/bootstrap.spice), which keeps the transistors' SNDR near
+Nyquist above 77 dB at every corner (nyquist_sndr, extracted core), against 40.5 dB at ss_cold for the
+earlier transmission gate (`make switch-sndr`, doc/records/switch_sndr.txt). The output noise, which
+sets the near-Nyquist SNDR, is 143 to 183 uVrms (`make noise`, extracted core), half of what it was
+before the OTA was reworked for it: the input pair runs at 2.3 times its current at 0.2 um, out
+carries 2.1 pF of the OTA's own beside the ADC's 0.5 pF, the top booster is rebalanced and vcm is
+decoupled by 2 pF at the OTA. doc/noise.rst gives the analysis, the levers and three recorded attempts
+(`make device-noise`, `make noise-attempts`). The supply current rose from 0.67 to 1.02 mA. With its
+whole noise the model gives 57.7 to 59.8 dB near Nyquist (`make spectra`), so the stretch row sndr is
+met. The 150 uVrms stretch row is not: the floor of this topology at the supply row is about
+165 uVrms at ff_hot. The ADC may connect its sampling capacitor from 1.8 ns after clk rises and
+must release it by clk's fall; the vcm source must be 1.1 kohm or less; and the first valid sample
+after power-up follows one hold phase (doc/datasheet.rst). Eleven open items stand in signoff/pending:
+among them the three of the bootstrap's found by its review (a 1.67 V stress with the input at a
+1.32 V supply at -40 C, the 1.95 V drain junction on the boosted gate and a 2.2 mA kick into vin at
+each sampling edge), and the sampler and the clock generator, which are not drawn yet.
 
 ## Model
 
@@ -108,13 +115,12 @@ instant among them, taken where S_bp stops taking charge on input ramps. The sam
 model with the transistors on the step bench's stimulus (model_agreement) and on 64 held samples of a
 12.1 MHz tone with no fitted delay (model_agreement_sine), with the noise off. model/params/ holds the
 parameter file of each corner, written by `make spectra` with bench/model.py. The planted fault
-sampling_cap_length (a sampling capacitor drawn a tenth as long) moves the model's capacitance,
-feedback factor and noise at tt (1.00 to 0.10 pF, 0.943 to 0.629, kT/C from 66 to 237 uVrms and the
-whole noise from 326 to 544 uVrms, so its near-Nyquist SNDR falls from 52.7 to 48.3 dB) and fails the
-loop_ugf row (138 MHz at ss_hot).
-Those figures are from the model bench at tt and the loop bench at ss_hot, run by hand with signoff
-sim on a copy with the patch applied (extracted core); signoff run's fault check shows the row
-failing.
+sampling_cap_length (a sampling capacitor drawn 15.765 um long instead of 25.765 um) moves the model's
+capacitance, feedback factor and noise at tt (1.00 to 0.61 pF, 0.887 to 0.827, kT/C from 68 to
+91 uVrms and the whole noise from 161 to 185 uVrms, so its near-Nyquist SNDR falls from 58.8 to
+57.6 dB) and fails the loop_ugf row (145.5 MHz at ss_hot). Those figures are from the model bench at
+tt and the loop bench at ss_hot, run by hand with signoff sim on a copy with the patch applied
+(extracted core); signoff run's fault check shows the row failing.
 
 There is no synthesised logic in Karsett. The clock generator is transistor-level by the
 specification, so no logic bench, reset test or OpenROAD flow applies.
@@ -124,26 +130,27 @@ specification, so no logic bench, reset test or OpenROAD flow applies.
 ![The drawn core](doc/layout.png)
 
 The core is drawn by layout/core.py from the kit's PCells: the bias generator with its four 0.6 pF
-decouplers on the left, the OTA's main stack in the middle and the two boosters on the right. The
-input pair is a common centroid (ABBA BAAB with dummies), and the folding sources, both cascode pairs,
-the mirror and each booster pair are interdigitated with dummies. `signoff run signoff/core.toml`
-holds it to zero DRC errors, an LVS match and the loop UGF row on its own, and to the project's own
-measurement of two of the kit's rules (layout/rules.py).
+decouplers on the left, the OTA's main stack in the middle with its 2.1 pF load on out and its 2 pF
+on vcm above it, and the two boosters on the right. The input pair is a common centroid (ABBA BAAB
+repeated, with dummies), and the folding sources, both cascode pairs, the mirror and each booster pair
+are interdigitated with dummies. `signoff run signoff/core.toml` holds it to zero DRC errors, an LVS
+match and the loop UGF row on its own, and to the project's own measurement of two of the kit's rules
+(layout/rules.py).
 
 | Figure | Value |
 |---|---|
-| Size | 117.7 um by 55.0 um, 6474.6 um2 |
-| Extracted wiring capacitance | 478.1 fF |
-| Loop UGF, extracted core, worst corner | 189.3 MHz (ss_hot, 0.35 V) |
+| Size | 156.6 um by 55.0 um, 8610 um2 |
+| Extracted wiring capacitance | 703 fF |
+| Loop UGF, extracted core, worst corner | 155.4 MHz (ss_hot, 0.75 V) |
 | Largest distance from N+ active to a substrate tie (LU.b, own) | 14.35 um, against 20 um |
 | Wide-metal spacing, smallest margin (own) | 0 um, no violation |
 
-The extracted folding and mirror nodes carry about 35 fF of wiring each, against the 5 fF that the
-first schematic estimated. The hold loop keeps its margin, and the top booster got a 31 fF MIM on its
-output to keep its own (doc/notes/top-booster-margin-drawn.rst). The headroom record
-(doc/records/headroom.txt) reads device operating points, which the extracted netlist renumbers, so it
-stays a schematic record. The OTA's node voltages at its operating points are the same on the
-extracted core to within 1 uV (doc/records/headroom_nodes.txt).
+The extracted folding nodes carry about 64 fF of wiring each and the mirror node 32 fF. Against the
+schematic the extraction costs 2 % of the loop UGF, 2 deg of the hold margin and 5 deg of the top
+booster's margin, which keeps 51.2 deg (doc/noise.rst). The headroom record (doc/records/headroom.txt)
+reads device operating points, which the extracted netlist renumbers, so it stays a schematic record.
+The OTA's node voltages at its operating points are the same on the extracted core to within 1 uV
+(doc/records/headroom_nodes.txt).
 
 ## Use
 
@@ -152,13 +159,13 @@ ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only 
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
     make layout  # draw the core into build/gds/core.gds
-    make sim     # step and linearity benches at tt, with held values and figures
+    make sim     # the layout, then the step and linearity benches at tt, with held values and figures
     make test    # layout, measurement tests, then signoff run on each configuration, then signoff/pending
 
 `make crossings`, `make junctions`, `make headroom`, `make headroom-nodes`, `make headroom-mismatch`,
-`make poles`, `make noise`, `make spectra`, `make model-sine`, `make smallstep`, `make switch-ron`,
-`make switch-sndr`, `make load-timing`, `make input-range` and `make overrange` write the records in
-doc/records/, and `make plots` the datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib,
+`make poles`, `make noise`, `make device-noise`, `make noise-attempts`, `make spectra`,
+`make model-sine`, `make smallstep`, `make switch-ron`, `make switch-sndr`, `make load-timing`,
+`make input-range` and `make overrange` write the records in doc/records/, and `make plots` the datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib,
 which .ci/run does not install, since the check draws no plots). `.ci/run` installs the Python
 packages, checks for the tools and runs `make test`. On the 8-core design machine a whole `.ci/run` in a
 fresh clone with an empty HOME took 900 s (about 100 CPU-minutes by the run folders' times, most of

@@ -118,7 +118,7 @@ parameter file of each corner, written by `make spectra` with bench/model.py. Th
 sampling_cap_length (a sampling capacitor drawn 15.765 um long instead of 25.765 um) moves the model's
 capacitance, feedback factor and noise at tt (1.00 to 0.61 pF, 0.887 to 0.827, kT/C from 68 to
 91 uVrms and the whole noise from 161 to 185 uVrms, so its near-Nyquist SNDR falls from 58.8 to
-57.6 dB) and fails the loop_ugf row (145.5 MHz at ss_hot). Those figures are from the model bench at
+57.6 dB) and fails the loop_ugf row (145.0 MHz at ss_hot). Those figures are from the model bench at
 tt and the loop bench at ss_hot, run by hand with signoff sim on a copy with the patch applied
 (extracted core); signoff run's fault check shows the row failing.
 

@@ -167,8 +167,9 @@ ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only 
 `make model-sine`, `make smallstep`, `make switch-ron`, `make switch-sndr`, `make load-timing`,
 `make input-range` and `make overrange` write the records in doc/records/, and `make plots` the datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib,
 which .ci/run does not install, since the check draws no plots). `.ci/run` installs the Python
-packages, checks for the tools and runs `make test`. On the 8-core design machine a whole `.ci/run` in a
-fresh clone with an empty HOME took 900 s (about 100 CPU-minutes by the run folders' times, most of
-them in the model, linearity, step and near-Nyquist benches on the extracted core), and both
-configurations gave SIGNOFF PASS, with the two stretch rows printed as missed. A 2-core machine was not
-measured; at the same CPU time it would need about 50 minutes.
+packages, checks for the tools and runs `make test`. The last landing check, of the drawn core with the adopted OTA, took 1472 s on its machine. This state
+differs from that one in records, documents, make targets, the default connect time of the load bench (a record bench), the pending list's texts and a comment
+only. A run of `.ci/run` on the 8-core design
+machine while other simulations shared it took 44 minutes and timed out the model bench (20 minutes a
+run) at its four corners, with every other row met, so the check needs the machine to itself. A 2-core
+machine was not measured.

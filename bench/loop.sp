@@ -24,7 +24,10 @@ xcore vcm x drive iref vdd vss core
 xsampler vin x out p1 p1b p1a p1ab p2 p2b vdd vss sampler
 xclkgen clk p1 p1b p1a p1ab p2 p2b vdd vss clkgen
 xwire_out out vss cparasitic c=15f
-xload out vss cap_cmim w=18.2u l=18.2u
+* the adc's 0.5 pF sampling capacitor, on out through its switch: closed in hold, and released
+* (1 tohm, open over the sweep) for the track phase as the adc has it, by clk's fall
+rconnect out load 1m
+xload load vss cap_cmim w=18.2u l=18.2u
 
 * probe: voltage in series, current into the load side
 vprobe drive out dc 0 ac 0
@@ -86,5 +89,20 @@ let ib = i(vprobe)
 let va = ac3.va
 let vb = ac3.vb
 wrdata loop_track.txt va vb ib
+
+* the track phase as the product has it: the adc's capacitor released
+alter rconnect 1e12
+alter iprobe acmag=0
+alter vprobe acmag=1
+ac dec 40 1k 10g
+let va = v(drive)
+let vb = v(out)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+let ib = i(vprobe)
+let va = ac5.va
+let vb = ac5.vb
+wrdata loop_released.txt va vb ib
 .endc
 .end

@@ -497,14 +497,14 @@ def check_hold(path):
 def run_loop(folder):
     figures = {}
     check_hold(os.path.join(folder, "loop_op.txt"))
-    for state, ugf_name, pm_name in (("hold", "ugf_mhz", "pm_deg"), ("track", None, "pm_track_deg")):
+    # hold with the adc's capacitor on out, track with it kept and track with it released
+    for state, ugf_name, pm_name in (("hold", "ugf_mhz", "pm_deg"),
+                                     ("track", "ugf_track_mhz", "pm_track_deg"),
+                                     ("released", "ugf_released_mhz", "pm_released_deg")):
         table = read_table(os.path.join(folder, f"loop_{state}.txt"))
         gain = loop_gain(column(table, "va"), column(table, "vb"), column(table, "ib"))
         crossing, margin = margins(column(table, "frequency").real, gain)
-        if ugf_name:
-            figures[ugf_name] = crossing / 1e6
-        else:
-            figures["ugf_track_mhz"] = crossing / 1e6
+        figures[ugf_name] = crossing / 1e6
         figures[pm_name] = margin
     return figures
 

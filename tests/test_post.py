@@ -523,6 +523,48 @@ def test_loop_refuses_an_operating_point_off_vheld(tmp_path):
         post.run_loop(str(tmp_path))
 
 
+def write_loop(path, frequency, gain):
+    # probe records whose double injection gives gain: tv = ti = 2 gain + 1
+    both = 2 * gain + 1
+    columns = [("frequency", frequency), ("frequency", np.zeros_like(frequency)),
+               ("va", -both.real), ("va", -both.imag), ("vb", np.ones_like(frequency)), ("vb", np.zeros_like(frequency))]
+    ib = -both / (1 + both)
+    columns += [("ib", ib.real), ("ib", ib.imag)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(name for name, _ in columns) + "\n")
+        for row in zip(*(values for _, values in columns)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+LOOP_STATES = {"hold": 4e8, "track": 2e8, "released": 1e8}
+
+
+def loop_records(folder, states):
+    write_table(folder / "loop_op.txt", {"vcm_ota": [0.75], "vheld": [0.55], "x_hold": [0.7502], "out_hold": [0.5502]})
+    frequency = np.logspace(3, 10, 701)
+    for state, second in states.items():
+        write_loop(folder / f"loop_{state}.txt", frequency, two_pole(frequency, second=second))
+    return frequency
+
+
+def test_loop_reads_each_state_from_its_own_record(tmp_path):
+    frequency = loop_records(tmp_path, LOOP_STATES)
+    figures = post.run_loop(str(tmp_path))
+    for state, ugf_name, pm_name in (("hold", "ugf_mhz", "pm_deg"), ("track", "ugf_track_mhz", "pm_track_deg"),
+                                     ("released", "ugf_released_mhz", "pm_released_deg")):
+        ugf, pm = post.margins(frequency, two_pole(frequency, second=LOOP_STATES[state]))
+        assert figures[ugf_name] == pytest.approx(ugf / 1e6, rel=1e-9)
+        assert figures[pm_name] == pytest.approx(pm, abs=1e-9)
+    # the three second poles give margins far apart, so a swapped record shows
+    assert figures["pm_deg"] > figures["pm_track_deg"] + 5 > figures["pm_released_deg"] + 10
+
+
+def test_loop_without_the_released_record_fails(tmp_path):
+    loop_records(tmp_path, {"hold": 4e8, "track": 2e8})
+    with pytest.raises(post.MeasureError):
+        post.run_loop(str(tmp_path))
+
+
 def test_post_exits_nonzero_on_a_missing_record(tmp_path):
     result = subprocess.run(
         [sys.executable, os.path.join(HERE, "..", "bench", "post.py"), "step"],

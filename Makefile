@@ -122,7 +122,7 @@ junctions:
 
 # the extracted core renumbers its devices, so the contributors are named from the schematic
 NOISE_CORNERS := tt,ss_cold,ss_hot,ff_hot
-NOISE_HAND_UVRMS := 136
+NOISE_HAND_UVRMS := 134
 NOISE_KTC_UVRMS := 64
 
 noise:
@@ -220,9 +220,9 @@ overrange:
 		--out build/records/overrange 2>&1 | tee build/records/overrange.log
 	-signoff sim $(JOBS) signoff/karsett.toml overrange --corner ss_cold --samples 0 --at vdd=1.32 \
 		--out build/records/overrange_highv 2>&1 | tee -a build/records/overrange.log
-	-signoff sim $(JOBS) signoff/karsett.toml startup --corner $(OVERRANGE_CORNERS) --samples 0 --at vdc=0.45,0.75 \
+	-signoff sim $(JOBS) signoff/karsett.toml startup --corner $(OVERRANGE_CORNERS) --samples 0 --at vdc=0.45,0.7,0.72,0.74,0.75 \
 		--out build/records/overrange_startup 2>&1 | tee -a build/records/overrange.log
-	{ $(RECORD) "Samples at 0 V and at the supply and the normal samples around them, the bootstrap's terminal voltages there (also at ss, 1.32 V, -40 C), and the first hold after power-up at inputs of 0.45 V (the startup row's) and 0.75 V, extracted core, written by make overrange" \
+	{ $(RECORD) "Samples at 0 V and at the supply and the normal samples around them, the bootstrap's terminal voltages there (also at ss, 1.32 V, -40 C), and the first hold after power-up at inputs of 0.45 V (the startup row's) and 0.70 to 0.75 V, extracted core, written by make overrange" \
 		build/records/overrange build/records/overrange_highv build/records/overrange_startup && \
 	for run in $$(ls -d build/records/overrange/spec/overrange/* build/records/overrange_highv/spec/overrange/*); do \
 		echo "== samples outside the range, $$(basename $$run)"; \

@@ -232,8 +232,10 @@ def supply_lines(loop):
 
 def gain_table(runner, loop, vcm):
     # the ota alone, out held at each level by a dc path to its inverting input, which is
-    # grounded for ac (bench-only 1 th and 1 f); the gain is read at 10 hz
-    circuit = (supply_lines(loop) + "vref ref 0 {vcm} ac 1\n" + element(loop, "xload") + "\n"
+    # grounded for ac (bench-only 1 th and 1 f); the gain is read at 10 hz. the adc's capacitor
+    # stays on out through its connection, as in hold
+    circuit = (supply_lines(loop) + "vref ref 0 {vcm} ac 1\n" + element(loop, "rconnect") + "\n"
+               + element(loop, "xload") + "\n"
                "xcore vcm x out iref vdd vss core\nlpath out path 1e12\nvpath path x dc 0\ncground x 0 1\n"
                ".param vcm=" + repr(vcm) + "\n")
     control = ""

@@ -6,9 +6,9 @@ SAR ADC. It samples a 0.35 to 0.75 V input through a bootstrapped switch onto a 
 with bottom-plate sampling, flips the capacitor around a gain-boosted folded-cascode OTA and drives the
 ADC's 0.5 pF sampling capacitor.
 The held output settles to within 0.5 mV 18 ns into each hold phase. It runs from one 1.2 V supply and
-a 20 uA reference current and draws 1.02 mA at 25 MS/s. Its output noise is 143 to 183 uVrms over the
-corners (an estimate from .noise plus kT/C, extracted core), and with that noise its model gives 57.7
-to 59.8 dB of SNDR near Nyquist.
+a 20 uA reference current and draws 1.02 mA at 25 MS/s. Its output noise is 142 to 180 uVrms over the
+corners (an estimate from .noise plus kT/C, extracted core), and with that noise its model gives 57.8
+to 59.9 dB of SNDR near Nyquist.
 
 There is no synthesised logic in Karsett. The specification asks for a transistor-level clock
 generator, so no Verilog of the logic, reset test or OpenROAD flow applies. The only Verilog is the
@@ -20,9 +20,9 @@ Block diagram
 ::
 
    vin --100R-- S_in(p1) --A--||Cs 1 pF||--X--------------+-- inn
-                           |                              |        ota --+-- out --> 0.5 pF
-                           |            S_bp(p1a) --------+--------------|
-                           +----------- S_fb(p2) ----------------------- +
+                           |                              |        ota --+-- out --+--> 0.5 pF, the ADC's
+                           |            S_bp(p1a) --------+--------------|         |
+                           +----------- S_fb(p2) ----------------------- +         +-- S_tl(p1b) --||0.5 pF||-- vss
                                                  vcm ---------------- inp
    clk --> clkgen --> p1 p1b p1a p1ab p2 p2b          iref --> bias --> vbn vbnc vbp vbpc --> ota
 
@@ -31,7 +31,10 @@ itself through S_bp, so X and out sit at vcm plus the OTA's offset. The falling 
 first and fixes the charge on X, and p1 then opens S_in, so the charge that S_in injects lands on plate
 A and not on the summing node. In hold (clk high) S_fb connects plate A to out and the OTA restores X
 to vcm, so out equals the sampled input. The OTA's offset was stored on X in track and cancels. Out
-returns to vcm in every track phase.
+returns to vcm in every track phase. The ADC releases its sampling capacitor for the track phase, so
+S_tl, a PMOS on p1b, puts a 0.5 pF track load on out in its place, which keeps the track loop's
+crossing down where the mirror and folding-node poles leave it its margin. S_tl opens as p1 falls,
+before p2 rises, so the hold loop does not see the track load.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -51,8 +54,8 @@ returns to vcm in every track phase.
        track, with the devices that keep every terminal pair within the supply and a start-up sense
        pair
    * - sampler
-     - 1 pF cap_cmim, the bootstrapped S_in, transmission gates S_bp (40 um NMOS, 36 um PMOS) and S_fb
-       (30 um NMOS, 45 um PMOS)
+     - 1 pF cap_cmim, the bootstrapped S_in, transmission gates S_bp (40 um NMOS, 35 um PMOS) and S_fb
+       (30 um NMOS, 45 um PMOS), and the track load S_tl (a 5 um PMOS) with its 0.5 pF cap_cmim
    * - clkgen
      - non-overlapping phases from clk, p1a advanced for the bottom-plate switch, true and complement
        drivers matched to within 30 ps
@@ -152,7 +155,7 @@ pair within the supply. The switch's bulk stays on vss.
 
 The body effect still raises the resistance by 27 % over the range at ss_cold, which moves the tracking
 delay (Rsrc + Ron) Cs by 6.4 ps. Near Nyquist the SNDR of 64 held samples of a 12.1 MHz tone of 200 mV
-peak on the transistors is 77.4 dB or more at every corner (nyquist_sndr). The transient is noiseless,
+peak on the transistors is 77.7 dB or more at every corner (nyquist_sndr). The transient is noiseless,
 so that figure is distortion alone; the noise is under Noise and in the model.
 
 .. list-table:: Near-Nyquist SNDR on the transistors, noiseless (``make switch-sndr``, extracted core)
@@ -163,17 +166,17 @@ so that figure is distortion alone; the noise is under Noise and in the model.
      - Bootstrapped S_in (dB)
      - Earlier transmission gate (dB)
    * - tt
-     - 84.3
+     - 83.9
      - 60.0
    * - ss_cold
-     - 77.4
+     - 77.7
      - 40.4
    * - ss_hot
-     - 78.5
+     - 78.2
      - 52.0
    * - ff_hot
-     - 85.0
-     - 78.9
+     - 86.9
+     - 78.8
 
 The SG13G2 Process Specification (NMOS and PMOS sections) allows at most 1.65 V of VGS at 125 C on the
 thin-oxide devices. The kit's model cards carry no safe-operating-area check, so the near-Nyquist bench
@@ -196,10 +199,10 @@ whenever the gate is boosted, so its oxide sees Vgs and Vgd, which stay at 1.2 V
      - 1.85
    * - ss_cold
      - 1.21
-     - 1.43
+     - 1.44
      - 1.75
    * - ss_hot
-     - 1.23
+     - 1.22
      - not run
      - 1.75
    * - ff_hot
@@ -257,7 +260,7 @@ clk rises, 0.08 ns before p1a crosses vdd/2 (the model bench's ramps on the tran
 core), and the hold starts 1.17 ns after clk rises.
 
 At every corner and at the crossings of the specification's ranges, p1a falls at least 173 ps ahead
-of p1, the switch's gate falls through vdd/2 at least 233 ps before p2 rises, p1 rises at least 220 ps
+of p1, the switch's gate falls through vdd/2 at least 228 ps before p2 rises, p1 rises at least 220 ps
 after p2 falls, every gap is 0.8 ns or less, and the true and complement edges of each phase lie within
 24 ps (step bench, ``make crossings``, extracted core, doc/records/crossings.txt). The held value is
 read 18 ns after p2 rises.
@@ -266,8 +269,9 @@ After the supply comes up (100 ns ramp) with the clock low, the first hold 120 n
 0.74 mV of a 0.45 V input (startup row, extracted core; most of it is S_bp's charge residue, an offset
 of every held value), so the bias generator and the boosters start
 by themselves within 120 ns. The boost capacitor is charged only in hold. In the first track after
-power-up the start-up sense pair gives it a partial charge, which passes low inputs but not high ones,
-and at ss_cold with the input at 0.75 V the first held value is 3.2 mV off (``make overrange``,
+power-up the start-up sense pair gives it a partial charge, which passes low inputs but not high ones:
+at ss_cold the first held value is up to 54.7 mV off with inputs of 0.70 to 0.75 V, and erratic there
+(within 0.34 mV at 0.70 and 0.72 V, 54.7 mV at 0.74 V, 6.7 mV at 0.75 V; ``make overrange``,
 extracted core). The
 first valid sample after power-up must therefore follow at least one hold phase.
 
@@ -293,12 +297,12 @@ and crossing (``make load-timing``, extracted core, doc/records/load_timing.txt)
    * - Release
      - from 0.19 ns before clk falls up to clk's fall
      - out is settled 18 ns after p2 rises, at most 19.81 ns after clk rises (ss_hot), and p2 falls
-       at least 0.246 ns after clk falls (ff_cold)
+       at least 0.245 ns after clk falls (ff_cold)
 
 A 0.5 pF cap_cmim precharged to 0 V or to the supply and connected through 100 ohm 1.8 ns after clk
 rises settles to within 0.115 mV of its 200 ns value 18 ns into hold, at ss_cold and ff_hot with held
-values of 0.35, 0.55 and 0.75 V (bench/load.sp). The held value is then 0.52 to 0.61 mV above the
-input at ss_cold and 1.34 to 1.49 mV at ff_hot, most of it S_bp's charge residue, which the startup
+values of 0.35, 0.55 and 0.75 V (bench/load.sp). The held value is then 0.52 to 0.62 mV above the
+input at ss_cold and 1.33 to 1.48 mV at ff_hot, most of it S_bp's charge residue, which the startup
 row sees as well.
 
 Karsett has no hold-valid output. The window is given in clk terms, which the ADC already has, and a
@@ -333,49 +337,49 @@ LVS.
    * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 150 MHz
      - extracted core, sampler and clkgen schematics
-     - 198.7
-     - 207.1
-     - 155.4
-     - 196.5
+     - 198.8
+     - 207.3
+     - 155.5
+     - 196.6
    * - Phase margin, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 68.88
-     - 67.09
-     - 70.49
-     - 67.69
+     - 68.87
+     - 67.08
+     - 70.48
+     - 67.68
    * - Phase margin of the unity-gain loop in the track phase, input at 0.35, 0.55 and 0.75 V
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 67.75
-     - 64.17
-     - 68.62
-     - 71.08
+     - 72.04
+     - 68.42
+     - 72.64
+     - 75.04
    * - Held value 18 ns into hold against a 200 ns hold, 0.35 V to 0.75 V step and back, then 0.55 V, whole circuit
      - at most 0.5 mV
      - extracted core, sampler and clkgen schematics
-     - 0.04274
-     - 0.02565
-     - 0.02255
-     - 0.06429
+     - 0.04260
+     - 0.02535
+     - 0.02210
+     - 0.06335
    * - Held samples against a straight-line fit, 100 cycles at 25 MS/s, 200 mV-peak sine at 0.55 V
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - 0.01542
-     - 0.01347
-     - 0.01192
-     - 0.01560
+     - 0.01549
+     - 0.01305
+     - 0.01232
+     - 0.01160
    * - Held samples against a straight-line fit, typical corner alone
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - 0.01542
+     - 0.01549
      - 
      - 
      - 
    * - Untrimmed input-referred offset, mean and 3 sigma of fixed-seed mismatch at typical
      - at least -8, at most 8 mV
      - extracted core, sampler and clkgen schematics
-     - -0.4538
+     - 0.9502
      - 
      - 
      - 
@@ -389,101 +393,108 @@ LVS.
    * - Real-number model against the transistors, held value on the step bench
      - at most 1 mV
      - model, parameters from the extracted core
-     - 0.04349
-     - 0.03872
-     - 0.04687
-     - 0.05776
+     - 0.05000
+     - 0.03801
+     - 0.04275
+     - 0.05790
    * - SNDR on the model, 1024 samples, near-Nyquist tone (stretch)
      - at least 54 dB
      - model, parameters from the extracted core
      - 
-     - 59.83
-     - 58.30
+     - 59.94
+     - 58.42
      - 
    * - Integrated output noise, an estimate from .noise plus kT/C (stretch)
      - at most 150 uVrms
      - estimate from .noise plus kT/C, extracted core
-     - 161.1
-     - 143.4
-     - 171.0
-     - 183.3
+     - 158.6
+     - 141.6
+     - 168.6
+     - 180.5
+   * - Phase margin of the unity-gain loop in the track phase with the ADC's capacitor released, input at 0.35, 0.55 and 0.75 V
+     - at least 60 deg
+     - extracted core, sampler and clkgen schematics
+     - 70.54
+     - 66.85
+     - 71.54
+     - 73.58
    * - Settling, 18 ns against 200 ns of hold, every one of 10 fixed-seed mismatch samples
      - at most 0.5 mV
      - extracted core, sampler and clkgen schematics
      - 
-     - 0.07004
-     - 0.04383
+     - 0.06855
+     - 0.04414
      - 
    * - Held values 18 ns into hold against a line through the step bench's five input levels, every one of 10 mismatch samples
      - at most 2 mV
      - extracted core, sampler and clkgen schematics
      - 
-     - 0.03008
-     - 0.03565
+     - 0.02997
+     - 0.02903
      - 
    * - Loop unity-gain frequency in hold at the held value where the switches are most resistive
      - at least 150 MHz
      - extracted core, sampler and clkgen schematics
-     - 198.6
-     - 208.0
-     - 158.9
-     - 196.7
+     - 198.8
+     - 208.2
+     - 159.0
+     - 196.8
    * - Phase margin in hold at the held value where the switches are most resistive
      - at least 60 deg
      - extracted core, sampler and clkgen schematics
-     - 69.17
-     - 66.20
-     - 70.38
-     - 67.84
+     - 69.16
+     - 66.19
+     - 70.37
+     - 67.83
    * - Phase margin of the booster loop around the output NMOS cascode, hold phase
      - at least 45 deg
      - extracted core, sampler and clkgen schematics
      - 65.15
-     - 64.39
+     - 64.38
      - 67.37
      - 65.06
    * - Phase margin of the booster loop around the output PMOS cascode, hold phase
      - at least 45 deg
      - extracted core, sampler and clkgen schematics
-     - 54.21
-     - 55.72
-     - 58.40
-     - 51.17
+     - 54.19
+     - 55.71
+     - 58.39
+     - 51.16
    * - First held value, 120 ns after a 100 ns supply ramp, against the input
      - at least -2, at most 2 mV
      - extracted core, sampler and clkgen schematics
-     - -0.3762
-     - -0.6525
-     - -0.7381
-     - 0.5244
+     - 0.1711
+     - -0.2061
+     - -0.3020
+     - 1.206
    * - Model against the transistors, largest difference over 64 held samples of a 12.1 MHz tone, no fitted delay
      - at most 1 mV
      - model, parameters from the extracted core
-     - 0.02337
-     - 0.1180
-     - 0.1086
-     - 0.07288
+     - 0.02149
+     - 0.1311
+     - 0.1002
+     - 0.09591
    * - SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless transient, so distortion only
      - at least 60 dB
      - extracted core, sampler and clkgen schematics
-     - 83.57
-     - 77.44
-     - 78.64
-     - 87.88
+     - 83.86
+     - 77.70
+     - 78.21
+     - 86.93
    * - Largest |Vgs|, |Vgd| and |Vds| of any device of the bootstrapped switch over the near-Nyquist run (SG13G2 Process Specification, NMOS and PMOS sections)
      - at most 1.65 V
      - extracted core, sampler and clkgen schematics
-     - 1.351
-     - 1.214
-     - 1.226
-     - 1.483
+     - 1.347
+     - 1.211
+     - 1.222
+     - 1.482
    * - Loop unity-gain frequency, hold phase, 0.5 pF load, held value 0.35, 0.55 and 0.75 V, extracted core
      - at least 150 MHz
      - extracted core alone
-     - 198.7
-     - 207.1
-     - 155.4
-     - 196.5
+     - 198.8
+     - 207.3
+     - 155.5
+     - 196.6
    * - Largest distance from N+ active outside an n-well to a substrate tie (LU.b), own measurement
      - at most 20 um
      - drawn core
@@ -591,23 +602,23 @@ loop's unity-gain frequency.
    :widths: 40 30 30
 
    * - Node
-     - ss_cold (UGF 207.5 MHz)
-     - ss_hot (UGF 158.9 MHz)
+     - ss_cold (UGF 207.7 MHz)
+     - ss_hot (UGF 159.0 MHz)
    * - mir (mirror)
-     - 1735 MHz, 8.36
-     - 1387 MHz, 8.73
+     - 1735 MHz, 8.35
+     - 1387 MHz, 8.72
    * - fold1
-     - 1575 MHz, 7.59
-     - 1255 MHz, 7.90
+     - 1575 MHz, 7.58
+     - 1255 MHz, 7.89
    * - fold2
-     - 2059 MHz, 9.92
-     - 1614 MHz, 10.16
+     - 2059 MHz, 9.91
+     - 1614 MHz, 10.15
    * - src1
-     - 3359 MHz, 16.18
-     - 2609 MHz, 16.42
+     - 3359 MHz, 16.17
+     - 2609 MHz, 16.41
    * - src2
-     - 3573 MHz, 17.22
-     - 2888 MHz, 18.17
+     - 3573 MHz, 17.20
+     - 2888 MHz, 18.16
    * - bottom booster doublet (estimate)
      - 285 MHz, 1.37
      - 201 MHz, 1.26
@@ -646,25 +657,25 @@ the sampled switch noise. The three add in power.
      - 121
      - 126
    * - track
-     - 95
-     - 81
-     - 98
-     - 107
+     - 90
+     - 77
+     - 94
+     - 102
    * - kT/C
      - 68
      - 57
      - 71
      - 79
    * - total (estimate)
-     - 161
-     - 143
-     - 171
-     - 183
+     - 159
+     - 142
+     - 169
+     - 180
    * - vcm source of 1 kohm, not in the total
+     - 61
+     - 52
      - 62
-     - 53
-     - 63
-     - 71
+     - 70
 
 The estimate is above the 150 uVrms of the stretch row at every corner but ss_cold. The folding
 sources M3 and M4 give 34 % of the noise power, the input pair 18 %, the mirror 8 % and the top
@@ -674,12 +685,12 @@ drain noise of an input device. The input pair runs at 255 uA a side at 0.2 um, 
 of the OTA's own beside the ADC's 0.5 pF, which halves the noise of the earlier design (292 to
 369 uVrms) at 0.35 mA more supply current. doc/noise.rst gives the analysis, what each lever buys,
 three recorded attempts and the floor of the topology at the supply row, about 165 uVrms at ff_hot.
-Against a 200 mV-peak input the total alone limits the SNR to 57.8 to 59.9 dB.
+Against a 200 mV-peak input the total alone limits the SNR to 57.9 to 60.0 dB.
 
 The vcm input is the OTA's non-inverting input, so the noise of the source that drives it reaches out
 like the OTA's own input noise. The 2 pF on vcm at the OTA filters it, and the benches' 1 kohm source
-is counted apart (the last line, in hold and in track alike). Its noise equals kT/C at out at 1.17 kohm
-(ss_cold) to 1.28 kohm (ss_hot), so the ADC's reference must drive vcm through 1.1 kohm or less.
+is counted apart (the last line, in hold and in track alike). Its noise equals kT/C at out at 1.20 kohm
+(ss_cold) to 1.32 kohm (ss_hot), so the ADC's reference must drive vcm through 1.1 kohm or less.
 
 Model
 -----
@@ -731,90 +742,90 @@ writes the parameters for each corner into model/params/.
      - 1.100
      - 0.9005
    * - Feedback factor in hold
-     - 0.8868
-     - 0.8910
-     - 0.8939
-     - 0.8778
+     - 0.8872
+     - 0.8913
+     - 0.8942
+     - 0.8782
    * - Loop UGF in hold, 0.55 V (MHz)
-     - 198.7
-     - 207.5
-     - 158.9
-     - 196.8
+     - 198.8
+     - 207.7
+     - 159.0
+     - 196.9
    * - Phase margin in hold (deg)
-     - 69.30
-     - 67.09
-     - 70.49
-     - 67.89
+     - 69.29
+     - 67.08
+     - 70.48
+     - 67.87
    * - Loop UGF in track (MHz)
-     - 178.8
-     - 177.8
-     - 136.3
-     - 183.4
+     - 164.1
+     - 166.9
+     - 125.6
+     - 166.4
    * - Phase margin in track (deg)
-     - 67.77
-     - 64.21
-     - 68.65
-     - 71.09
+     - 72.05
+     - 68.45
+     - 72.66
+     - 75.05
    * - Slew rate in hold (falling) (V/us)
-     - 208.5
-     - 184.1
-     - 193.4
-     - 221.3
+     - 208.6
+     - 184.4
+     - 193.3
+     - 221.6
    * - Slew rate in track (rising) (V/us)
-     - 401.2
-     - 195.4
-     - 236.9
-     - 496.2
+     - 412.7
+     - 197.2
+     - 240.6
+     - 523.3
    * - Residual offset with charge injection, at 0.45 V (mV)
-     - -0.03359
-     - 0.04907
-     - -0.4104
-     - 0.5793
+     - 0.5169
+     - 0.4879
+     - 0.02855
+     - 1.261
    * - Held value, input at vss (V)
-     - 0.02633
-     - 0.02302
-     - 0.03213
-     - 0.03202
+     - 0.02666
+     - 0.02328
+     - 0.03237
+     - 0.03244
    * - Held value, input at vdd (V)
      - 1.145
      - 1.033
-     - 1.017
+     - 1.018
      - 1.257
    * - kT/C noise at out (uVrms)
-     - 68.44
-     - 57.23
-     - 70.95
-     - 79.25
+     - 68.42
+     - 57.22
+     - 70.93
+     - 79.23
    * - OTA and other switches' noise at out (uVrms)
-     - 145.8
-     - 131.5
-     - 155.6
-     - 165.3
+     - 143.1
+     - 129.5
+     - 153.0
+     - 162.1
    * - clk rise to the sampling instant (S_bp off) (ns)
-     - 0.4417
-     - 0.6981
-     - 0.6908
-     - 0.2740
+     - 0.4413
+     - 0.6978
+     - 0.6901
+     - 0.2734
    * - clk rise to p2 rise (hold start) (ns)
      - 1.173
      - 1.641
      - 1.806
-     - 0.9408
+     - 0.9409
    * - clk fall to p2 fall (ns)
-     - 0.3533
+     - 0.3532
      - 0.5039
      - 0.5332
-     - 0.2728
+     - 0.2726
    * - clk fall to p1a rise (ns)
-     - 0.8641
-     - 1.271
+     - 0.8639
+     - 1.270
      - 1.326
-     - 0.6525
+     - 0.6523
    * - Input network resistance, vin 0.35 to 0.75 V (ohm)
      - 239.3 to 240.8
-     - 220.0 to 223.0
-     - 280.8 to 283.6
-     - 257.4 to 258.4
+     - 220.1 to 223.1
+     - 280.9 to 283.6
+     - 257.4 to 258.3
    * - OTA gain, out 0.35 to 0.75 V (dB)
      - 84.19 to 84.79
      - 82.62 to 84.85
@@ -827,7 +838,7 @@ The model bench runs the step bench's stimulus on the transistors and on the mod
 held values at 18 ns and at 200 ns of every stretched hold (model_agreement, at most 1 mV), and then
 64 held samples of a 12.1 MHz tone of 200 mV peak, with no fitted delay (model_agreement_sine, at most
 1 mV). The noise is off in both comparisons, since the transistors are silent in transient. The worst
-differences are 0.058 mV on the step bench (ff_hot) and 0.12 mV on the tone (ss_cold). The model's
+differences are 0.058 mV on the step bench (ff_hot) and 0.13 mV on the tone (ss_cold). The model's
 input network is one pole fitted to the phase at 10 MHz. The model leaves out the bootstrap's own
 distortion, so its noiseless SNDR on the tone runs 6 to 9 dB above the transistors'
 (doc/records/model_sine.txt).
@@ -842,33 +853,33 @@ distortion, so its noiseless SNDR on the tone runs 6 to 9 dB above the transisto
      - ss_hot SNDR (dB)
      - ff_hot SNDR (dB)
    * - 0.4089
-     - 58.82
-     - 59.83
-     - 58.30
-     - 57.70
+     - 58.96
+     - 59.94
+     - 58.43
+     - 57.83
    * - 3.3020
-     - 58.82
-     - 59.82
-     - 58.30
-     - 57.70
+     - 58.95
+     - 59.94
+     - 58.42
+     - 57.83
    * - 6.2317
-     - 58.82
-     - 59.83
-     - 58.30
-     - 57.70
+     - 58.96
+     - 59.94
+     - 58.42
+     - 57.84
    * - 9.3445
-     - 58.81
-     - 59.81
-     - 58.29
-     - 57.70
+     - 58.95
+     - 59.93
+     - 58.41
+     - 57.83
    * - 12.4451
-     - 58.82
-     - 59.82
-     - 58.29
-     - 57.70
+     - 58.95
+     - 59.93
+     - 58.41
+     - 57.83
 
 With the bootstrapped input switch the SNDR no longer falls towards Nyquist. The noise estimate sets it
-at every frequency and corner, and the SFDR stays at 81.8 dB or more (doc/records/spectra.txt). The
+at every frequency and corner, and the SFDR stays at 81.9 dB or more (doc/records/spectra.txt). The
 stretch row's 54 dB at the slow corners is met. The plan's aim of 62 dB at every corner is not, since
 it needs about 110 uVrms of noise (doc/noise.rst).
 
@@ -890,14 +901,14 @@ Known limits
 
 These are the entries of signoff/pending, with their figures.
 
-- Output noise (stretch): 143 to 183 uVrms against 150 uVrms, as above. Three recorded attempts and the
+- Output noise (stretch): 142 to 180 uVrms against 150 uVrms, as above. Three recorded attempts and the
   analysis in doc/noise.rst put the floor of this topology at the 1.1 mA supply row at about 145 uVrms
   at tt and 165 uVrms at ff_hot, with no margin left on the loop UGF row.
-- SNDR near Nyquist on the model: the stretch row's 54 dB at the slow corners is met (59.8 and
-  58.3 dB), but the plan's aim of 62 dB at every corner is not (57.7 to 59.8 dB). The noise alone sets
-  these figures; the bootstrapped switch's distortion on the transistors is 77.4 dB or more.
-- After a power-up with the clock low, the first held value is 3.2 mV off with the input at 0.75 V at
-  ss_cold, against the 2 mV that the startup row allows at its 0.45 V input. One hold phase before the
+- SNDR near Nyquist on the model: the stretch row's 54 dB at the slow corners is met (59.9 and
+  58.4 dB), but the plan's aim of 62 dB at every corner is not (57.8 to 59.9 dB). The noise alone sets
+  these figures; the bootstrapped switch's distortion on the transistors is 77.7 dB or more.
+- After a power-up with the clock low, the first held value is up to 54.7 mV off with inputs of 0.70 to
+  0.75 V at ss_cold, against the 2 mV that the startup row allows at its 0.45 V input. One hold phase before the
   first sample charges the boost capacitor.
 - With the input at the supply at ss, 1.32 V and -40 C, xoff_cascode's Vds reaches 1.67 V for about
   1 ns in every track, against the kit's 1.65 V.

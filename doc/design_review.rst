@@ -197,7 +197,7 @@ of the specification was eased.
        40.5 dB of SNDR (51.9 dB at ss_hot, 59.7 dB at tt).
      - serious
      - S_in is a bootstrapped 40 um NMOS (spice/bootstrap.spice) whose gate a 1.35 pF cap_cmim holds
-       91 to 93 % of vdd above vin in track: 24.0 to 30.4 ohm at ss_cold. The transistors give 77.4 dB
+       91 to 93 % of vdd above vin in track: 24.0 to 30.4 ohm at ss_cold. The transistors give 77.7 dB
        or more at every corner (69.8 dB before the noise work).
      - Own row nyquist_sndr (bench/nyquist.sp, 64 held samples, noiseless) at every corner;
        ``make switch-ron`` and ``make switch-sndr`` (doc/records/switch_ron.txt, switch_sndr.txt).
@@ -219,10 +219,10 @@ of the specification was eased.
      - serious
      - A start-up sense pair grounds the bottom plate while the gate is low in track, so the capacitor
        takes a partial charge (doc/notes/bootstrap-start-up.rst). The startup row is met (0.74 mV at
-       worst). With the input at 0.75 V at ss_cold the first value is still 3.2 mV off, so the datasheet
+       worst). With inputs of 0.70 to 0.75 V at ss_cold the first value is up to 54.7 mV off, so the datasheet
        asks for one hold before the first valid sample, and the case is listed in signoff/pending.
      - The startup row at every corner; ``make overrange``, which also runs the startup bench at
-       0.75 V.
+       0.70 to 0.75 V.
    * - R16
      - Loop bench at ss_cold, 0.75 V: an operating point leaves the boost capacitor uncharged, so S_in is
        open in the static track phase and the track margin reads 59.5 deg on a lighter load.
@@ -247,7 +247,7 @@ of the specification was eased.
      - serious
      - The model adds the rest of the estimate (the OTA in hold and track and the other switches) as a
        second seeded term, both terms from the model bench's own .noise runs at the corner. The model
-       gave 51.7 to 53.7 dB near Nyquist, and 57.7 to 59.8 dB since the noise work (doc/noise.rst).
+       gave 51.7 to 53.7 dB near Nyquist, and 57.8 to 59.9 dB since the noise work (doc/noise.rst).
      - The stretch row sndr at the slow corners; ``make spectra`` (doc/records/spectra.txt).
    * - R19
      - Model against the transistors on 64 samples of a 12.1 MHz tone: 1.11 to 1.64 mV of raw difference,
@@ -314,7 +314,7 @@ of the specification was eased.
        ss or tt at 1.32 V, and the overrange record runs ss_cold and ff_hot only.
      - moderate
      - None in this cut, and listed in signoff/pending. Within the rated input range the largest
-       terminal voltage is 1.49 V. The datasheet states the case. A p1-gated precharge of off_mid from
+       terminal voltage is 1.48 V. The datasheet states the case. A p1-gated precharge of off_mid from
        vdd (about 1.59 V left) or a thick-oxide cascode are the candidates.
      - ``make overrange``, which runs the overrange bench at ss_cold with the supply at 1.32 V too.
    * - R28
@@ -336,3 +336,9 @@ of the specification was eased.
        0.35 to 0.75 V at ff_cold, and the datasheet states the kick as a requirement on the driver.
        Grounding the bottom plate from p1b rising, and releasing it on p1ab falling, would remove it.
      - nyquist_sndr and linearity at every corner; review runs of the overrange bench at ff_cold.
+   * - R30
+     - ss, 1.08 V, -40 C, bcs passives: with the ADC's capacitor released, as in track, the track
+       loop's margin is 58.7 deg against 60.
+     - moderate
+     - S_tl puts 0.5 pF on out in track only.
+     - track_phase_margin_released; ``make crossings``.

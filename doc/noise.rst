@@ -77,11 +77,11 @@ sources' excess is no short-channel effect. A longer folding source only trims t
 100 MHz, tt and ss_hot alike).
 
 With these figures nf is 3.3 at tt. The loop UGF of 203 MHz at tt (schematic) gives CL_eff = 3.3 pF
-for beta = 0.88, and the track loop's 178 MHz gives C_track = 4.3 pF, so the hand estimate is 86 uVrms
-in hold and 80 uVrms in track, against the bench's 107 and 91 uVrms (schematic, tt). The rest is the
+for beta = 0.88, and the track loop's 164 MHz gives C_track = 4.7 pF, so the hand estimate is 86 uVrms
+in hold and 77 uVrms in track, against the bench's 107 and 87 uVrms (schematic, tt). The rest is the
 boosters, the cascodes and S_fb in hold, and the loop's noise bandwidth, which a second pole at 71 deg
 of margin widens over the first-order pi/2 f_u. kT/C is 68 uVrms at tt (G = 1.13, Cs = 1.00 pF), so
-the hand estimate of the whole is 136 uVrms against the bench's 156 uVrms.
+the hand estimate of the whole is 134 uVrms against the bench's 154 uVrms.
 
 The levers
 ----------
@@ -301,12 +301,12 @@ For the ADC
 
 The model carries the whole noise estimate (kT/C and the rest as two seeded terms), so its spectra
 are what the ADC sees from the front end. Near Nyquist (12.45 MHz, 4096 samples, 200 mV peak) it gives
-59.8 dB at ss_cold, 58.3 dB at ss_hot, 58.8 dB at tt and 57.7 dB at ff_hot (``make spectra``,
-parameters from the extracted core), flat within 0.03 dB from 0.41 MHz, against 51.6 to 53.7 dB
+59.9 dB at ss_cold, 58.4 dB at ss_hot, 59.0 dB at tt and 57.8 dB at ff_hot (``make spectra``,
+parameters from the extracted core), flat within 0.02 dB from 0.41 MHz, against 51.6 to 53.7 dB
 before. The stretch row sndr (54 dB at the slow corners) is met. The plan's aim of 62 dB at every
 corner is not: it needs about 110 uVrms, below the floor above.
 
 Over the 0.4 V input range a 10-bit quantiser adds 113 uVrms (q / sqrt 12). With the front end's
-161 uVrms at tt (extracted core) the two give 197 uVrms and an SNR of 57.1 dB for a full-scale tone,
+159 uVrms at tt (extracted core) the two give 195 uVrms and an SNR of 57.2 dB for a full-scale tone,
 9.2 effective bits, against 52.2 dB with the earlier 326 uVrms. The front end is still the larger
 of the two.

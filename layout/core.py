@@ -1084,7 +1084,7 @@ def draw_core():
     y_cap = 2.5
     x_vcm = x_main + 4.2
     x_load = x_vcm + 36.5 + 1.9
-    for side, x_cap, x_port, y_tab in ((36.5, x_vcm, x_inp, 10.0), (37.4, x_load, x_out, 5.0)):
+    for side, x_cap, x_port, y_tab in ((36.5, x_vcm, x_inp, 10.0), (37.35, x_load, x_out, 5.0)):
         mim(core, side, x_cap, y_cap)
         for x in (snap(x_cap + side * part) for part in (1 / 6, 1 / 2, 5 / 6)):
             via(core, "Metal3", "Metal4", x, RAIL / 2, columns=2, rows=2)

@@ -77,8 +77,9 @@ xccomp vdd pcas cap_cmim w=7.75u l=7.75u
 xccompb ncas vss cap_cmim w=4.5u l=4.5u
 
 * 2.1 pF on out beside the adc's 0.5 pF: the hold and track noise fall with the load while the larger
-* input gm keeps the loop ugf
-xcload out vss cap_cmim w=37.4u l=37.4u
+* input gm keeps the loop ugf. 37.35 um rather than 37.4 um gives back to the hold loop the 6 fF that
+* the sampler's open track-load switch and its stub put on out
+xcload out vss cap_cmim w=37.35u l=37.35u
 * 2 pF on vcm: grounds m1's gate above the reference's source resistance, which would otherwise
 * carry the tail's noise and phase into the loop
 xcvcm inp vss cap_cmim w=36.5u l=36.5u

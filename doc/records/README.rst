@@ -106,10 +106,11 @@ crossings.txt
   The core is extracted and the sampler with the bootstrap and the clock generator are schematics,
   which is why signoff labels the rows "on the schematic". Failed runs stay in the record; none
   failed. Every row that these benches feed holds at every crossing: the lowest hold margin is
-  63.1 deg and the lowest track margin 61.2 deg (ss with bcs passives, -40 C), the lowest booster
+  63.1 deg, the lowest track margin 63.9 deg with the ADC's capacitor released, as the ADC has it in
+  track, and 65.9 deg with it kept (ss with bcs passives, -40 C), the lowest booster
   margin 49.3 deg (ff, -40 C), and the first held value after power-up lies within -1.56 mV (ff,
   1.08 V, 85 C) and 1.77 mV (ff, 1.32 V, -40 C). The p1a advance is 173 ps or more, the switch's gate
-  falls 233 ps or more ahead of p2, and the other gaps are 220 ps or more (ff, -40 C) and 0.79 ns or
+  falls 228 ps or more ahead of p2, and the other gaps are 220 ps or more (ff, -40 C) and 0.79 ns or
   less (ss with bcs passives, 85 C). True and complement edges lie within 24 ps. The lower-noise OTA
   first left 57.4 and 58.8 deg of hold and track margin at ss with bcs passives, -40 C, and 36 um of
   S_bp's PMOS left -2.12 mV after power-up at ff, 1.08 V, 85 C; the fixes are in
@@ -118,19 +119,19 @@ crossings.txt
 noise.txt
   ``make noise``: the noise bench (bench/noise.sp) at the four corners on the extracted core, and once
   on the schematic at tt, which names the leading devices because the extracted core renumbers them.
-  The estimate is 143 uVrms at ss_cold, 161 uVrms at tt, 171 uVrms at ss_hot and 183 uVrms at
-  ff_hot, above the 150 uVrms stretch limit at every corner but ss_cold, and 161 uVrms at tt is 1.18
+  The estimate is 142 uVrms at ss_cold, 159 uVrms at tt, 169 uVrms at ss_hot and 180 uVrms at
+  ff_hot, above the 150 uVrms stretch limit at every corner but ss_cold, and 159 uVrms at tt is 1.18
   times the hand estimate of doc/noise.rst. The folding sources M3 and M4 carry 34 % of it and the
   input pair 18 % (schematic at tt). Each folding source carries 1.86 times the drain noise of an input
   device (doc/records/device_noise.txt). The design before the noise work gave 292 to 369 uVrms.
 
   The noise of the benches' 1 kohm vcm source resistor is counted apart (vcm_source_uvrms), in hold
-  and in track like the IP's devices, and is left out of the total: 53 to 71 uVrms, below kT/C at
+  and in track like the IP's devices, and is left out of the total: 52 to 70 uVrms, below kT/C at
   every corner, since the 2 pF on vcm filters it. vcm_ktc_ohm is the source resistance at which it
-  would equal kT/C, from 1.17 kohm at ss_cold to 1.28 kohm at ss_hot, so the ADC's reference must
+  would equal kT/C, from 1.20 kohm at ss_cold to 1.32 kohm at ss_hot, so the ADC's reference must
   drive vcm through less than about 1.1 kohm. The figure scales the power with the resistance, which
-  the capacitor makes conservative: the noise bench at ss_cold with rref at 1173 ohm
-  (``--at rvcm=1173``, extracted core) gives 53.3 uVrms against 57.2 uVrms of kT/C.
+  the capacitor makes conservative: the noise bench at ss_cold with rref at 1202 ohm
+  (``--at rvcm=1202``, extracted core) gives 52.8 uVrms against 57.2 uVrms of kT/C.
 
 device_noise.txt
   ``make device-noise``: bench/devices.py places each main OTA device alone, with the size that the ota
@@ -160,8 +161,8 @@ spectra.txt
   input switch, whose parameter files are copied to model/params/, then the model alone on 4096
   samples of five coherent tones from 0.41 to 12.45 MHz at each corner (records/spectra.py). Failed
   runs stay in the record as FAILED. The model carries the whole noise estimate, kT/C and the OTA and
-  the other switches from .noise (143 uVrms at ss_cold to 183 uVrms at ff_hot), and the SNDR is set by
-  it: 59.8 dB at ss_cold, 58.3 dB at ss_hot, 58.8 dB at tt and 57.7 dB at ff_hot, within 0.02 dB from
+  the other switches from .noise (142 uVrms at ss_cold to 180 uVrms at ff_hot), and the SNDR is set by
+  it: 59.9 dB at ss_cold, 58.4 dB at ss_hot, 59.0 dB at tt and 57.8 dB at ff_hot, within 0.02 dB from
   0.41 MHz to near Nyquist. doc/plots/spectrum.png is the near-Nyquist tone at tt.
 
 model_sine.txt
@@ -170,7 +171,7 @@ model_sine.txt
   the step bench's stimulus and 64 samples of a 12.1 MHz tone, 200 mV peak at 0.55 V, on the
   transistors and, with the same stimulus, on the model with its noise off. error_mv is the worst
   difference on the step bench's held values, sine_error_mv the worst over the tone's held values with
-  no delay fitted between the two (0.03 mV at tt to 0.12 mV at ss_cold), and each side's worst residual
+  no delay fitted between the two (0.02 mV at tt to 0.13 mV at ss_cold), and each side's worst residual
   against a fitted sine and SNDR over the 64 samples follow. sndr_db is the model alone on 1024
   samples of a 12.4 MHz tone with its whole noise, kT/C (ktc_uvrms) and the OTA and the other switches
   in hold and track (noise_rest_uvrms), both from the bench's own run of bench/noise.sp. sample_ns is
@@ -196,9 +197,9 @@ switch_sndr.txt
   ``make switch-sndr``: the near-Nyquist bench (bench/nyquist.sp, 64 held samples of a 12.1 MHz tone,
   noiseless, extracted core) on the product and on a copy under build/ with
   records/transmission_gate.patch, which restores the earlier transmission gate with the p1 and p1b
-  drivers sized for its 80 fF and keeps the rest of today's design. The bootstrap gives 77.4 dB at
-  ss_cold to 85.0 dB at ff_hot, and the gate 40.4 dB at ss_cold, 52.0 dB at ss_hot, 60.0 dB at tt and
-  78.9 dB at ff_hot. The table also gives the bootstrap's largest terminal voltage (1.48 V at ff_hot)
+  drivers sized for its 80 fF and keeps the rest of today's design. The bootstrap gives 77.7 dB at
+  ss_cold to 86.9 dB at ff_hot, and the gate 40.4 dB at ss_cold, 52.0 dB at ss_hot, 60.0 dB at tt and
+  78.8 dB at ff_hot. The table also gives the bootstrap's largest terminal voltage (1.48 V at ff_hot)
   and its switch's gate-to-bulk voltage.
 
 load_timing.txt
@@ -223,16 +224,16 @@ load_timing.txt
          tail, the ADC's own switch edge and clock skew; p2 rises at most 1.81 ns after clk (ss_hot)
      * - Release
        - from 0.19 ns before clk falls, up to clk's fall
-       - out is settled 18 ns after p2 rises, and p2 falls at least 0.246 ns after clk falls (ff,
+       - out is settled 18 ns after p2 rises, and p2 falls at least 0.245 ns after clk falls (ff,
          -40 C)
 
   The load bench replaces the permanent load by a 0.5 pF cap_cmim, reset in track to 0 V or to the
   supply and connected to out 1.8 ns after clk rises through an NMOS, whose gate is lifted to vdd
   above out like the ADC's own switch (doc/notes/load-bench-adc-switch.rst), and 100 ohm. Out settles
   to within 0.115 mV of the 200 ns value 18 ns into hold at both corners and all three held values.
-  The held value is 0.52 to 0.61 mV above the input at ss_cold and 1.34 to 1.49 mV at ff_hot, most of
+  The held value is 0.52 to 0.62 mV above the input at ss_cold and 1.33 to 1.48 mV at ff_hot, most of
   it S_bp's charge residue, which the startup row sees too (1.21 mV at ff_hot). A capacitor left at
-  the supply ends 0.004 to 0.09 mV away from one left at 0 V. The window opened at 1.7 ns before S_bp
+  the supply ends 0.003 to 0.09 mV away from one left at 0 V. The window opened at 1.7 ns before S_bp
   grew to 40 um, which moved p1a's fall 0.14 ns later at the slow corners.
 
 input_range.txt
@@ -277,24 +278,26 @@ input_range.txt
 overrange.txt
   ``make overrange``: bench/overrange.sp samples 0 V and the supply twice each among normal samples
   of 0.35, 0.55 and 0.75 V, at ss_cold and ff_hot and at ss, 1.32 V, -40 C, on the extracted core,
-  and the power-up bench at ss_cold and ff_hot with inputs of 0.45 V (the startup row's) and 0.75 V.
+  and the power-up bench at ss_cold and ff_hot with inputs of 0.45 V (the startup row's) and 0.70 to
+  0.75 V.
   recovery_mv is the worst difference of the sample after an overrange from the same level's sample
   far from any (18 ns into hold), second_mv the one after that, and before_mv the sample held while
   the input moves to the overrange level.
 
   The next sample recovers to within 0.12 mV at every corner (ff_hot), and the sample held while the
-  input moves to a rail moves by at most 0.018 mV (ff_hot). The summing node peaks at 1.34 V after a
+  input moves to a rail moves by at most 0.021 mV (ss, 1.32 V, -40 C). The summing node peaks at 1.34 V after a
   0 V sample and falls to 0.30 V after a supply sample, while out clips down to 0.007 V. The
-  bootstrap's largest terminal voltage with its input at a rail is 1.43 V at ss_cold and 1.53 V at
+  bootstrap's largest terminal voltage with its input at a rail is 1.44 V at ss_cold and 1.53 V at
   ff_hot, but 1.67 V at ss, 1.32 V, -40 C (xoff_cascode, Vds, for about 1 ns at the start of each
   track), which is over the kit's 1.65 V and listed in signoff/pending. With the earlier transmission
   gate the held sample moved by 0.33 mV at ff_hot while the input went to 0 V, since that gate's PMOS
   well followed vin and was forward-biased from plate A.
 
   The first held value after power-up is -0.21 mV off at ss_cold and 1.21 mV off at ff_hot with a
-  0.45 V input, and 0.57 mV off at ff_hot with 0.75 V, but 3.2 mV off at ss_cold with 0.75 V: the
-  start-up sense pair gives the boost capacitor only a partial charge in track, so the startup row,
-  which this record runs at 0.75 V too, is missed there and the case is listed in signoff/pending
-  (18.5 mV with the design before the noise work).
+  0.45 V input, and 0.56 to 0.67 mV off at ff_hot with 0.70 to 0.75 V, but at ss_cold it is erratic
+  with inputs of 0.70 V and more: within 0.34 mV at 0.70 and 0.72 V, 54.7 mV off at 0.74 V and 6.7 mV
+  at 0.75 V. The start-up sense pair gives the boost capacitor only a partial charge in track, so the
+  startup row, which this record runs at 0.70 to 0.75 V too, is missed there and the case is listed in
+  signoff/pending.
   Before the bootstrap had its start-up sense pair it was about 300 mV off
   (doc/notes/bootstrap-start-up.rst).

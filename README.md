@@ -7,9 +7,9 @@ drives the ADC's 0.5 pF sampling capacitor. The output must settle to within 0.5
 
 ```
  vin --100R-- S_in(p1) --A--||Cs 1 pF||--X--------------+-- inn
-                         |                              |        ota --+-- out --> 0.5 pF
-                         |            S_bp(p1a) --------+--------------|
-                         +----------- S_fb(p2) ----------------------- +
+                         |                              |        ota --+-- out --+--> 0.5 pF, the ADC's
+                         |            S_bp(p1a) --------+--------------|         |
+                         +----------- S_fb(p2) ----------------------- +         +-- S_tl(p1b) --||0.5 pF||-- vss
                                                vcm ---------------- inp
  clk --> clkgen --> p1 p1b p1a p1ab p2 p2b          iref --> bias --> vbn vbnc vbp vbpc --> ota
 ```
@@ -18,6 +18,8 @@ In track (clk low) S_in and S_bp are closed: Cs charges to the input while the O
 itself, so X and out sit at vcm plus the OTA's offset. p1a opens S_bp first, which fixes the charge on X,
 and p1 then opens S_in. In hold (clk high) S_fb connects plate A to out, and the OTA restores X to vcm,
 so out equals the sampled input and the OTA's offset cancels. Out returns to vcm in every track phase.
+The ADC releases its capacitor for the track phase, and S_tl puts a 0.5 pF track load on out in its
+place, so that the track loop keeps its margin; S_tl opens before p2 rises, out of the hold loop.
 
 ## Blocks
 
@@ -30,7 +32,7 @@ device.
 | bias.spice | bias iref vbn vbnc vbp vbpc vdd vss | wide-swing cascode bias from a 20 uA reference, start-up device, 0.6 pF decoupling on each line |
 | core.spice | core inp inn out iref vdd vss | ota and bias, the cell to be drawn |
 | bootstrap.spice | bootstrap vin a p1 p1b p1ab vdd vss | S_in: a 40 um NMOS whose gate a 1.35 pF cap_cmim holds one boost above vin in track, the devices that keep every terminal pair within the supply, a start-up sense pair |
-| sampler.spice | sampler vin x out p1 p1b p1a p1ab p2 p2b vdd vss | 1 pF cap_cmim, the bootstrapped S_in, transmission gates S_bp and S_fb, wire loads |
+| sampler.spice | sampler vin x out p1 p1b p1a p1ab p2 p2b vdd vss | 1 pF cap_cmim, the bootstrapped S_in, transmission gates S_bp and S_fb, the track load S_tl (0.5 pF on out in track, in place of the ADC's capacitor), wire loads |
 | clkgen.spice | clkgen clk p1 p1b p1a p1ab p2 p2b vdd vss | non-overlapping phases, p1a advanced for the bottom-plate switch, matched true and complement drivers |
 | karsett.spice | karsett vin vcm out clk iref vdd vss | top level |
 
@@ -56,27 +58,28 @@ The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 155.4 MHz | ss_hot, 0.75 V |
+| Loop UGF, hold, held values 0.35, 0.55, 0.75 V | at least 150 MHz | 155.5 MHz | ss_hot, 0.75 V |
 | Phase margin, hold | at least 60 deg | 67.1 deg | ss_cold, 0.55 V |
-| Phase margin, track | at least 60 deg | 64.2 deg | ss_cold, 0.35 V |
-| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.064 mV | ff_hot |
-| Linearity, held samples against a fit, every corner | at most 2 mV | 0.016 mV | ff_hot |
+| Phase margin, track, the ADC's capacitor kept on out | at least 60 deg | 68.4 deg | ss_cold, 0.35 V |
+| Phase margin, track, the ADC's capacitor released as in the ADC (own) | at least 60 deg | 66.8 deg | ss_cold, 0.35 V |
+| Settling, 18 ns against 200 ns of hold | at most 0.5 mV | 0.063 mV | ff_hot |
+| Linearity, held samples against a fit, every corner | at most 2 mV | 0.015 mV | tt |
 | Linearity at tt | at most 2 mV | 0.015 mV | tt |
-| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.45 to 0.35 mV | tt |
-| Supply current at 25 MS/s, with iref | at most 1.1 mA | 1.022 mA | tt |
-| Settling over 10 mismatch samples at ss_cold and ss_hot (own) | at most 0.5 mV | 0.070 mV | ss_cold |
-| Step bench's held values against a line through its five input levels, 10 mismatch samples at ss_cold and ss_hot (own) | at most 2 mV | 0.036 mV | ss_hot |
-| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 158.9 MHz | ss_hot |
+| Untrimmed offset, 3 sigma of 30 samples at tt | within 8 mV | -0.02 to 0.95 mV | tt |
+| Supply current at 25 MS/s, with iref | at most 1.1 mA | 1.023 mA | tt |
+| Settling over 10 mismatch samples at ss_cold and ss_hot (own) | at most 0.5 mV | 0.069 mV | ss_cold |
+| Step bench's held values against a line through its five input levels, 10 mismatch samples at ss_cold and ss_hot (own) | at most 2 mV | 0.030 mV | ss_cold |
+| Loop UGF at 0.6 V, where the switches are most resistive (own) | at least 150 MHz | 159.0 MHz | ss_hot |
 | Phase margin at 0.6 V (own) | at least 60 deg | 66.2 deg | ss_cold |
 | Booster loop margin, output NMOS cascode (own) | at least 45 deg | 64.4 deg | ss_cold, 0.75 V |
 | Booster loop margin, output PMOS cascode (own) | at least 45 deg | 51.2 deg | ff_hot, 0.35 V |
-| First held value, 120 ns after a 100 ns supply ramp (own) | within 2 mV | -0.74 mV | ss_hot |
-| SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless, so distortion only (own) | at least 60 dB | 77.4 dB | ss_cold |
+| First held value, 120 ns after a 100 ns supply ramp (own) | within 2 mV | 1.21 mV | ff_hot |
+| SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless, so distortion only (own) | at least 60 dB | 77.7 dB | ss_cold |
 | Largest Vgs, Vgd or Vds of a bootstrap device over that run (own) | at most 1.65 V | 1.48 V | ff_hot |
 | Model against transistors, held values of the step bench | at most 1 mV | 0.058 mV | ff_hot |
-| Model against transistors, 64 held samples of the 12.1 MHz tone, no fitted delay (own) | at most 1 mV | 0.12 mV | ss_cold |
-| SNDR on the model with the whole noise, 1024 samples, 12.4 MHz (stretch) | at least 54 dB | 58.3 dB, met | ss_hot |
-| Output noise, estimate from .noise plus kT/C (stretch) | at most 150 uVrms | 183 uVrms, unmet | ff_hot |
+| Model against transistors, 64 held samples of the 12.1 MHz tone, no fitted delay (own) | at most 1 mV | 0.13 mV | ss_cold |
+| SNDR on the model with the whole noise, 1024 samples, 12.4 MHz (stretch) | at least 54 dB | 58.4 dB, met | ss_hot |
+| Output noise, estimate from .noise plus kT/C (stretch) | at most 150 uVrms | 180 uVrms, unmet | ff_hot |
 
 The datasheet, with every row at every corner, the headroom, poles, noise and model tables and the
 curves, is doc/datasheet.rst. Rows that are not met and budgets of the plan that are missed are
@@ -87,14 +90,14 @@ check (crossings of the specification's ranges, headroom, junctions, the input s
 window, the input range and overrange) in doc/records/.
 
 The input switch S_in is bootstrapped (spice/bootstrap.spice), which keeps the transistors' SNDR near
-Nyquist above 77 dB at every corner (nyquist_sndr, extracted core), against 40.5 dB at ss_cold for the
+Nyquist above 77 dB at every corner (nyquist_sndr, extracted core), against 40.4 dB at ss_cold for the
 earlier transmission gate (`make switch-sndr`, doc/records/switch_sndr.txt). The output noise, which
-sets the near-Nyquist SNDR, is 143 to 183 uVrms (`make noise`, extracted core), half of what it was
+sets the near-Nyquist SNDR, is 142 to 180 uVrms (`make noise`, extracted core), half of what it was
 before the OTA was reworked for it: the input pair runs at 2.3 times its current at 0.2 um, out
 carries 2.1 pF of the OTA's own beside the ADC's 0.5 pF, the top booster is rebalanced and vcm is
 decoupled by 2 pF at the OTA. doc/noise.rst gives the analysis, the levers and three recorded attempts
 (`make device-noise`, `make noise-attempts`). The supply current rose from 0.67 to 1.02 mA. With its
-whole noise the model gives 57.7 to 59.8 dB near Nyquist (`make spectra`), so the stretch row sndr is
+whole noise the model gives 57.8 to 59.9 dB near Nyquist (`make spectra`), so the stretch row sndr is
 met. The 150 uVrms stretch row is not: the floor of this topology at the supply row is about
 165 uVrms at ff_hot. The ADC may connect its sampling capacitor from 1.8 ns after clk rises and
 must release it by clk's fall; the vcm source must be 1.1 kohm or less; and the first valid sample
@@ -116,9 +119,9 @@ model with the transistors on the step bench's stimulus (model_agreement) and on
 12.1 MHz tone with no fitted delay (model_agreement_sine), with the noise off. model/params/ holds the
 parameter file of each corner, written by `make spectra` with bench/model.py. The planted fault
 sampling_cap_length (a sampling capacitor drawn 15.765 um long instead of 25.765 um) moves the model's
-capacitance, feedback factor and noise at tt (1.00 to 0.61 pF, 0.887 to 0.827, kT/C from 68 to
-91 uVrms and the whole noise from 161 to 185 uVrms, so its near-Nyquist SNDR falls from 58.8 to
-57.6 dB) and fails the loop_ugf row (145.0 MHz at ss_hot). Those figures are from the model bench at
+capacitance, feedback factor and noise at tt (1.00 to 0.61 pF, 0.887 to 0.828, kT/C from 68 to
+91 uVrms and the whole noise from 159 to 182 uVrms, so its near-Nyquist SNDR falls from 59.0 to
+57.8 dB) and fails the loop_ugf row (145.0 MHz at ss_hot). Those figures are from the model bench at
 tt and the loop bench at ss_hot, run by hand with signoff sim on a copy with the patch applied
 (extracted core); signoff run's fault check shows the row failing.
 
@@ -167,9 +170,7 @@ ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only 
 `make model-sine`, `make smallstep`, `make switch-ron`, `make switch-sndr`, `make load-timing`,
 `make input-range` and `make overrange` write the records in doc/records/, and `make plots` the datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib,
 which .ci/run does not install, since the check draws no plots). `.ci/run` installs the Python
-packages, checks for the tools and runs `make test`. The last landing check, of the drawn core with the adopted OTA, took 1472 s on its machine. This state
-differs from that one in records, documents, make targets, the default connect time of the load bench (a record bench), the pending list's texts and a comment
-only. A run of `.ci/run` on the 8-core design
-machine while other simulations shared it took 44 minutes and timed out the model bench (20 minutes a
-run) at its four corners, with every other row met, so the check needs the machine to itself. A 2-core
-machine was not measured.
+packages, checks for the tools and runs `make test`. The last landing check took 1499 s on its machine. On the 8-core design
+machine `make signoff` of this state took 38 minutes, with a plot job on one core beside it for its
+first 9 minutes; the model bench's runs took 14 to 16 minutes of their 20, so the check needs the
+machine to itself. A 2-core machine was not measured.

@@ -45,6 +45,10 @@ RAMP_AFTER = 3e-9
 RAMP_CYCLES = (0, 0, 1, 0, -1)
 RAMP_REPEAT = 50e-6
 RAMP_SETTLE = 2e-9
+# largest time step of the step and sine runs on the transistors: between edges the truncation
+# error sets the step; on the first 0.6 us of the sine run at tt, 250 ps against the print step's
+# 100 ps moved no held value by more than 25 uV and took 113 s against 153 s
+TRAN_MAX_STEP = "250p"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -340,7 +344,8 @@ def large_step(runner, step, parameters, low):
     # two normal cycles and one more edge of the step bench's clock, with a dc input at the lowest
     # level: out slews down in hold and back up in track
     circuit = replace_source(post.circuit_of(step), "vsig", f"vsig sig 0 dc {low}")
-    control = "tran 20p 125n\nwrdata slew.txt v(out) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p2)\n"
+    control = ("save out clk xdut.p1a xdut.p1 xdut.p2\ntran 20p 125n\n"
+               "wrdata slew.txt v(out) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p2)\n")
     runner.spice("slew", runner.deck("large step", top_level() + circuit, control))
     return step_timing(runner.table("slew.txt"), parameters["vdd"])
 
@@ -446,7 +451,8 @@ def ramp_run(runner, step, values, lag, guess, print_step):
     times, levels = ramp_input(source_edges, crossings, cycles, period)
     circuit = replace_source(post.circuit_of(step), "vsig", f"vsig sig 0 pwl({pwl_text(times, levels)})")
     circuit = replace_source(circuit, "vclk", f"vclk clksrc 0 pwl({pwl_text(clock_times, clock_levels)})")
-    control = f"tran {print_step} {float(stop)!r}\nwrdata ramp.txt v(out) v(clk) v(xdut.p2)\n"
+    control = (f"save out clk xdut.p2\ntran {print_step} {float(stop)!r}\n"
+               "wrdata ramp.txt v(out) v(clk) v(xdut.p2)\n")
     runner.spice("ramp", runner.deck("ramps through a level, and the rails", top_level() + circuit, control))
     record = runner.table("ramp.txt")
     time = post.column(record, "time")
@@ -585,7 +591,8 @@ def characterise(runner, netlist, loop, step, values, temperature):
 def transistors_and_model(runner, step, values, seed, circuit, stimulus, stop, name):
     # one stimulus on the transistors and on the model, kt/c noise off since the transistors
     # are silent in transient
-    control = f"tran {step_time(step).split()[0]} {float(stop)!r}\nwrdata {name}.txt v(out) v(xdut.p2)\n"
+    control = (f"save out xdut.p2\ntran {step_time(step).split()[0]} {float(stop)!r} 0 {TRAN_MAX_STEP}\n"
+               f"wrdata {name}.txt v(out) v(xdut.p2)\n")
     runner.spice(name, runner.deck(f"{name} on the transistors", top_level() + circuit, control))
     table = runner.table(f"{name}.txt")
     transistors = {"time": post.column(table, "time"), "out": post.column(table, "v(out)"),

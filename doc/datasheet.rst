@@ -223,8 +223,9 @@ closed, vin should not be driven to the supply when the supply is above 1.2 V.
 
 At the sampling edge, for about 200 ps between p1a falling and p1b rising, xbottom grounds the
 capacitor's bottom plate while xinput still ties it to vin. The input source then carries up to
-2.2 mA (0.37 to 0.46 pC a sample at ff), and vin dips by up to 217 mV behind 100 ohm. S_bp has opened
-10 to 20 ps earlier, so the held value does not see it (review runs at ff, extracted core).
+2.2 mA (0.37 to 0.46 pC a sample at ff), and vin dips by up to 217 mV behind 100 ohm (review runs at
+ff, extracted core). S_bp has opened 10 to 20 ps earlier, but the dip still lowers the held value
+slightly, by an amount that grows with the source resistance and does not follow the input.
 
 The sampler stays linear over a wider range than the rated 0.35 to 0.75 V. The widest range around
 0.55 V in which the held values lie within 2 mV of a line and settle to 0.5 mV is below
@@ -265,15 +266,16 @@ after p2 falls, every gap is 0.8 ns or less, and the true and complement edges o
 24 ps (step bench, ``make crossings``, extracted core, doc/records/crossings.txt). The held value is
 read 18 ns after p2 rises.
 
-After the supply comes up (100 ns ramp) with the clock low, the first hold 120 ns later is within
-0.74 mV of a 0.45 V input (startup row, extracted core; most of it is S_bp's charge residue, an offset
-of every held value), so the bias generator and the boosters start
-by themselves within 120 ns. The boost capacitor is charged only in hold. In the first track after
-power-up the start-up sense pair gives it a partial charge, which passes low inputs but not high ones:
-at ss_cold the first held value is up to 54.7 mV off with inputs of 0.70 to 0.75 V, and erratic there
-(within 0.34 mV at 0.70 and 0.72 V, 54.7 mV at 0.74 V, 6.7 mV at 0.75 V; ``make overrange``,
-extracted core). The
-first valid sample after power-up must therefore follow at least one hold phase.
+After the supply comes up in a 100 ns ramp with the clock low, the first hold 120 ns later is within
+1.21 mV of a 0.45 V input at every corner, the worst at ff_hot (startup row, extracted core; most of it
+is S_bp's charge residue, an offset of every held value), so the bias generator and the boosters start
+by themselves within 120 ns. That row covers the fast ramp alone: after a slower ramp the first hold
+comes before the bias and the boost capacitor have settled, and its held value can be far off. The
+boost capacitor is charged only in hold. In the first track after power-up the start-up sense pair
+gives it a partial charge, which passes low inputs but not high ones: at ss_cold the first held value
+is up to 54.7 mV off with inputs of 0.70 to 0.75 V, and erratic there (within 0.34 mV at 0.70 and
+0.72 V, 54.7 mV at 0.74 V, 6.7 mV at 0.75 V; ``make overrange``, extracted core). Whatever the ramp,
+the first valid sample after power-up must therefore follow at least one hold phase.
 
 Load window
 ~~~~~~~~~~~
@@ -291,9 +293,10 @@ and crossing (``make load-timing``, extracted core, doc/records/load_timing.txt)
      - Limit
      - Basis
    * - Connect
-     - at least 1.8 ns after clk rises
-     - p1a falls at most 0.80 ns after clk rises (ss with bcs passives, -40 C), plus 1 ns for the
-       ADC's switch edge and clock skew
+     - 1.8 ns after clk rises
+     - not earlier, since p1a falls at most 0.80 ns after clk rises (ss with bcs passives, -40 C),
+       plus 1 ns for the ADC's switch edge and clock skew; the settling figures below are for this
+       connect, and a connect late in the hold does not settle
    * - Release
      - from 0.19 ns before clk falls up to clk's fall
      - out is settled 18 ns after p2 rises, at most 19.81 ns after clk rises (ss_hot), and p2 falls
@@ -303,7 +306,10 @@ A 0.5 pF cap_cmim precharged to 0 V or to the supply and connected through 100 o
 rises settles to within 0.115 mV of its 200 ns value 18 ns into hold, at ss_cold and ff_hot with held
 values of 0.35, 0.55 and 0.75 V (bench/load.sp). The held value is then 0.52 to 0.62 mV above the
 input at ss_cold and 1.33 to 1.48 mV at ff_hot, most of it S_bp's charge residue, which the startup
-row sees as well.
+row sees as well. A later connect is not covered. Connected 16 ns after clk rises at ss_hot, with a
+held value of 0.35 V and the capacitor left at the supply, out is 8.4 mV off its 200 ns value 18 ns
+into hold, against the 0.5 mV that the hold must meet (``signoff sim signoff/karsett.toml load
+--corner ss_hot --at vheld=0.35 --at connect=16n``, extracted core).
 
 Karsett has no hold-valid output. The window is given in clk terms, which the ADC already has, and a
 buffered p2 would load p2, whose edges set the non-overlap, while it would need the same margin for its

@@ -218,8 +218,8 @@ of the specification was eased.
        ss_cold (startup bench).
      - serious
      - A start-up sense pair grounds the bottom plate while the gate is low in track, so the capacitor
-       takes a partial charge (doc/notes/bootstrap-start-up.rst). The startup row is met (0.74 mV at
-       worst). With inputs of 0.70 to 0.75 V at ss_cold the first value is up to 54.7 mV off, so the datasheet
+       takes a partial charge (doc/notes/bootstrap-start-up.rst). The startup row is met (1.21 mV at
+       worst, ff_hot). With inputs of 0.70 to 0.75 V at ss_cold the first value is up to 54.7 mV off, so the datasheet
        asks for one hold before the first valid sample, and the case is listed in signoff/pending.
      - The startup row at every corner; ``make overrange``, which also runs the startup bench at
        0.70 to 0.75 V.
@@ -342,3 +342,9 @@ of the specification was eased.
      - moderate
      - S_tl puts 0.5 pF on out in track only.
      - track_phase_margin_released; ``make crossings``.
+   * - R31
+     - Figures from before S_bp's trim; the sampling kick said to miss the held value; no
+       latest connect.
+     - minor
+     - Rewritten from the check's run; kick effect and a failing 16 ns connect stated.
+     - Startup, offset rows; load bench at 16 ns.

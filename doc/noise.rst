@@ -161,7 +161,9 @@ The attempts
 
 Three attempts, each a whole design run at every corner with every row that the loop, boost, step,
 startup, near-Nyquist, linearity (ss_cold) and offset benches feed, are in
-doc/records/noise_attempts.txt (schematic). Attempt 3 is adopted and is today's design.
+doc/records/noise_attempts.txt (schematic). Attempt 3 was adopted. Today's design is attempt 3 with
+S_bp's PMOS trimmed from 36 to 35 um and the track load S_tl added, so the datasheet's Results give
+its figures, and this table gives the attempts as they were run.
 
 .. list-table:: Attempts, schematic (worst over the four corners; loop rows at 0.35, 0.55, 0.6 and 0.75 V)
    :header-rows: 1
@@ -173,7 +175,7 @@ doc/records/noise_attempts.txt (schematic). Attempt 3 is adopted and is today's 
      - Attempt 2
      - Attempt 3
      - Limit
-     - Attempt 3, extracted core
+     - Attempt 3 as adopted, extracted core
    * - Change
      - 
      - cascode branches 115 to 70 uA, booster, vcm capacitor
@@ -277,10 +279,10 @@ Every attempt meets every row at every corner. Attempt 1 buys 10 % at less curre
 and 3 buy most of the rest with the load and the current. Attempt 3 has the lowest noise, and its
 margins are held by the shorter mirror, the wider S_fb and S_bp and the retrimmed clock drivers
 (doc/notes/noise-margins-at-crossings.rst, noise-clock-drivers.rst). Its extracted figures are from
-``signoff run signoff/karsett.toml``. The extraction costs 2 % of the UGF, 2 deg of the hold margin
-and 5 deg of the top booster's margin, mostly through the wiring of fold1 and fold2 (64 fF each).
-The startup row's first held value carries S_bp's charge injection, which the wider switch made
-larger (doc/notes/noise-bypass-switch-charge.rst).
+``signoff run signoff/karsett.toml`` on attempt 3 as adopted, before the trim and the track load. The
+extraction costs 2 % of the UGF, 2 deg of the hold margin and 5 deg of the top booster's margin,
+mostly through the wiring of fold1 and fold2 (64 fF each). The startup row's first held value carries
+S_bp's charge injection, which the wider switch made larger (doc/notes/noise-bypass-switch-charge.rst).
 
 The floor
 ---------

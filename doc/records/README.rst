@@ -219,8 +219,8 @@ load_timing.txt
        - Limit
        - Basis
      * - Connect
-       - at least 1.8 ns after clk rises
-       - p1a falls at most 0.80 ns after clk (ss with bcs passives, -40 C), plus 1 ns for the edge's
+       - 1.8 ns after clk rises, the connect that the load bench runs
+       - not earlier: p1a falls at most 0.80 ns after clk (ss with bcs passives, -40 C), plus 1 ns for the edge's
          tail, the ADC's own switch edge and clock skew; p2 rises at most 1.81 ns after clk (ss_hot)
      * - Release
        - from 0.19 ns before clk falls, up to clk's fall

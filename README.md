@@ -42,7 +42,7 @@ device.
 |---|---|---|---|
 | vin | input | 0.35 to 0.75 V | signal (benches: 100 ohm source); takes up to 2.2 mA for 200 ps at each sampling edge |
 | vcm | input | 0.75 V | OTA common mode, decoupled by 2 pF at the OTA, driven through 1.1 kohm or less (benches: 1 kohm source) |
-| out | output | 0.35 to 0.75 V held, vcm in track | to the ADC's 0.5 pF sampling capacitor, connected from 1.8 ns after clk rises and released by clk's fall |
+| out | output | 0.35 to 0.75 V held, vcm in track | to the ADC's 0.5 pF sampling capacitor, connected 1.8 ns after clk rises and released by clk's fall |
 | clk | input | 0 / vdd, 25 MHz, 50 % | high requests hold (benches: 100 ps edges through 100 ohm) |
 | iref | input | 20 uA into the pin | bias reference |
 | vdd, vss | supply | 1.08 to 1.32 V, 0 V | -40 to 85 C |
@@ -99,8 +99,8 @@ decoupled by 2 pF at the OTA. doc/noise.rst gives the analysis, the levers and t
 (`make device-noise`, `make noise-attempts`). The supply current rose from 0.67 to 1.02 mA. With its
 whole noise the model gives 57.8 to 59.9 dB near Nyquist (`make spectra`), so the stretch row sndr is
 met. The 150 uVrms stretch row is not: the floor of this topology at the supply row is about
-165 uVrms at ff_hot. The ADC may connect its sampling capacitor from 1.8 ns after clk rises and
-must release it by clk's fall; the vcm source must be 1.1 kohm or less; and the first valid sample
+165 uVrms at ff_hot. The ADC connects its sampling capacitor 1.8 ns after clk rises (a connect late
+in the hold does not settle) and must release it by clk's fall; the vcm source must be 1.1 kohm or less; and the first valid sample
 after power-up follows one hold phase (doc/datasheet.rst). Eleven open items stand in signoff/pending:
 among them the three of the bootstrap's found by its review (a 1.67 V stress with the input at a
 1.32 V supply at -40 C, the 1.95 V drain junction on the boosted gate and a 2.2 mA kick into vin at

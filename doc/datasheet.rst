@@ -269,13 +269,13 @@ read 18 ns after p2 rises.
 After the supply comes up in a 100 ns ramp with the clock low, the first hold 120 ns later is within
 1.21 mV of a 0.45 V input at every corner, the worst at ff_hot (startup row, extracted core; most of it
 is S_bp's charge residue, an offset of every held value), so the bias generator and the boosters start
-by themselves within 120 ns. That row covers the fast ramp alone: after a slower ramp the first hold
-comes before the bias and the boost capacitor have settled, and its held value can be far off. The
-boost capacitor is charged only in hold. In the first track after power-up the start-up sense pair
-gives it a partial charge, which passes low inputs but not high ones: at ss_cold the first held value
-is up to 54.7 mV off with inputs of 0.70 to 0.75 V, and erratic there (within 0.34 mV at 0.70 and
-0.72 V, 54.7 mV at 0.74 V, 6.7 mV at 0.75 V; ``make overrange``, extracted core). Whatever the ramp,
-the first valid sample after power-up must therefore follow at least one hold phase.
+by themselves within 120 ns. That row covers the fast ramp alone: after a slower ramp the first held
+value can be far off. The boost capacitor is charged only in hold. In the first track after power-up
+the start-up sense pair gives it a partial charge, which passes low inputs but not high ones: at
+ss_cold the first held value is up to 54.7 mV off with inputs of 0.70 to 0.75 V, and erratic there
+(within 0.34 mV at 0.70 and 0.72 V, 54.7 mV at 0.74 V, 6.7 mV at 0.75 V; ``make overrange``,
+extracted core). Whatever the ramp, the first valid sample after power-up must therefore follow at
+least one hold phase.
 
 Load window
 ~~~~~~~~~~~
@@ -399,10 +399,10 @@ LVS.
    * - Real-number model against the transistors, held value on the step bench
      - at most 1 mV
      - model, parameters from the extracted core
-     - 0.05000
-     - 0.03801
-     - 0.04275
-     - 0.05790
+     - 0.04827
+     - 0.03442
+     - 0.03791
+     - 0.05813
    * - SNDR on the model, 1024 samples, near-Nyquist tone (stretch)
      - at least 54 dB
      - model, parameters from the extracted core
@@ -476,10 +476,10 @@ LVS.
    * - Model against the transistors, largest difference over 64 held samples of a 12.1 MHz tone, no fitted delay
      - at most 1 mV
      - model, parameters from the extracted core
-     - 0.02149
-     - 0.1311
-     - 0.1002
-     - 0.09591
+     - 0.02281
+     - 0.1268
+     - 0.1123
+     - 0.09061
    * - SNDR of 64 held samples of a 12.1 MHz tone on the transistors, noiseless transient, so distortion only
      - at least 60 dB
      - extracted core, sampler and clkgen schematics

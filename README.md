@@ -168,9 +168,11 @@ ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only 
 `make crossings`, `make junctions`, `make headroom`, `make headroom-nodes`, `make headroom-mismatch`,
 `make poles`, `make noise`, `make device-noise`, `make noise-attempts`, `make spectra`,
 `make model-sine`, `make smallstep`, `make switch-ron`, `make switch-sndr`, `make load-timing`,
-`make input-range` and `make overrange` write the records in doc/records/, and `make plots` the datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib,
-which .ci/run does not install, since the check draws no plots). `.ci/run` installs the Python
-packages, checks for the tools and runs `make test`. The last landing check took 1499 s on its machine. On the 8-core design
-machine `make signoff` of this state took 38 minutes, with a plot job on one core beside it for its
-first 9 minutes; the model bench's runs took 14 to 16 minutes of their 20, so the check needs the
-machine to itself. A 2-core machine was not measured.
+`make input-range` and `make overrange` write the records in doc/records/, and `make plots` the
+datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib, which .ci/run does not install,
+since the check draws no plots). `.ci/run` installs the Python packages, checks for the tools and runs
+`make test`. The last landing check failed after 2844 s on its machine: it stopped the model bench at
+20 minutes at three corners (doc/notes/model-bench-time-out.rst). On the 8-core design machine a
+fresh-clone `.ci/run` of these circuits and benches, alone, took 2891 s, and the model bench's runs
+took 992 to 1096 s of their 30 minutes, so the check needs the machine to itself. A 2-core machine was
+not measured.

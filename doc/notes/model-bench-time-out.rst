@@ -14,6 +14,6 @@ Fix: the step and sine runs save only out and p2, and their largest time step is
 first 0.6 us of the sine run at tt the held values moved by 25 uV or less, and the run took 113 s
 against 153 s. The whole bench at tt, alone on the machine, took 871 s (``signoff sim
 signoff/karsett.toml model --corner tt``). In the whole check, beside its other runs, the bench's
-runs took 992 to 1096 s, against 925 to 1043 s before the change (one fresh-clone ``.ci/run`` of each
-on the same 8-core machine), so the trims do not carry the margin under load, and the bench's
-time-out is now 30 minutes.
+runs took 992 to 1096 s in one fresh-clone ``.ci/run`` and 1080 to 1204 s in the next, against 925
+to 1043 s before the change (the same 8-core machine, whose load from outside differs), so the trims
+do not carry the margin under load, and the bench's time-out is now 45 minutes.

@@ -173,6 +173,6 @@ datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib, which .ci/run
 since the check draws no plots). `.ci/run` installs the Python packages, checks for the tools and runs
 `make test`. The last landing check failed after 2844 s on its machine: it stopped the model bench at
 20 minutes at three corners (doc/notes/model-bench-time-out.rst). On the 8-core design machine a
-fresh-clone `.ci/run` of these circuits and benches, alone, took 2891 s, and the model bench's runs
-took 992 to 1096 s of their 30 minutes, so the check needs the machine to itself. A 2-core machine was
-not measured.
+fresh-clone `.ci/run` of these circuits and benches, alone, took 2891 s and then 3008 s, and the
+model bench's runs took up to 1204 s of their 45 minutes, so the check needs the machine to itself. A
+2-core machine was not measured.

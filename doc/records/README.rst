@@ -264,7 +264,7 @@ input_range.txt
        - 0.31 mV
      * - ff_hot
        - 0.25 to 1.00 V
-       - 0.033 mV
+       - 0.032 mV
        - 0.081 mV
 
   At tt and ff_hot the range reaches the top of the staircase. At the first level below the range the

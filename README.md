@@ -171,8 +171,9 @@ ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only 
 `make input-range` and `make overrange` write the records in doc/records/, and `make plots` the
 datasheet's curves in doc/plots/ (doc/plots.py imports matplotlib, which .ci/run does not install,
 since the check draws no plots). `.ci/run` installs the Python packages, checks for the tools and runs
-`make test`. The last landing check failed after 2844 s on its machine: it stopped the model bench at
-20 minutes at three corners (doc/notes/model-bench-time-out.rst). On the 8-core design machine a
-fresh-clone `.ci/run` of these circuits and benches, alone, took 2891 s and then 3008 s, and the
-model bench's runs took up to 1204 s of their 45 minutes, so the check needs the machine to itself. A
+`make test`. The last landing check passed in 2987 s on its machine. The one before it failed after
+2844 s: it stopped the model bench at 20 minutes at three corners (doc/notes/model-bench-time-out.rst).
+On the 8-core design machine a fresh-clone `.ci/run` of these circuits and benches, alone, took 2849
+to 3008 s, and the model bench's runs took up to 1204 s of their 45 minutes, so the check needs the
+machine to itself. A
 2-core machine was not measured.
